@@ -1,0 +1,66 @@
+"""Reading ngspice wrdata tables and finding threshold crossings."""
+
+import math
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    """A measurement that cannot give a figure: missing, garbled or incomplete input."""
+
+
+def read_table(path, wanted):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: [floats]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    header = [name.lower() for name in lines[0]]
+    columns = {}
+    for name in wanted:
+        if name.lower() not in header:
+            raise MeasureError(f"{path} has no column {name}; it has {' '.join(header)}")
+        columns[name] = header.index(name.lower())
+    table = {name: [] for name in wanted}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} values where the header names {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{' '.join(words)}'") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        for name, column in columns.items():
+            table[name].append(values[column])
+    return table
+
+
+def crossings(times, values, level, rising=True):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("a waveform needs matching time and value lists of two points or more")
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def value_at(times, values, when):
+    """The waveform's value at a time inside it, linearly interpolated."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform ({times[0]:.4g} to {times[-1]:.4g} s)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (when - times[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
