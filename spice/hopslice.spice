@@ -16,14 +16,18 @@ xdac VDD VSS VBN XP XN D0 D1 D2 D3 D4 D5 TRIM_EN hs_dac
 xlatch VDD VSS CK YP YN SN RN hs_latch
 xsr VDD VSS SN RN DOUT DOUTB hs_srlatch
 
-* ESTIMATED WIRE LOADS
-cwire_gp GP VSS 4f
-cwire_gn GN VSS 4f
-cwire_xp XP VSS 3f
-cwire_xn XN VSS 3f
-cwire_yp YP VSS 5f
-cwire_yn YN VSS 5f
-cwire_sn SN VSS 3f
-cwire_rn RN VSS 3f
-cwire_vbn VBN VSS 20f
+xwires VDD VSS GP GN XP XN YP YN SN RN VBN hs_wires
 .ends hopslice
+
+* ESTIMATED WIRE LOADS
+.subckt hs_wires VDD VSS GP GN XP XN YP YN SN RN VBN
+cgp GP VSS 4f
+cgn GN VSS 4f
+cxp XP VSS 3f
+cxn XN VSS 3f
+cyp YP VSS 5f
+cyn YN VSS 5f
+csn SN VSS 3f
+crn RN VSS 3f
+cvbn VBN VSS 20f
+.ends hs_wires

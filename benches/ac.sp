@@ -1,0 +1,26 @@
+Hopslice preamplifier gain and bandwidth from the pins, latch in reset
+.include ../spice/hopslice.spice
+.include fixture.inc
+
+.param vdd=1.2
+.param rate=1.25g edge=50p clock_delay=375p amp=0 vcm={vdd-0.3}
+.param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
+
+* CK stays at its PULSE start value, low, so the StrongARM sits in reset as a load
+vdatap datap_open 0 dc {vcm} ac 0.5
+vdatan datan_open 0 dc {vcm} ac 0.5 180
+
+.ac dec 40 1meg 40g
+
+.control
+run
+let output = db(v(xdut.yp) - v(xdut.yn))
+meas ac gain_db find output at=1meg
+let corner_level = gain_db - 3
+meas ac bw when output=corner_level fall=1
+meas ac peak_db max output
+let bw_ghz = bw / 1e9
+let peaking_db = peak_db - gain_db
+print bw_ghz peaking_db
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
+cases through it by hand and with small scripts, and ran no circuit simulation. Each finding was fixed in
+the plan first. A second reading of the plan and the specification added the cases R2-1 and R2-2, which
+were also found without simulation. The table keeps the failing case, how bad it was, the fix, and the
+test or run that now covers it. "Covered" means that test or run exists and runs in CI now, "not yet"
+names what is missing, and the missing part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A drift ramp of only +/-1.5 mV could not see a part that moves from -0.72 mV at 27 C to -1.86 mV
+       at 105 C, so the figure went missing or clipped and a real 4 mV drift read the same.
+     - blocks drift
+     - Bisection over +/-8 mV, then a +/-0.25 mV ramp at 0.05 mV a decision. A missing crossing fails the
+       run, and every temperature prints the bias voltage VBN as proof that it took effect.
+     - Covered: trim bench (``trim.drift_mv``, ``trim.vbn_cold_mv``, ``trim.vbn_hot_mv``) on 20 samples;
+       ``tests/test_measure.py`` has the 4 mV known answer and the no-crossing case.
+   * - DR-2
+     - A truncating search left the residual in [-step, 0), so one wrong vote under 0.54 mV of noise
+       landed at -1.06 mV, and units copied with m shared one mismatch draw.
+     - blocks residual
+     - Half-step cell on in trim mode, so the residual is within half a step. Every DAC unit is its own
+       instance.
+     - Covered on transistors: residual row, 20 samples. Not yet: the logic bench cases at exactly 8 and 9
+       ones and the model record of 10,000 trims (hs_trim and the model are not built).
+   * - DR-3
+     - Shunt gates alone fought the 50 ohm driver and passed a quarter of any upstream differential into
+       the trim.
+     - costs residual
+     - Series gates from the pins, open in trim mode, and shunt gates to VCM on the preamplifier side.
+     - Covered: the trim bench runs the search twice, with 0 and with 5 mV held by the driver, and the own
+       row ``trim_isolation`` holds the code shift at 0 LSB.
+   * - DR-4
+     - A code blown as read did not restore the trial code (100111 gave 000111 and -25 mV).
+     - blocks production trim
+     - CODE = trial XOR 100000, and the DAC gets FUSE XOR 100000 in normal mode.
+     - Covered in part: the trim bench ramps in normal mode with the DAC at FUSE XOR 100000 for FUSE =
+       CODE. Not yet: the logic bench assertion on every case (hs_trim is not built).
+   * - DR-5
+     - gm*R falls to about 0.6 of its tt value at fast_hot, so 14 dB at tt left 11.4 dB.
+     - blocks gain
+     - 15.5 dB at tt, L of 0.3 to 0.5 um in M1, M2 and Mf, the sizing reports all five corners.
+     - Covered: ac bench at every corner with its headroom margin; the sizing prints the corner gains.
+   * - DR-6
+     - Table 7.1's topology-3 damping carries CL where the node equations give C1, and CL missed the M2
+       drains, R2 and the Mf gates, so the bandwidth came out at half.
+     - blocks bandwidth
+     - The damping comes from our own node equations, and C1 and CL hold every capacitance at X and Y.
+     - Covered: sizing test against a numerical solve of the two nodes; bandwidth row.
+   * - DR-7
+     - Injecting on one Mf gate wire measured T/(2+T), which never reaches 1, so the margin always read
+       180 degrees and a wrongly crossed loop could pass.
+     - stability row vacuous
+     - Both gate wires broken, balanced differential double injection, and the sign of T(0) checked first.
+     - Covered: loop bench at every corner; tests of the margin code with a two-pole loop, a positive
+       loop and a loop below unity gain. Not yet: the planted fault with the feedback crossed the wrong way.
+   * - DR-8
+     - The delay budget added up to 300 ps while claiming 240, with nothing for extraction.
+     - blocks delay after extraction
+     - 245 ps at slow_cold on the schematic, 260 ps extracted, Y at 0.78 V or more at slow_cold.
+     - Covered on the schematic: delay row at every corner. Not yet: the extracted latch and SR latch.
+   * - DR-9
+     - Running the transistor search at the logic's timing cost about 18,000 decisions in CI.
+     - misses the 30 minute aim
+     - One decision a bit in the transistor search.
+     - Covered: the trim bench prints its decision count, and the README records the CI wall time.
+   * - DR-10
+     - A noiseless model gives 0 or 16 ones, so an "8 of 16" majority fault looks like "9 of 16".
+     - logic fault invisible
+     - Seeded noise in the model and directed cases at exactly 8 and 9 ones.
+     - Not yet: the model and hs_trim are not built.
+   * - DR-11
+     - A latch fault cannot fail the model's agreement row, because the model is fitted to the same latch.
+     - fault misses its row
+     - The latch fault fails delay, and a second entry with the same patch fails the model's own check.
+     - Not yet: the faults and the model are not built.
+   * - DR-12
+     - The simulator's integrated input noise reads about twice the true value, because the gain falls
+       above the bandwidth.
+     - noise row misjudged
+     - Output noise integrated to 20 GHz and divided by the DC gain, with the series gates and rppd in.
+     - Covered: noise bench.
+   * - R2-1
+     - Nothing measured the +/-20 mV trim range. A DAC 40 % short (+/-12.8 mV) still passes every row,
+       because the 20 samples need only about 10 mV, and the plan's own -18 % drift leaves +/-17.5 mV
+       at -40 C.
+     - production parts left untrimmed
+     - The DAC unit is sized for about +/-26 mV at tt, and the range bench finds the trip point at codes 0
+       and 63 on transistors at every corner.
+     - Covered: own row ``trim_range`` (``range.min_mv`` at least 20 mV at every corner).
+   * - R2-2
+     - The binding rows could pass on schematics with estimated wire loads while the specification binds
+       them on extracted transistors, and no configuration ran DRC or LVS.
+     - rows signed off on the wrong netlist
+     - Once drawn, hs_preamp, hs_latch and hs_srlatch enter every bench as extracted netlists through their
+       layout key, and each gets a configuration of kind analog for DRC and LVS. Until then every binding
+       row stays in the pending list.
+     - Not yet: the layout is not drawn. Listed in ``signoff/pending``.

@@ -1,0 +1,296 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import cherry_hooper as ch
+from .devices import DeviceTable, MismatchTable
+from .search import best_point, bound_mask, gain_bandwidth_grid
+
+# CORNERS
+# (device corner, rppd sheet resistance in ohm/sq, supply, temperature)
+CORNERS = {
+    "tt": ("tt", 260.0, 1.20, 27.0),
+    "slow_cold": ("slow_cold", 286.0, 1.08, -40.0),
+    "slow_hot": ("slow_hot", 286.0, 1.08, 105.0),
+    "fast_cold": ("fast_cold", 234.0, 1.32, -40.0),
+    "fast_hot": ("fast_hot", 234.0, 1.32, 105.0),
+}
+
+# BIAS
+UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=2u l=1u on VBN
+FIRST_TAIL = 120 * UNIT_CURRENT
+SECOND_TAIL = 30 * UNIT_CURRENT
+FEEDBACK_TAIL = 2 * UNIT_CURRENT
+LENGTH = 0.3                     # M1, M2 and Mf, highest fT in the allowed range
+
+# LOADS
+C_X_WIRE = 8e-15                 # DAC switch drains and wiring
+C_Y_LOAD = 6e-15 + 5e-15         # StrongARM pair and wiring
+SERIES_GATE = 100.0
+SOURCE = 50.0
+RESISTOR_WIDTH = 2.0             # um, R1 bar too short at 1 um
+
+# HEADROOM AT SLOW_COLD
+INPUT_COMMON_MODE = 0.78
+X_LEVEL = 0.73
+Y_LEVEL = 0.80
+TAIL_DRAIN_MIN = 0.15
+
+# TARGETS
+GAIN_TT_DB = 15.5
+GAIN_CORNER_DB = 12.0
+GAIN_MARGIN_DB = 0.3
+BANDWIDTH_TT = 4.5e9
+BANDWIDTH_CORNER = 3.6e9
+XI_TARGET = 1.0 / math.sqrt(2.0)
+NOISE_MAX = 0.45e-3
+OFFSET_FIRST_MAX = 2.0e-3
+OFFSET_SECOND_MAX = 1.7e-3
+
+WIDTHS_FIRST = np.arange(20.0, 120.1, 5.0)
+WIDTHS_SECOND = np.arange(6.0, 40.1, 1.0)
+
+
+def rppd_resistance(length, width, sheet, temperature):
+    body = sheet * length / (width + 0.006) * (1.0 + 170e-6 * (temperature - 27.0))
+    heads = 2.0 * 35.0 / width * (1.0 - 950e-6 * (temperature - 27.0))
+    return body + heads
+
+
+def rppd_length(resistance, width, sheet, temperature):
+    heads = 2.0 * 35.0 / width * (1.0 - 950e-6 * (temperature - 27.0))
+    body = (resistance - heads) / (1.0 + 170e-6 * (temperature - 27.0))
+    return round(body * (width + 0.006) / sheet, 2)
+
+
+def rppd_capacitance(length, width):
+    """Rough bar capacitance at one end, half the area and perimeter terms of the kit."""
+    area = (length + 0.86) * width
+    perimeter = 2.0 * (length + 0.86 + width)
+    return 0.5 * (0.09e-15 * area + 0.025e-15 * perimeter)
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def finger_count(width, finger=2.5):
+    count = max(2, int(round(width / finger)))
+    return count + (count % 2)
+
+
+@dataclass
+class Design:
+    width1: float
+    width2: float
+    width_f: float
+    r1_length: float
+    r2_length: float
+    gain_target_db: float
+    grid: np.ndarray = field(repr=False, default=None)
+    mask_noise: np.ndarray = field(repr=False, default=None)
+    mask_offset: np.ndarray = field(repr=False, default=None)
+    mask_gain: np.ndarray = field(repr=False, default=None)
+
+
+class Preamp:
+    def __init__(self, table=None, mismatch=None):
+        self.table = table or DeviceTable()
+        self.mismatch = mismatch or MismatchTable()
+
+    def device(self, corner, width, current):
+        return self.table.figures(CORNERS[corner][0], LENGTH, width, current)
+
+    def resistors(self, corner, r1_length, r2_length):
+        _, sheet, _, temperature = CORNERS[corner]
+        return (rppd_resistance(r1_length, RESISTOR_WIDTH, sheet, temperature),
+                rppd_resistance(r2_length, RESISTOR_WIDTH, sheet, temperature))
+
+    def headroom_lengths(self):
+        """R1 at its largest and R2 from the X and Y levels at slow_cold."""
+        _, sheet, supply, temperature = CORNERS["slow_cold"]
+        r1 = (supply - X_LEVEL) / ((FIRST_TAIL + FEEDBACK_TAIL) / 2)
+        r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2)
+        return (rppd_length(r1, RESISTOR_WIDTH, sheet, temperature),
+                rppd_length(r2, RESISTOR_WIDTH, sheet, temperature))
+
+    def node_capacitances(self, corner, width1, width2, width_f, r1_length, r2_length):
+        m1 = self.device(corner, width1, FIRST_TAIL / 2)
+        m2 = self.device(corner, width2, SECOND_TAIL / 2)
+        mf = self.device(corner, width_f, FEEDBACK_TAIL / 2)
+        c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH)
+              + C_X_WIRE)
+        cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH)
+              + C_Y_LOAD)
+        return m1, m2, mf, c1, cl
+
+    # FORWARD STAGES
+
+    def search_forward(self, width_f, r1_length, r2_length):
+        m_f = self.device("tt", width_f, FEEDBACK_TAIL / 2)
+        c1_fixed = m_f["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH) + C_X_WIRE
+        cl_fixed = m_f["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH) + C_Y_LOAD
+        grid = gain_bandwidth_grid(
+            WIDTHS_FIRST, WIDTHS_SECOND,
+            lambda w: self.device("tt", w, FIRST_TAIL / 2),
+            lambda w: self.device("tt", w, SECOND_TAIL / 2),
+            c1_fixed, cl_fixed)
+
+        r1_tt, r2_tt = self.resistors("tt", r1_length, r2_length)
+        r1_fast, r2_fast = self.resistors("fast_hot", r1_length, r2_length)
+        omega_n = ch.omega_n_from_bandwidth(2 * math.pi * BANDWIDTH_TT, XI_TARGET)
+        bandwidth = ch.noise_bandwidth(omega_n, XI_TARGET)
+        four_kt = 4 * ch.BOLTZMANN * 300.15
+
+        def noise(width1, width2):
+            gm1 = self.device("tt", width1, FIRST_TAIL / 2)["gm"]
+            gm2 = self.device("tt", width2, SECOND_TAIL / 2)["gm"]
+            density = 2 * (four_kt * 2 / gm1 + four_kt / gm2 + four_kt * SERIES_GATE)
+            return math.sqrt(density * bandwidth) <= NOISE_MAX
+
+        def offset(width1, width2):
+            gm1 = self.device("tt", width1, FIRST_TAIL / 2)["gm"]
+            first = self.mismatch.sigma_pair(LENGTH, width1)
+            second = self.mismatch.sigma_pair(LENGTH, width2) / (gm1 * r1_tt)
+            return first <= OFFSET_FIRST_MAX and second <= OFFSET_SECOND_MAX
+
+        # The open-loop gain at fast_hot must clear the corner gain with a little loop gain
+        # left over, and M1 and M2 must leave their tails 0.15 V at slow_cold.
+        def gain_and_headroom(width1, width2):
+            m1 = self.device("fast_hot", width1, FIRST_TAIL / 2)
+            m2 = self.device("fast_hot", width2, SECOND_TAIL / 2)
+            r1 = parallel(r1_fast, 1 / m1["gds"])
+            r2 = parallel(r2_fast, 1 / m2["gds"])
+            open_loop = 20 * math.log10(m1["gm"] * r1 * m2["gm"] * r2)
+            vgs1 = self.device("slow_cold", width1, FIRST_TAIL / 2)["vgs"]
+            vgs2 = self.device("slow_cold", width2, SECOND_TAIL / 2)["vgs"]
+            return (open_loop >= GAIN_CORNER_DB + 1.0
+                    and INPUT_COMMON_MODE - vgs1 >= TAIL_DRAIN_MIN
+                    and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN)
+
+        mask_noise = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, noise)
+        mask_offset = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, offset)
+        mask_gain = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, gain_and_headroom)
+        width1, width2, _ = best_point(WIDTHS_FIRST, WIDTHS_SECOND, grid,
+                                       mask_noise & mask_offset & mask_gain)
+        return width1, width2, grid, mask_noise, mask_offset, mask_gain
+
+    # FEEDBACK
+
+    def feedback_width(self, gmf):
+        """Mf width that gives gmf at its tail current, by bisection on the table."""
+        low, high = 1.0, FEEDBACK_TAIL / 2 / 2.5e-6
+        for _ in range(40):
+            middle = math.sqrt(low * high)
+            if self.device("tt", middle, FEEDBACK_TAIL / 2)["gm"] < gmf:
+                low = middle
+            else:
+                high = middle
+        width = round(high * 2) / 2
+        return max(width, 1.0)
+
+    def size_feedback(self, width1, width2, width_f, r1_max_length, r2_length, gain_db):
+        """R1 and gmf from K, the damping and the closed-loop input resistance at tt.
+
+        R2 is fixed by the Y level, which sets the input resistance K/R2. When the
+        damping asks for more R1 than the X level allows, R1 is held at its limit
+        and the damping is left higher than the target.
+        """
+        gain = 10 ** (gain_db / 20)
+        r1_bar_max, r2_bar = self.resistors("tt", r1_max_length, r2_length)
+        r1_length = r1_max_length
+        for _ in range(4):
+            m1, m2, mf, c1, cl = self.node_capacitances("tt", width1, width2, width_f,
+                                                        r1_length, r2_length)
+            r_out1 = 1 / (m1["gds"] + mf["gds"])
+            r2 = parallel(r2_bar, 1 / m2["gds"])
+            r1_max = parallel(r1_bar_max, r_out1)
+            k = gain / (m1["gm"] * m2["gm"])
+            try:
+                r1, _, gmf = ch.feedback_elements(m1["gm"], m2["gm"], c1, cl, m2["cgd"], gain,
+                                                  XI_TARGET, k / r2)
+            except ValueError:
+                r1 = r1_max
+            if r1 > r1_max:
+                r1 = r1_max
+            gmf = (r1 * r2 / k - 1) / (m2["gm"] * r1 * r2)
+            if gmf <= 0:
+                raise ValueError(f"{gain_db:.2f} dB is above the open-loop gain at tt")
+            _, sheet, _, temperature = CORNERS["tt"]
+            r1_bar = 1 / (1 / r1 - 1 / r_out1)
+            r1_length = rppd_length(r1_bar, RESISTOR_WIDTH, sheet, temperature)
+            width_f = self.feedback_width(gmf)
+        return width_f, r1_length
+
+    # CORNERS
+
+    def evaluate(self, corner, design):
+        m1, m2, mf, c1, cl = self.node_capacitances(corner, design.width1, design.width2,
+                                                    design.width_f, design.r1_length,
+                                                    design.r2_length)
+        r1_bar, r2_bar = self.resistors(corner, design.r1_length, design.r2_length)
+        r1 = parallel(r1_bar, 1 / (m1["gds"] + mf["gds"]))
+        r2 = parallel(r2_bar, 1 / m2["gds"])
+        gm1, gm2, gmf, cgd2 = m1["gm"], m2["gm"], mf["gm"], m2["cgd"]
+        k = ch.k_topology3(r1, r2, gmf, gm2)
+        gain = ch.dc_gain(gm1, gm2, k)
+        x_gain = gm1 * r1 / (1 + ch.loop_gain(r1, r2, gmf, gm2))
+        input_capacitance = m1["cgs"] + m1["cgd"] * (1 + x_gain)
+        input_pole = 1 / ((SOURCE + SERIES_GATE) * input_capacitance)
+        frequencies = np.logspace(8, 11.5, 700)
+        two_node = ch.nodal_response(frequencies, r1, r2, gmf, gm1, gm2, c1, cl, cgd2)
+        with_input = two_node / (1 + 2j * math.pi * frequencies / input_pole)
+        omega_n, xi = ch.nodal_poles(r1, r2, gmf, gm2, c1, cl, cgd2)
+        supply = CORNERS[corner][2]
+        x_level = supply - r1_bar * (FIRST_TAIL + FEEDBACK_TAIL) / 2
+        y_level = supply - r2_bar * SECOND_TAIL / 2
+        return {
+            "gain_db": 20 * math.log10(gain),
+            "open_loop_db": 20 * math.log10(gm1 * gm2 * r1 * r2),
+            "loop_gain": ch.loop_gain(r1, r2, gmf, gm2),
+            "xi": xi,
+            "xi_closed_form": ch.damping_topology3(r1, r2, gmf, gm1, gm2, c1, cl, cgd2),
+            "fn": omega_n / (2 * math.pi),
+            "bandwidth_two_node": ch.bandwidth_3db(frequencies, two_node),
+            "bandwidth": ch.bandwidth_3db(frequencies, with_input),
+            "input_pole": input_pole / (2 * math.pi),
+            "r1": r1, "r2": r2, "r1_bar": r1_bar, "r2_bar": r2_bar, "gm1": gm1, "gm2": gm2, "gmf": gmf, "c1": c1, "cl": cl,
+            "cgd2": cgd2, "x_level": x_level, "y_level": y_level,
+            "m1_source": supply - 0.3 - m1["vgs"],
+            "m2_source": x_level - m2["vgs"],
+            "mf_source": y_level - mf["vgs"],
+        }
+
+    def noise(self, design):
+        result = self.evaluate("tt", design)
+        density = ch.input_noise_density(result["gm1"], result["gm2"], result["gmf"],
+                                         result["r1"], result["r2"], series=SERIES_GATE)
+        omega_n = 2 * math.pi * result["fn"]
+        return math.sqrt(density * ch.noise_bandwidth(omega_n, result["xi"]))
+
+    def offsets(self, design):
+        result = self.evaluate("tt", design)
+        first = self.mismatch.sigma_pair(LENGTH, design.width1)
+        second = self.mismatch.sigma_pair(LENGTH, design.width2) / (result["gm1"] * result["r1"])
+        return first, second
+
+    # FLOW
+
+    def size(self):
+        r1_max_length, r2_length = self.headroom_lengths()
+        width_f = 2.0
+        width1, width2, grid, mask_noise, mask_offset, mask_gain = self.search_forward(
+            width_f, r1_max_length, r2_length)
+
+        gain_db = GAIN_TT_DB
+        for _ in range(40):
+            width_f, r1_length = self.size_feedback(width1, width2, width_f, r1_max_length,
+                                                    r2_length, gain_db)
+            design = Design(width1, width2, width_f, r1_length, r2_length, gain_db, grid,
+                            mask_noise, mask_offset, mask_gain)
+            gains = [self.evaluate(corner, design)["gain_db"] for corner in CORNERS]
+            if min(gains) >= GAIN_CORNER_DB + GAIN_MARGIN_DB and gains[0] >= GAIN_TT_DB:
+                return design
+            gain_db += 0.25
+        raise ValueError("no gain target meets the corner gain")
