@@ -13,6 +13,49 @@ vdatan datan_open 0 dc {vcm} ac 0.5 180
 .ac dec 40 1meg 40g
 
 .control
+* smallest Vds - Vdsat in the preamplifier
+op
+let margin = 1
+let headroom = @n.xdut.xpre.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm1p.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm1n.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xt1.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt1.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xm2p.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm2p.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xm2n.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm2n.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xt2.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt2.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmfp.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmfn.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom = @n.xdut.xpre.xtf.nsg13_lv_nmos[vds] - @n.xdut.xpre.xtf.nsg13_lv_nmos[vdss]
+if headroom < margin
+  let margin = headroom
+end
+let headroom_mv = margin * 1e3
+print headroom_mv
+set headroom_value = "$&headroom_mv"
+
 run
 let output = db(v(xdut.yp) - v(xdut.yn))
 meas ac gain_db find output at=1meg

@@ -9,7 +9,7 @@ Hopslice supply power, PRBS7 at 1.25 Gb/s, DAC at full scale
 .param trim=0 code0=1 code1=1 code2=1 code3=1 code4=1 code5=1
 
 .save i(vvdd)
-.tran 2p 113.1n
-.meas tran supply_ua avg i(vvdd) from=10.4n to=112n
-.meas tran total_mw param='-supply_ua*vdd*1e3'
+.tran 10p 113.1n
+.meas tran supply_current avg i(vvdd) from=10.4n to=112n
+.meas tran total_mw param='-supply_current*vdd*1e3'
 .end

@@ -9,7 +9,7 @@ Hopslice PRBS7 slice at 1.25 Gb/s, 8 mV peak differential
 .param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 
 .save v(ck) v(dout) v(inp) v(inn)
-.tran 2p 113.1n
+.tran 10p 113.1n
 
 .control
 run

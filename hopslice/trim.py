@@ -132,7 +132,7 @@ def preamble(header, netlist, vdd):
         f"vdatap datap_open 0 dc {vcm}",
         f"vdatan datan_open 0 dc {vcm}",
         ramp_source(),
-        ".save v(dout)",
+        ".save v(dout) v(xdut.vbn)",
         ".control",
         "set noaskquit",
     ]
@@ -151,7 +151,7 @@ def deck(header, netlist, vdd):
     ]
     # The trial code reaches the DAC in normal mode as FUSE XOR 100000 with FUSE = CODE, which is the trial code again.
     for temperature, label in ((27, "t27"), (-40, "tm40"), (105, "t105")):
-        body += [f"option temp={temperature}", "op", f"echo \"bias {label} $&v(xdut.vbn)\"", "destroy all",
+        body += [f"option temp={temperature}", "op", "let bias_level = v(xdut.vbn)", f"echo \"bias {label} $&bias_level\"", "destroy all",
                  bisection(vcm, vdd, label, 8e-3, 8), ramp(vcm, vdd, label)]
     body += [".endc", ".end"]
     return "\n".join(body) + "\n"
@@ -223,22 +223,34 @@ def figures(text, vdd):
         bias = {label: float(found[("bias", label)][0][0]) for label in ("t27", "tm40", "t105")}
     except (KeyError, IndexError, ValueError) as error:
         raise MeasureError(f"the run log lacks a result: {error}") from None
-    trips = {label: trip_from_ramp(found, label, vdd) for label in ("t27", "tm40", "t105")}
-    decisions = sum(len(rows) for (kind, _), rows in found.items() if kind == "decision") + 3 * RAMP_POINTS
-    return {
+    values = {
         "offset_before_mv": abs(before) * 1e3,
         "code": code,
         "fuse_code": code ^ 0b100000,
         "code_shift_lsb": abs(code - held),
-        "residual_mv": abs(trips["t27"]) * 1e3,
-        "offset_cold_mv": trips["tm40"] * 1e3,
-        "offset_hot_mv": trips["t105"] * 1e3,
-        "drift_mv": worst_magnitude([trips["tm40"], trips["t105"]]) * 1e3,
         "vbn_27_mv": bias["t27"] * 1e3,
         "vbn_cold_mv": bias["tm40"] * 1e3,
         "vbn_hot_mv": bias["t105"] * 1e3,
-        "decisions": decisions,
+        "decisions": sum(len(rows) for (kind, _), rows in found.items() if kind == "decision") + 3 * RAMP_POINTS,
     }
+    # A ramp with no clean crossing leaves its figures out, so their rows fail as not measured.
+    ramps, misses = {}, []
+    for label in ("t27", "tm40", "t105"):
+        try:
+            ramps[label] = trip_from_ramp(found, label, vdd)
+        except MeasureError as miss:
+            misses.append(f"ramp at {label}: {miss}")
+    if "t27" in ramps:
+        values["residual_mv"] = abs(ramps["t27"][0]) * 1e3
+    if "tm40" in ramps:
+        values["offset_cold_mv"] = ramps["tm40"][0] * 1e3
+    if "t105" in ramps:
+        values["offset_hot_mv"] = ramps["t105"][0] * 1e3
+    if "tm40" in ramps and "t105" in ramps:
+        values["drift_mv"] = worst_magnitude([ramps["tm40"][0], ramps["t105"][0]]) * 1e3
+    if ramps:
+        values["mixed_mv"] = max(width for _, width in ramps.values()) * 1e3
+    return values, misses
 
 
 def main(argv=None):
@@ -261,10 +273,12 @@ def main(argv=None):
         print(f"error: ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1
     try:
-        results = range_figures(text) if args.range else figures(text, vdd)
+        results, misses = (range_figures(text), []) if args.range else figures(text, vdd)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for miss in misses:
+        print(f"note: no figure from the {miss}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -4,9 +4,11 @@ from .waves import MeasureError
 
 
 def ramp_crossing(inputs, decisions):
-    """Input at which decisions turn from 0 to 1 along a rising ramp: the midpoint of the first such pair.
+    """(trip point, width of the mixed region) along a rising ramp that starts at 0 and ends at 1.
 
-    A ramp that never changes decision, or that turns back, gives no trip point.
+    The trip point is the middle of the region between the lowest input decided 1 and the highest
+    decided 0, so a comparator that alternates near its threshold is read at the centre of the
+    alternation, and the width says how far decisions depend on the ones before them.
     """
     if len(inputs) != len(decisions) or len(inputs) < 2:
         raise MeasureError("a ramp needs matching inputs and decisions, two or more")
@@ -14,13 +16,14 @@ def ramp_crossing(inputs, decisions):
         raise MeasureError("ramp inputs must rise")
     if any(value not in (0, 1) for value in decisions):
         raise MeasureError(f"decisions must be 0 or 1, not {decisions}")
-    turns = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
-    if not turns:
-        raise MeasureError(f"no crossing between {inputs[0]:.4g} and {inputs[-1]:.4g}: every decision is {decisions[0]}")
-    first = turns[0]
-    if decisions[first] != 1:
-        raise MeasureError(f"the decision falls at {inputs[first]:.4g} on a rising ramp; the sign is swapped")
-    return (inputs[first - 1] + inputs[first]) / 2
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise MeasureError(f"no crossing bracketed between {inputs[0]:.4g} and {inputs[-1]:.4g}: decisions {decisions}")
+    first_one = inputs[decisions.index(1)]
+    last_zero = inputs[len(decisions) - 1 - decisions[::-1].index(0)]
+    if last_zero < first_one:
+        return (last_zero + first_one) / 2, 0.0
+    step = inputs[1] - inputs[0]
+    return (first_one + last_zero) / 2, last_zero - first_one + step
 
 
 def bisect(decide, low, high, steps):

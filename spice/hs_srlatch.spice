@@ -1,21 +1,28 @@
 .subckt hs_srlatch VDD VSS SN RN DOUT DOUTB
 
-* SET NAND
-* The SN and RN transistors sit next to VSS so that their gate load does not depend on the held state. With the order swapped the latch showed more than 15 mV of hysteresis.
-Xset_p1 q SN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-Xset_p2 q qb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; keeper
-Xset_n1 set_mid SN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-Xset_n2 q qb set_mid VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* INPUT INVERTERS
+* The wide PMOS puts the trip point just under the common-mode dip of SN and RN, so the set and reset paths start before the StrongARM has fully regenerated.
+Xset_inv_n set SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xset_inv_p set SN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+Xreset_inv_n reset RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xreset_inv_p reset RN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
-* RESET NAND
-Xreset_p1 qb RN VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2
-Xreset_p2 qb q VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; keeper
-Xreset_n1 reset_mid RN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-Xreset_n2 qb q reset_mid VSS sg13_lv_nmos w=4u l=0.13u ng=2
+* DRIVERS
+* SN and RN pull q and qb up directly, and the inverted opposite input pulls them down. SN and RN each see one pull-up gate and one inverter.
+Xq_up q SN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+Xq_down q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+Xqb_up qb RN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+Xqb_down qb set VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+
+* KEEPER
+Xkeep_qn q qb VSS VSS sg13_lv_nmos w=0.3u l=0.2u ; weak, drivers overpower it
+Xkeep_qp q qb VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+Xkeep_qbn qb q VSS VSS sg13_lv_nmos w=0.3u l=0.2u
+Xkeep_qbp qb q VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 
 * OUTPUT BUFFERS
-Xout_n DOUT qb VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
-Xout_p DOUT qb VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4 ; 20 fF load
-Xoutb_n DOUTB q VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
-Xoutb_p DOUTB q VDD VDD sg13_lv_pmos w=6u l=0.13u ng=4
+Xout_n DOUT qb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+Xout_p DOUT qb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 ; 20 fF load
+Xoutb_n DOUTB q VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
+Xoutb_p DOUTB q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
 .ends hs_srlatch

@@ -194,7 +194,14 @@ def test_phase_margin_rejects_short_or_unfinished_sweeps():
 def test_ramp_crossing_known_answer():
     inputs = [(-2.5 + 0.5 * k) * 1e-4 + 4e-3 for k in range(11)]
     decisions = [int(value > 4.01e-3) for value in inputs]
-    assert ramp_crossing(inputs, decisions) == pytest.approx(4.025e-3)
+    assert ramp_crossing(inputs, decisions) == (pytest.approx(4.025e-3), 0.0)
+
+
+def test_ramp_crossing_reads_alternation_at_its_centre():
+    inputs = [k * 1e-4 for k in range(11)]
+    trip, width = ramp_crossing(inputs, [0, 0, 0, 1, 0, 1, 0, 1, 1, 1, 1])
+    assert trip == pytest.approx(4.5e-4)
+    assert width == pytest.approx(4e-4)
 
 
 def test_ramp_crossing_fails_without_crossing_or_with_swapped_sign():
@@ -203,6 +210,8 @@ def test_ramp_crossing_fails_without_crossing_or_with_swapped_sign():
         ramp_crossing(inputs, [0] * 11)
     with pytest.raises(MeasureError):
         ramp_crossing(inputs, [1] * 5 + [0] * 6)
+    with pytest.raises(MeasureError):
+        ramp_crossing(inputs, [0, 1] * 5 + [0])
     with pytest.raises(MeasureError):
         ramp_crossing(inputs, [0] * 10)
 
