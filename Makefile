@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STIMULUS = benches/stimulus/prbs7_1g25.inc benches/stimulus/prbs7_2g.inc
 
-.PHONY: all stimulus test signoff check slice sizing clean
+.PHONY: all setup stimulus test signoff check slice sizing clean
 
 all: stimulus
 
@@ -15,6 +15,9 @@ benches/stimulus/prbs7_1g25.inc build/stimulus/prbs7_1g25.inc: hopslice/prbs.py
 
 benches/stimulus/prbs7_2g.inc build/stimulus/prbs7_2g.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 2e9 --start 2.5e-9 --output $@
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # TESTS AND SIGN-OFF
 test:

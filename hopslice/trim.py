@@ -13,7 +13,7 @@ from .waves import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
 RAMP_STEP = 0.05e-3
-RAMP_POINTS = 11
+RAMP_POINTS = 21
 BIT_TIME = 0.8e-9
 RAMP_START = 1.6e-9
 DECISION_END = 1.15e-9

@@ -24,8 +24,8 @@ def plot_contours(design, path):
                      colors=colour, linewidths=1.5)
         axes.plot([], [], color=colour, label=f"{label} bound")
     axes.plot(design.width1, design.width2, "k*", markersize=9, label="chosen")
-    axes.set_xlabel(f"W1 (um), L = {pa.LENGTH} um, {pa.FIRST_TAIL / 2 * 1e3:.2f} mA")
-    axes.set_ylabel(f"W2 (um), L = {pa.LENGTH} um, {pa.SECOND_TAIL / 2 * 1e3:.2f} mA")
+    axes.set_xlabel(f"W1 (um), L = {pa.FIRST_LENGTH} um, {pa.FIRST_TAIL / 2 * 1e3:.2f} mA")
+    axes.set_ylabel(f"W2 (um), L = {pa.SECOND_LENGTH} um, {pa.SECOND_TAIL / 2 * 1e3:.2f} mA")
     axes.set_title("A wn^2 at tt (1e21 rad^2/s^2), allowed region up and right of the bounds",
                    fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
@@ -41,12 +41,15 @@ def main():
     print("SIZES")
     units = lambda current: int(round(current / pa.UNIT_CURRENT))
     rows = [
-        ("M1 pair, each", design.width1, finger_count(design.width1), pa.FIRST_TAIL / 2),
-        ("M2 pair, each", design.width2, finger_count(design.width2), pa.SECOND_TAIL / 2),
-        ("Mf pair, each", design.width_f, finger_count(design.width_f, 1.0), pa.FEEDBACK_TAIL / 2),
+        ("M1 pair, each", design.width1, pa.FIRST_LENGTH, finger_count(design.width1),
+         pa.FIRST_TAIL / 2),
+        ("M2 pair, each", design.width2, pa.SECOND_LENGTH, finger_count(design.width2),
+         pa.SECOND_TAIL / 2),
+        ("Mf pair, each", design.width_f, pa.FEEDBACK_LENGTH, finger_count(design.width_f, 1.0),
+         pa.FEEDBACK_TAIL / 2),
     ]
-    for name, width, fingers, current in rows:
-        print(f"  {name:16s} w={width:g}u l={pa.LENGTH}u ng={fingers}  {current * 1e3:.3f} mA")
+    for name, width, length, fingers, current in rows:
+        print(f"  {name:16s} w={width:g}u l={length}u ng={fingers}  {current * 1e3:.3f} mA")
     for name, tail in (("first", pa.FIRST_TAIL), ("second", pa.SECOND_TAIL),
                        ("feedback", pa.FEEDBACK_TAIL)):
         print(f"  {name:8s} tail    w={2 * units(tail)}u l=1u ({units(tail)} units, "

@@ -23,7 +23,7 @@ CORNERS = {
 }
 
 # BIAS GRID
-LENGTHS = (0.3, 0.4, 0.5)
+LENGTHS = (0.13, 0.2, 0.3, 0.4, 0.5)
 GATE_SOURCE = np.round(np.arange(0.25, 0.851, 0.05), 3)
 WIDTH = 10.0   # um, four fingers of 2.5 um
 FINGERS = 4

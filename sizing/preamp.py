@@ -19,26 +19,55 @@ CORNERS = {
 
 # BIAS
 UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=2u l=1u on VBN
-FIRST_TAIL = 120 * UNIT_CURRENT
+FIRST_TAIL = 160 * UNIT_CURRENT
 SECOND_TAIL = 30 * UNIT_CURRENT
-FEEDBACK_TAIL = 2 * UNIT_CURRENT
-LENGTH = 0.3                     # M1, M2 and Mf, highest fT in the allowed range
+FEEDBACK_TAIL = 6 * UNIT_CURRENT
+DAC_CURRENT = 63 * 2e-6 / 2      # each X node at mid-scale, drawn from R1 too
+
+# Unit current against its tt value, from operating points of hs_bias with the preamplifier.
+# The X and Y levels are set with these, so they must be measured again when hs_bias changes.
+UNIT_SCALE = {
+    "tt": 0.98,
+    "slow_cold": 0.88,
+    "slow_hot": 0.92,
+    "fast_cold": 1.05,
+    "fast_hot": 1.06,
+}
+
+# LENGTHS
+# M2 and Mf run below the 0.3 um of M1 because their gates load X and Y. Their higher
+# threshold is paid for in the X level and checked at slow_cold.
+FIRST_LENGTH = 0.3
+SECOND_LENGTH = 0.2
+FEEDBACK_LENGTH = 0.2
 
 # LOADS
-C_X_WIRE = 8e-15                 # DAC switch drains and wiring
+C_X_WIRE = 8e-15 + 3e-15         # DAC switch drains and wiring
 C_Y_LOAD = 6e-15 + 5e-15         # StrongARM pair and wiring
-SERIES_GATE = 100.0
 SOURCE = 50.0
+SERIES_GATE = 100.0              # ohm at slow_cold, for the noise bound
+C_GP_WIRE = 4e-15
+
+# SERIES GATE AT EACH CORNER
+# (on resistance in ohm, capacitance on each side in F) from ac runs of hs_tgate. The gate's
+# own capacitance sits in the input pole with M1, so it is kept apart from the resistance.
+GATE = {
+    "tt": (48.0, 38e-15),
+    "slow_cold": (98.0, 35e-15),
+    "slow_hot": (88.0, 34e-15),
+    "fast_cold": (29.0, 42e-15),
+    "fast_hot": (32.0, 40e-15),
+}
 RESISTOR_WIDTH = 2.0             # um, R1 bar too short at 1 um
 
 # HEADROOM AT SLOW_COLD
 INPUT_COMMON_MODE = 0.78
-X_LEVEL = 0.73
+X_LEVEL = 0.76
 Y_LEVEL = 0.80
-TAIL_DRAIN_MIN = 0.15
+TAIL_DRAIN_MIN = 0.20            # 1 um tails have 0.15 V of Vdsat at slow_cold, plus 50 mV
 
 # TARGETS
-GAIN_TT_DB = 15.5
+GAIN_TT_DB = 15.2
 GAIN_CORNER_DB = 12.0
 GAIN_MARGIN_DB = 0.3
 BANDWIDTH_TT = 4.5e9
@@ -76,8 +105,11 @@ def parallel(first, second):
 
 
 def finger_count(width, finger=2.5):
-    count = max(2, int(round(width / finger)))
-    return count + (count % 2)
+    """Even finger count nearest to the given finger width, on the 10 nm grid."""
+    counts = range(2, 2 * int(width / 0.3) + 2, 2)
+    fits = [count for count in counts if width / count >= 0.3
+            and abs(width / count * 100 - round(width / count * 100)) < 1e-6]
+    return min(fits, key=lambda count: abs(math.log(width / count / finger)))
 
 
 @dataclass
@@ -99,8 +131,14 @@ class Preamp:
         self.table = table or DeviceTable()
         self.mismatch = mismatch or MismatchTable()
 
-    def device(self, corner, width, current):
-        return self.table.figures(CORNERS[corner][0], LENGTH, width, current)
+    def device(self, corner, width, current, length=FIRST_LENGTH):
+        return self.table.figures(CORNERS[corner][0], length, width, current * UNIT_SCALE[corner])
+
+    def second(self, corner, width):
+        return self.device(corner, width, SECOND_TAIL / 2, SECOND_LENGTH)
+
+    def feedback(self, corner, width):
+        return self.device(corner, width, FEEDBACK_TAIL / 2, FEEDBACK_LENGTH)
 
     def resistors(self, corner, r1_length, r2_length):
         _, sheet, _, temperature = CORNERS[corner]
@@ -110,15 +148,16 @@ class Preamp:
     def headroom_lengths(self):
         """R1 at its largest and R2 from the X and Y levels at slow_cold."""
         _, sheet, supply, temperature = CORNERS["slow_cold"]
-        r1 = (supply - X_LEVEL) / ((FIRST_TAIL + FEEDBACK_TAIL) / 2)
-        r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2)
+        scale = UNIT_SCALE["slow_cold"]
+        r1 = (supply - X_LEVEL) / (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale)
+        r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2 * scale)
         return (rppd_length(r1, RESISTOR_WIDTH, sheet, temperature),
                 rppd_length(r2, RESISTOR_WIDTH, sheet, temperature))
 
     def node_capacitances(self, corner, width1, width2, width_f, r1_length, r2_length):
         m1 = self.device(corner, width1, FIRST_TAIL / 2)
-        m2 = self.device(corner, width2, SECOND_TAIL / 2)
-        mf = self.device(corner, width_f, FEEDBACK_TAIL / 2)
+        m2 = self.second(corner, width2)
+        mf = self.feedback(corner, width_f)
         c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH)
               + C_X_WIRE)
         cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH)
@@ -128,13 +167,13 @@ class Preamp:
     # FORWARD STAGES
 
     def search_forward(self, width_f, r1_length, r2_length):
-        m_f = self.device("tt", width_f, FEEDBACK_TAIL / 2)
+        m_f = self.feedback("tt", width_f)
         c1_fixed = m_f["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH) + C_X_WIRE
         cl_fixed = m_f["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH) + C_Y_LOAD
         grid = gain_bandwidth_grid(
             WIDTHS_FIRST, WIDTHS_SECOND,
             lambda w: self.device("tt", w, FIRST_TAIL / 2),
-            lambda w: self.device("tt", w, SECOND_TAIL / 2),
+            lambda w: self.second("tt", w),
             c1_fixed, cl_fixed)
 
         r1_tt, r2_tt = self.resistors("tt", r1_length, r2_length)
@@ -145,26 +184,26 @@ class Preamp:
 
         def noise(width1, width2):
             gm1 = self.device("tt", width1, FIRST_TAIL / 2)["gm"]
-            gm2 = self.device("tt", width2, SECOND_TAIL / 2)["gm"]
+            gm2 = self.second("tt", width2)["gm"]
             density = 2 * (four_kt * 2 / gm1 + four_kt / gm2 + four_kt * SERIES_GATE)
             return math.sqrt(density * bandwidth) <= NOISE_MAX
 
         def offset(width1, width2):
             gm1 = self.device("tt", width1, FIRST_TAIL / 2)["gm"]
-            first = self.mismatch.sigma_pair(LENGTH, width1)
-            second = self.mismatch.sigma_pair(LENGTH, width2) / (gm1 * r1_tt)
+            first = self.mismatch.sigma_pair(FIRST_LENGTH, width1)
+            second = self.mismatch.sigma_pair(SECOND_LENGTH, width2) / (gm1 * r1_tt)
             return first <= OFFSET_FIRST_MAX and second <= OFFSET_SECOND_MAX
 
         # The open-loop gain at fast_hot must clear the corner gain with a little loop gain
-        # left over, and M1 and M2 must leave their tails 0.15 V at slow_cold.
+        # left over, and M1 and M2 must leave their tails the drain voltage at slow_cold.
         def gain_and_headroom(width1, width2):
             m1 = self.device("fast_hot", width1, FIRST_TAIL / 2)
-            m2 = self.device("fast_hot", width2, SECOND_TAIL / 2)
+            m2 = self.second("fast_hot", width2)
             r1 = parallel(r1_fast, 1 / m1["gds"])
             r2 = parallel(r2_fast, 1 / m2["gds"])
             open_loop = 20 * math.log10(m1["gm"] * r1 * m2["gm"] * r2)
             vgs1 = self.device("slow_cold", width1, FIRST_TAIL / 2)["vgs"]
-            vgs2 = self.device("slow_cold", width2, SECOND_TAIL / 2)["vgs"]
+            vgs2 = self.second("slow_cold", width2)["vgs"]
             return (open_loop >= GAIN_CORNER_DB + 1.0
                     and INPUT_COMMON_MODE - vgs1 >= TAIL_DRAIN_MIN
                     and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN)
@@ -183,12 +222,25 @@ class Preamp:
         low, high = 1.0, FEEDBACK_TAIL / 2 / 2.5e-6
         for _ in range(40):
             middle = math.sqrt(low * high)
-            if self.device("tt", middle, FEEDBACK_TAIL / 2)["gm"] < gmf:
+            if self.feedback("tt", middle)["gm"] < gmf:
                 low = middle
             else:
                 high = middle
         width = round(high * 2) / 2
-        return max(width, 1.0)
+        return max(width, self.feedback_floor())
+
+    def feedback_floor(self):
+        """Narrowest Mf on the 0.5 um grid whose source clears its tail at slow_cold.
+
+        Mf fingers are narrower than the 2.5 um of the table and need about 7 mV more Vgs in
+        the circuit, so 10 mV is added to the tail drain here.
+        """
+        width = 1.0
+        for _ in range(40):
+            if Y_LEVEL - self.feedback("slow_cold", width)["vgs"] >= TAIL_DRAIN_MIN + 0.01:
+                return width
+            width += 0.5
+        raise ValueError("no Mf width leaves its tail the drain voltage at slow_cold")
 
     def size_feedback(self, width1, width2, width_f, r1_max_length, r2_length, gain_db):
         """R1 and gmf from K, the damping and the closed-loop input resistance at tt.
@@ -237,14 +289,18 @@ class Preamp:
         gain = ch.dc_gain(gm1, gm2, k)
         x_gain = gm1 * r1 / (1 + ch.loop_gain(r1, r2, gmf, gm2))
         input_capacitance = m1["cgs"] + m1["cgd"] * (1 + x_gain)
-        input_pole = 1 / ((SOURCE + SERIES_GATE) * input_capacitance)
+        gate_resistance, gate_capacitance = GATE[corner]
+        preamp_side = input_capacitance + gate_capacitance + C_GP_WIRE
+        input_pole = 1 / (SOURCE * (preamp_side + gate_capacitance)
+                          + gate_resistance * preamp_side)
         frequencies = np.logspace(8, 11.5, 700)
         two_node = ch.nodal_response(frequencies, r1, r2, gmf, gm1, gm2, c1, cl, cgd2)
         with_input = two_node / (1 + 2j * math.pi * frequencies / input_pole)
         omega_n, xi = ch.nodal_poles(r1, r2, gmf, gm2, c1, cl, cgd2)
         supply = CORNERS[corner][2]
-        x_level = supply - r1_bar * (FIRST_TAIL + FEEDBACK_TAIL) / 2
-        y_level = supply - r2_bar * SECOND_TAIL / 2
+        x_level = (supply - r1_bar * ((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT)
+                   * UNIT_SCALE[corner])
+        y_level = supply - r2_bar * SECOND_TAIL / 2 * UNIT_SCALE[corner]
         return {
             "gain_db": 20 * math.log10(gain),
             "open_loop_db": 20 * math.log10(gm1 * gm2 * r1 * r2),
@@ -271,8 +327,8 @@ class Preamp:
 
     def offsets(self, design):
         result = self.evaluate("tt", design)
-        first = self.mismatch.sigma_pair(LENGTH, design.width1)
-        second = self.mismatch.sigma_pair(LENGTH, design.width2) / (result["gm1"] * result["r1"])
+        first = self.mismatch.sigma_pair(FIRST_LENGTH, design.width1)
+        second = self.mismatch.sigma_pair(SECOND_LENGTH, design.width2) / (result["gm1"] * result["r1"])
         return first, second
 
     # FLOW

@@ -1,7 +1,7 @@
 import pytest
 
 from sizing.devices import DATA, DeviceDataError, DeviceTable, MismatchTable
-from sizing.preamp import CORNERS, GAIN_CORNER_DB, Preamp
+from sizing.preamp import CORNERS, GAIN_CORNER_DB, TAIL_DRAIN_MIN, Preamp, finger_count
 
 
 def test_tables_name_their_generator():
@@ -61,3 +61,18 @@ def test_sizing_meets_the_corner_gain():
     gains = {corner: amplifier.evaluate(corner, design)["gain_db"] for corner in CORNERS}
     print(gains)
     assert min(gains.values()) >= GAIN_CORNER_DB
+
+
+def test_sizing_leaves_every_tail_its_drain_at_slow_cold():
+    amplifier = Preamp()
+    slow = amplifier.evaluate("slow_cold", amplifier.size())
+    for source in ("m1_source", "m2_source", "mf_source"):
+        assert slow[source] >= TAIL_DRAIN_MIN
+
+
+@pytest.mark.parametrize("width, finger", [(55.0, 2.5), (21.0, 2.5), (3.5, 1.0), (1.5, 1.0)])
+def test_fingers_sit_on_the_10nm_grid(width, finger):
+    count = finger_count(width, finger)
+    assert count % 2 == 0
+    assert width / count >= 0.3
+    assert width / count * 100 == pytest.approx(round(width / count * 100), abs=1e-6)
