@@ -52,6 +52,22 @@ let headroom = @n.xdut.xpre.xtf.nsg13_lv_nmos[vds] - @n.xdut.xpre.xtf.nsg13_lv_n
 if headroom < margin
   let margin = headroom
 end
+let headroom = abs(@n.xdut.xpre.xbxp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbxp.nsg13_lv_pmos[vdss])
+if headroom < margin
+  let margin = headroom
+end
+let headroom = abs(@n.xdut.xpre.xbxn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbxn.nsg13_lv_pmos[vdss])
+if headroom < margin
+  let margin = headroom
+end
+let headroom = abs(@n.xdut.xpre.xbyp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbyp.nsg13_lv_pmos[vdss])
+if headroom < margin
+  let margin = headroom
+end
+let headroom = abs(@n.xdut.xpre.xbyn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbyn.nsg13_lv_pmos[vdss])
+if headroom < margin
+  let margin = headroom
+end
 let headroom_mv = margin * 1e3
 print headroom_mv
 set headroom_value = "$&headroom_mv"

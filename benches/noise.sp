@@ -12,7 +12,8 @@ vdatan datan_open 0 dc {vcm} ac 0.5 180
 * LATCH AT ITS EVALUATION BIAS
 * A copy of hs_latch, clocked once, gives the input pair's gm over the integration time.
 vlatch_cm latch_cm 0 0.9
-vpulse_ck pulse_ck 0 PULSE(0 {vdd} 100p 50p 50p 400p 1n)
+vpulse_ck pulse_open 0 PULSE(0 {vdd} 100p 50p 50p 400p 1n)
+rpulse_ck pulse_open pulse_ck 50
 xlatch_time vdd 0 pulse_ck latch_cm latch_cm time_sn time_rn hs_latch
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg
@@ -39,9 +40,9 @@ let drain_threshold = v(vdd) - 0.45
 set kelvin_value = "$&kelvin"
 set half_value = "$&half_supply"
 set drain_value = "$&drain_threshold"
-save v(xlatch_time.ck_tail) v(xlatch_time.drain_p) @n.xlatch_time.xinp.nsg13_lv_nmos[gm]
+save v(pulse_ck) v(xlatch_time.drain_p) @n.xlatch_time.xinp.nsg13_lv_nmos[gm]
 tran 1p 400p
-meas tran clock_start when v(xlatch_time.ck_tail)=$half_value rise=1
+meas tran clock_start when v(pulse_ck)=$half_value rise=1
 meas tran integrated when v(xlatch_time.drain_p)=$drain_value fall=1
 meas tran pair_gm avg @n.xlatch_time.xinp.nsg13_lv_nmos[gm] from=$&clock_start to=$&integrated
 set gm_value = "$&pair_gm"

@@ -49,7 +49,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
    * - DR-5
      - gm*R falls to about 0.6 of its tt value at fast_hot, so 14 dB at tt left 11.4 dB.
      - blocks gain
-     - 15.5 dB at tt, L of 0.3 to 0.5 um in M1, M2 and Mf, the sizing reports all five corners.
+     - 15.5 dB at tt, L of 0.3 to 0.5 um in M1, M2 and Mf, the sizing reports all five corners. The
+       second sizing moved M2 and Mf to L = 0.2 um for bandwidth, with X raised to 0.76 V so that every
+       tail keeps 50 mV over its Vdsat at slow_cold, and aims at 15.2 dB at tt.
      - Covered: ac bench at every corner with its headroom margin; the sizing prints the corner gains.
    * - DR-6
      - Table 7.1's topology-3 damping carries CL where the node equations give C1, and CL missed the M2

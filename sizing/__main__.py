@@ -54,6 +54,10 @@ def main():
                        ("feedback", pa.FEEDBACK_TAIL)):
         print(f"  {name:8s} tail    w={2 * units(tail)}u l=1u ({units(tail)} units, "
               f"{tail * 1e3:.2f} mA)")
+    for name, current in (("X bleeder", pa.FIRST_BLEED), ("Y bleeder", pa.SECOND_BLEED)):
+        width = pa.bleeder_width(current)
+        print(f"  {name:16s} w={width:g}u l={pa.BLEED_LENGTH}u ng={finger_count(width)}  "
+              f"{current * 1e3:.3f} mA")
     r1, r2 = amplifier.resistors("tt", design.r1_length, design.r2_length)
     print(f"  R1 rppd w={pa.RESISTOR_WIDTH}u l={design.r1_length}u ({r1:.0f} ohm at tt)")
     print(f"  R2 rppd w={pa.RESISTOR_WIDTH}u l={design.r2_length}u ({r2:.0f} ohm at tt)")

@@ -19,10 +19,21 @@ CORNERS = {
 
 # BIAS
 UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=2u l=1u on VBN
-FIRST_TAIL = 160 * UNIT_CURRENT
-SECOND_TAIL = 30 * UNIT_CURRENT
-FEEDBACK_TAIL = 6 * UNIT_CURRENT
+FIRST_TAIL = 140 * UNIT_CURRENT
+SECOND_TAIL = 60 * UNIT_CURRENT
+FEEDBACK_TAIL = 16 * UNIT_CURRENT
 DAC_CURRENT = 63 * 2e-6 / 2      # each X node at mid-scale, drawn from R1 too
+
+# BLEEDERS
+# PMOS sources on VBP carry part of the pair current past R1 and R2, so the resistors
+# can be larger for the same drop. Figures per bleeder at tt, from ngspice operating points.
+FIRST_BLEED = 0.5e-3
+SECOND_BLEED = 0.2e-3
+BLEED_DENSITY = 6.7e-6           # A/um, set by the VBP diode in hs_bias
+BLEED_LENGTH = 0.2
+BLEED_DRAIN_CAPACITANCE = 0.62e-15   # F/um, junctions and overlap at the drain
+BLEED_CONDUCTANCE = 0.6          # gds over drain current, 1/V, at 0.3 V source-drain
+BLEED_GM_OVER_ID = 6.5
 
 # Unit current against its tt value, from operating points of hs_bias with the preamplifier.
 # The X and Y levels are set with these, so they must be measured again when hs_bias changes.
@@ -32,6 +43,16 @@ UNIT_SCALE = {
     "slow_hot": 0.92,
     "fast_cold": 1.05,
     "fast_hot": 1.06,
+}
+
+# Bleed current against its nominal value, measured with the preamplifier in place. It
+# falls below the unit current because the bleeders sit at 0.3 V while the VBP diode does not.
+BLEED_SCALE = {
+    "tt": 0.96,
+    "slow_cold": 0.85,
+    "slow_hot": 0.91,
+    "fast_cold": 1.01,
+    "fast_hot": 1.04,
 }
 
 # LENGTHS
@@ -62,16 +83,17 @@ RESISTOR_WIDTH = 2.0             # um, R1 bar too short at 1 um
 
 # HEADROOM AT SLOW_COLD
 INPUT_COMMON_MODE = 0.78
-X_LEVEL = 0.76
-Y_LEVEL = 0.80
+X_LEVEL = 0.80
+Y_LEVEL = 0.79
 TAIL_DRAIN_MIN = 0.20            # 1 um tails have 0.15 V of Vdsat at slow_cold, plus 50 mV
 
 # TARGETS
-GAIN_TT_DB = 15.2
 GAIN_CORNER_DB = 12.0
 GAIN_MARGIN_DB = 0.3
+FEEDBACK_WIDTHS = np.arange(4.0, 20.1, 1.0)
 BANDWIDTH_TT = 4.5e9
 BANDWIDTH_CORNER = 3.6e9
+INPUT_POLE_MIN = 5.0e9           # at slow_cold, behind the source and the series gate
 XI_TARGET = 1.0 / math.sqrt(2.0)
 NOISE_MAX = 0.45e-3
 OFFSET_FIRST_MAX = 2.0e-3
@@ -98,6 +120,18 @@ def rppd_capacitance(length, width):
     area = (length + 0.86) * width
     perimeter = 2.0 * (length + 0.86 + width)
     return 0.5 * (0.09e-15 * area + 0.025e-15 * perimeter)
+
+
+def bleeder_width(current):
+    return round(current / BLEED_DENSITY / 2.5) * 2.5
+
+
+def bleeder_capacitance(current):
+    return BLEED_DRAIN_CAPACITANCE * bleeder_width(current)
+
+
+def bleeder_conductance(corner, current):
+    return BLEED_CONDUCTANCE * current * BLEED_SCALE[corner]
 
 
 def parallel(first, second):
@@ -149,8 +183,10 @@ class Preamp:
         """R1 at its largest and R2 from the X and Y levels at slow_cold."""
         _, sheet, supply, temperature = CORNERS["slow_cold"]
         scale = UNIT_SCALE["slow_cold"]
-        r1 = (supply - X_LEVEL) / (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale)
-        r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2 * scale)
+        bleed = BLEED_SCALE["slow_cold"]
+        r1 = (supply - X_LEVEL) / (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale
+                                   - FIRST_BLEED * bleed)
+        r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2 * scale - SECOND_BLEED * bleed)
         return (rppd_length(r1, RESISTOR_WIDTH, sheet, temperature),
                 rppd_length(r2, RESISTOR_WIDTH, sheet, temperature))
 
@@ -159,17 +195,19 @@ class Preamp:
         m2 = self.second(corner, width2)
         mf = self.feedback(corner, width_f)
         c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH)
-              + C_X_WIRE)
+              + C_X_WIRE + bleeder_capacitance(FIRST_BLEED))
         cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH)
-              + C_Y_LOAD)
+              + C_Y_LOAD + bleeder_capacitance(SECOND_BLEED))
         return m1, m2, mf, c1, cl
 
     # FORWARD STAGES
 
     def search_forward(self, width_f, r1_length, r2_length):
         m_f = self.feedback("tt", width_f)
-        c1_fixed = m_f["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH) + C_X_WIRE
-        cl_fixed = m_f["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH) + C_Y_LOAD
+        c1_fixed = (m_f["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH) + C_X_WIRE
+                    + bleeder_capacitance(FIRST_BLEED))
+        cl_fixed = (m_f["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH) + C_Y_LOAD
+                    + bleeder_capacitance(SECOND_BLEED))
         grid = gain_bandwidth_grid(
             WIDTHS_FIRST, WIDTHS_SECOND,
             lambda w: self.device("tt", w, FIRST_TAIL / 2),
@@ -199,35 +237,33 @@ class Preamp:
         def gain_and_headroom(width1, width2):
             m1 = self.device("fast_hot", width1, FIRST_TAIL / 2)
             m2 = self.second("fast_hot", width2)
-            r1 = parallel(r1_fast, 1 / m1["gds"])
-            r2 = parallel(r2_fast, 1 / m2["gds"])
+            r1 = parallel(r1_fast, 1 / (m1["gds"] + bleeder_conductance("fast_hot", FIRST_BLEED)))
+            r2 = parallel(r2_fast, 1 / (m2["gds"] + bleeder_conductance("fast_hot", SECOND_BLEED)))
             open_loop = 20 * math.log10(m1["gm"] * r1 * m2["gm"] * r2)
             vgs1 = self.device("slow_cold", width1, FIRST_TAIL / 2)["vgs"]
             vgs2 = self.second("slow_cold", width2)["vgs"]
+            # M2 gets the 10 mV allowance of Mf (see feedback_floor) for its fingers.
             return (open_loop >= GAIN_CORNER_DB + 1.0
                     and INPUT_COMMON_MODE - vgs1 >= TAIL_DRAIN_MIN
-                    and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN)
+                    and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN + 0.01)
+
+        # The loop holds X near an X gain of 1, so the Miller part of M1 is taken as one Cgd.
+        def input_pole(width1, width2):
+            m1 = self.device("slow_cold", width1, FIRST_TAIL / 2)
+            gate_resistance, gate_capacitance = GATE["slow_cold"]
+            preamp_side = m1["cgs"] + 2 * m1["cgd"] + gate_capacitance + C_GP_WIRE
+            time_constant = (SOURCE * (preamp_side + gate_capacitance)
+                             + gate_resistance * preamp_side)
+            return 1 / (2 * math.pi * time_constant) >= INPUT_POLE_MIN
 
         mask_noise = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, noise)
         mask_offset = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, offset)
-        mask_gain = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, gain_and_headroom)
+        mask_gain = bound_mask(WIDTHS_FIRST, WIDTHS_SECOND, gain_and_headroom, input_pole)
         width1, width2, _ = best_point(WIDTHS_FIRST, WIDTHS_SECOND, grid,
                                        mask_noise & mask_offset & mask_gain)
         return width1, width2, grid, mask_noise, mask_offset, mask_gain
 
     # FEEDBACK
-
-    def feedback_width(self, gmf):
-        """Mf width that gives gmf at its tail current, by bisection on the table."""
-        low, high = 1.0, FEEDBACK_TAIL / 2 / 2.5e-6
-        for _ in range(40):
-            middle = math.sqrt(low * high)
-            if self.feedback("tt", middle)["gm"] < gmf:
-                low = middle
-            else:
-                high = middle
-        width = round(high * 2) / 2
-        return max(width, self.feedback_floor())
 
     def feedback_floor(self):
         """Narrowest Mf on the 0.5 um grid whose source clears its tail at slow_cold.
@@ -242,39 +278,6 @@ class Preamp:
             width += 0.5
         raise ValueError("no Mf width leaves its tail the drain voltage at slow_cold")
 
-    def size_feedback(self, width1, width2, width_f, r1_max_length, r2_length, gain_db):
-        """R1 and gmf from K, the damping and the closed-loop input resistance at tt.
-
-        R2 is fixed by the Y level, which sets the input resistance K/R2. When the
-        damping asks for more R1 than the X level allows, R1 is held at its limit
-        and the damping is left higher than the target.
-        """
-        gain = 10 ** (gain_db / 20)
-        r1_bar_max, r2_bar = self.resistors("tt", r1_max_length, r2_length)
-        r1_length = r1_max_length
-        for _ in range(4):
-            m1, m2, mf, c1, cl = self.node_capacitances("tt", width1, width2, width_f,
-                                                        r1_length, r2_length)
-            r_out1 = 1 / (m1["gds"] + mf["gds"])
-            r2 = parallel(r2_bar, 1 / m2["gds"])
-            r1_max = parallel(r1_bar_max, r_out1)
-            k = gain / (m1["gm"] * m2["gm"])
-            try:
-                r1, _, gmf = ch.feedback_elements(m1["gm"], m2["gm"], c1, cl, m2["cgd"], gain,
-                                                  XI_TARGET, k / r2)
-            except ValueError:
-                r1 = r1_max
-            if r1 > r1_max:
-                r1 = r1_max
-            gmf = (r1 * r2 / k - 1) / (m2["gm"] * r1 * r2)
-            if gmf <= 0:
-                raise ValueError(f"{gain_db:.2f} dB is above the open-loop gain at tt")
-            _, sheet, _, temperature = CORNERS["tt"]
-            r1_bar = 1 / (1 / r1 - 1 / r_out1)
-            r1_length = rppd_length(r1_bar, RESISTOR_WIDTH, sheet, temperature)
-            width_f = self.feedback_width(gmf)
-        return width_f, r1_length
-
     # CORNERS
 
     def evaluate(self, corner, design):
@@ -282,8 +285,8 @@ class Preamp:
                                                     design.width_f, design.r1_length,
                                                     design.r2_length)
         r1_bar, r2_bar = self.resistors(corner, design.r1_length, design.r2_length)
-        r1 = parallel(r1_bar, 1 / (m1["gds"] + mf["gds"]))
-        r2 = parallel(r2_bar, 1 / m2["gds"])
+        r1 = parallel(r1_bar, 1 / (m1["gds"] + mf["gds"] + bleeder_conductance(corner, FIRST_BLEED)))
+        r2 = parallel(r2_bar, 1 / (m2["gds"] + bleeder_conductance(corner, SECOND_BLEED)))
         gm1, gm2, gmf, cgd2 = m1["gm"], m2["gm"], mf["gm"], m2["cgd"]
         k = ch.k_topology3(r1, r2, gmf, gm2)
         gain = ch.dc_gain(gm1, gm2, k)
@@ -298,9 +301,10 @@ class Preamp:
         with_input = two_node / (1 + 2j * math.pi * frequencies / input_pole)
         omega_n, xi = ch.nodal_poles(r1, r2, gmf, gm2, c1, cl, cgd2)
         supply = CORNERS[corner][2]
-        x_level = (supply - r1_bar * ((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT)
-                   * UNIT_SCALE[corner])
-        y_level = supply - r2_bar * SECOND_TAIL / 2 * UNIT_SCALE[corner]
+        scale, bleed = UNIT_SCALE[corner], BLEED_SCALE[corner]
+        x_level = supply - r1_bar * (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale
+                                     - FIRST_BLEED * bleed)
+        y_level = supply - r2_bar * (SECOND_TAIL / 2 * scale - SECOND_BLEED * bleed)
         return {
             "gain_db": 20 * math.log10(gain),
             "open_loop_db": 20 * math.log10(gm1 * gm2 * r1 * r2),
@@ -322,6 +326,13 @@ class Preamp:
         result = self.evaluate("tt", design)
         density = ch.input_noise_density(result["gm1"], result["gm2"], result["gmf"],
                                          result["r1"], result["r2"], series=SERIES_GATE)
+
+        # bleeder drain noise, at X and at Y
+        four_kt = 4 * ch.BOLTZMANN * 300.15
+        gm_x = BLEED_GM_OVER_ID * FIRST_BLEED * BLEED_SCALE["tt"]
+        gm_y = BLEED_GM_OVER_ID * SECOND_BLEED * BLEED_SCALE["tt"]
+        density += 2 * four_kt * (gm_x / result["gm1"] ** 2
+                                  + gm_y / (result["gm1"] * result["r1"] * result["gm2"]) ** 2)
         omega_n = 2 * math.pi * result["fn"]
         return math.sqrt(density * ch.noise_bandwidth(omega_n, result["xi"]))
 
@@ -334,19 +345,27 @@ class Preamp:
     # FLOW
 
     def size(self):
-        r1_max_length, r2_length = self.headroom_lengths()
-        width_f = 2.0
-        width1, width2, grid, mask_noise, mask_offset, mask_gain = self.search_forward(
-            width_f, r1_max_length, r2_length)
+        """Forward widths from the search, then the widest Mf that keeps the corner gain.
 
-        gain_db = GAIN_TT_DB
-        for _ in range(40):
-            width_f, r1_length = self.size_feedback(width1, width2, width_f, r1_max_length,
-                                                    r2_length, gain_db)
-            design = Design(width1, width2, width_f, r1_length, r2_length, gain_db, grid,
-                            mask_noise, mask_offset, mask_gain)
-            gains = [self.evaluate(corner, design)["gain_db"] for corner in CORNERS]
-            if min(gains) >= GAIN_CORNER_DB + GAIN_MARGIN_DB and gains[0] >= GAIN_TT_DB:
-                return design
-            gain_db += 0.25
-        raise ValueError("no gain target meets the corner gain")
+        R1 and R2 are fixed by the X and Y levels. The loop gain then sets the damping, and
+        with the bleeders it is high enough that the closed-loop gain follows gm1 over gmf.
+        """
+        r1_length, r2_length = self.headroom_lengths()
+        floor = self.feedback_floor()
+        width1, width2, grid, mask_noise, mask_offset, mask_gain = self.search_forward(
+            floor, r1_length, r2_length)
+
+        design = None
+        for width_f in FEEDBACK_WIDTHS:
+            if width_f < floor:
+                continue
+            trial = Design(width1, width2, float(width_f), r1_length, r2_length, 0.0, grid,
+                           mask_noise, mask_offset, mask_gain)
+            gains = [self.evaluate(corner, trial)["gain_db"] for corner in CORNERS]
+            if min(gains) < GAIN_CORNER_DB + GAIN_MARGIN_DB:
+                break
+            trial.gain_target_db = gains[0]
+            design = trial
+        if design is None:
+            raise ValueError("no Mf width meets the corner gain")
+        return design

@@ -1,13 +1,13 @@
 .subckt hopslice VDD VSS INP INN CK IREF TRIM_EN D0 D1 D2 D3 D4 D5 DOUT DOUTB
 
 * BIAS
-xbias VDD VSS IREF VBN VCM hs_bias
+xbias VDD VSS IREF VBN VBP VCM hs_bias
 
 * INPUT AND TRIM GATES
 xgate VDD VSS INP INN TRIM_EN VCM GP GN hs_tgate
 
 * PREAMPLIFIER, FEEDBACK CLOSED HERE
-xpre VDD VSS GP GN VBN XP XN YP YN YP YN hs_preamp
+xpre VDD VSS GP GN VBN VBP XP XN YP YN YP YN hs_preamp
 
 * OFFSET DAC, HALF STEP IN TRIM MODE
 xdac VDD VSS VBN XP XN D0 D1 D2 D3 D4 D5 TRIM_EN hs_dac

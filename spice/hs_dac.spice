@@ -1,5 +1,5 @@
 .subckt hs_dac VDD VSS VBN XP XN D0 D1 D2 D3 D4 D5 HALF
-.param wunit=1.2u lunit=4.35u $ unit size, Iu is retuned with lunit alone
+.param wunit=1.8u lunit=4.35u $ 3 uA a unit, retuned by wunit for the reach
 
 * SWITCH DRIVERS
 XIN0 steer_n0 D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u

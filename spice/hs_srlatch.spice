@@ -2,9 +2,10 @@
 
 * INPUT INVERTERS
 * The wide PMOS puts the trip point just under the common-mode dip of SN and RN, so the set and reset paths start before the StrongARM has fully regenerated.
-Xset_inv_n set SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* The NMOS must not be made weaker. A slow fall of set or reset after the precharge couples back into SN or RN and leaves a residue that follows the last decision.
+Xset_inv_n set SN VSS VSS sg13_lv_nmos w=1u l=0.13u
 Xset_inv_p set SN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
-Xreset_inv_n reset RN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xreset_inv_n reset RN VSS VSS sg13_lv_nmos w=1u l=0.13u
 Xreset_inv_p reset RN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
 
 * DRIVERS
@@ -15,10 +16,11 @@ Xqb_up qb RN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 Xqb_down qb set VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 
 * KEEPER
-Xkeep_qn q qb VSS VSS sg13_lv_nmos w=0.3u l=0.2u ; weak, drivers overpower it
-Xkeep_qp q qb VDD VDD sg13_lv_pmos w=0.3u l=0.2u
-Xkeep_qbn qb q VSS VSS sg13_lv_nmos w=0.3u l=0.2u
-Xkeep_qbp qb q VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+* Held at minimum length so that q and qb recover quickly from the kick of the precharge edge through the pull-up gates. A weaker keeper returns that kick to SN and RN as decision memory.
+Xkeep_qn q qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xkeep_qp q qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+Xkeep_qbn qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xkeep_qbp qb q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * OUTPUT BUFFERS
 Xout_n DOUT qb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2

@@ -14,14 +14,15 @@ INP/INN --> hs_tgate (series gates open, --> hs_preamp ==Y==> hs_latch (clock bu
             preamp side shorted to VCM)      X ^
                                                | current injection
                                             hs_dac <-- D5..D0, TRIM_EN (half step)
-IREF --> hs_bias (mirrors: preamp tails, DAC unit, VCM)
+IREF --> hs_bias (mirrors: preamp tails and bleeders, DAC unit, VCM)
 ```
 
 The preamplifier is sized by the gain-bandwidth method of H. Wang's thesis ("Precision Frequency and
 Phase Synthesis Techniques in Integrated Circuits for Biosensing, Communication and Radar", California
 Institute of Technology, 2009, chapter 7): A*wn^2 contours over the two forward devices under noise and
-offset bounds, then K, the damping and the closed-loop input resistance for R1, R2 and the feedback pair.
-The damping of the common-source feedback topology comes from our own node equations. The sizing is in
+offset bounds and a bound on the input pole. PMOS bleeders carry most of the pair current past R1 and
+R2, so the X and Y levels fix the resistors, and the feedback pair is the widest that keeps the gain at
+every corner. The damping of the common-source feedback topology comes from our own node equations. The sizing is in
 `sizing/`, and `python3 -m sizing` prints the sizes that `spice/hs_preamp.spice` carries and its gain and
 bandwidth at the five corners.
 
@@ -47,9 +48,9 @@ RESULTS_TABLE
 
 | cell | file | function |
 |---|---|---|
-| hs_bias | `spice/hs_bias.spice` | VBN for the preamplifier tails and the DAC units from IREF, VCM = VDD - 0.3 V |
+| hs_bias | `spice/hs_bias.spice` | VBN for the preamplifier tails and the DAC units from IREF, VBP for the preamplifier's bleeders, VCM = VDD - 0.3 V |
 | hs_tgate | `spice/hs_tgate.spice` | PMOS series gates from the pins, open in trim mode, and shunt gates to VCM |
-| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback; FBP and FBN are the feedback gates, tied to the outputs at the top level |
+| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback, PMOS bleeders at X and Y; FBP and FBN are the feedback gates, tied to the outputs at the top level |
 | hs_dac | `spice/hs_dac.spice` | 63 binary-weighted unit cells steered to XP or XN, half-step cell for trim mode |
 | hs_latch | `spice/hs_latch.spice` | clock buffer and StrongARM latch |
 | hs_srlatch | `spice/hs_srlatch.spice` | SR latch and CMOS output buffers |
