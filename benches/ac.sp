@@ -69,7 +69,9 @@ if headroom < margin
   let margin = headroom
 end
 let headroom_mv = margin * 1e3
-print headroom_mv
+let x_level_mv = (v(xdut.xp) + v(xdut.xn)) / 2 * 1e3
+let y_level_mv = (v(xdut.yp) + v(xdut.yn)) / 2 * 1e3
+print headroom_mv x_level_mv y_level_mv
 set headroom_value = "$&headroom_mv"
 
 run

@@ -22,48 +22,59 @@ against 4.5 GHz at tt and 3.6 GHz at every corner that the plan asks of the sche
   resistors set the X and Y levels with little DC current and the gain is no longer capped by I*R. The
   feedback pair was then made stronger (loop gain 3.0 at tt, phase margin 72 degrees). The bandwidth is
   3.28 GHz at slow_hot and 4.03 GHz at tt, with 12.2 dB at fast_hot.
+- The bigger DAC unit (below) drew 32 uA more through each R1 and took the smallest margin at slow_cold
+  to 33 mV. The sizing now carries the 3 uA unit and set R1 to 748 ohm and the feedback pair to 13 um,
+  which gives 51 mV at slow_cold, X at 0.782 V and Y at 0.796 V there.
+- With the latch's neutralization pair added, the bandwidth is 3.14 GHz at slow_hot and 3.86 GHz at tt,
+  and the gain at least 12.16 dB (fast_hot).
 - Still thin: slow_hot is below the 3.6 GHz that the plan keeps for extraction, the tails keep only
-  30 mV over Vdsat at slow_hot, where their Vdsat rises to about 0.23 V, and the X bleeders keep 40 mV at
-  fast_hot. The 50 mV rule of the plan is held at slow_cold (56 mV).
+  30 mV over Vdsat at slow_hot, where their Vdsat rises to about 0.23 V, and Y sits at 0.779 V there.
 
 Clock to output delay
 ---------------------
 
 The first StrongARM and NAND SR latch took 455 ps at slow_cold with +/-30 mV at the latch, and 275 ps at
-tt through the whole circuit (``delay`` bench). The limit is 300 ps at every corner.
+tt through the whole circuit (``delay`` bench). The limit is 300 ps at every corner. Five attempts are
+recorded in ``doc/attempts/delay-*.rst``.
 
 - Cause: both StrongARM outputs fell to about 0.6 V before they separated, the NAND inputs loaded SN and
-  RN heavily, and DOUT came three gates after SN.
+  RN heavily, and DOUT came three gates after SN. At 1.08 V the cross pairs regenerate from near their
+  threshold, at -40 C because the threshold is high and at 105 C because the mobility is low.
 - Attempt 2 took the NMOS cross pair to L = 0.25 um, where its threshold at ss and -40 C is 0.44 V
-  against 0.53 V, skewed the clock buffer toward a fast rising edge, and drove q and qb from SN and RN
-  directly. It reached 309 ps at slow_cold.
-- Attempt 3 fixed the decision memory (below) and stayed at 309 ps. With the attempt-3 preamplifier the
-  gain at slow_cold fell from 17.1 to 14.2 dB and the delay rose to 325 ps at slow_cold.
-- Fix (attempt 4): the clock buffer is removed. The CK pin drives the tail and the four precharge gates
-  directly (about 35 fF), which saves the buffer's 40 to 45 ps and gives the precharge the pin's own
-  fast falling edge. The delay is 287 ps at slow_cold and 187 ps at tt.
-- Still thin: 13 ps of margin on the schematic at slow_cold, where the plan expects 15 to 25 % from
-  extraction.
+  against 0.53 V, and drove q and qb from SN and RN directly: 309 ps at slow_cold.
+- Attempt 3 gave the tail and the precharge their own clock drivers, which fixed the first decision
+  memory (below), and stayed at 309 ps. With the attempt-3 preamplifier, whose gain at the slow corners
+  is lower, the delay rose to 327 ps at slow_cold and 345 ps at slow_hot.
+- Attempt 4 removed the clock buffer and drove the tail and precharge from the CK pin: 287 ps at
+  slow_cold and 306 ps at slow_hot. It was not kept, because its decisions alternate near the trip point
+  and the slow ramp found no crossing.
+- Attempt 5, kept: attempt 3 with the kickback neutralization below, 342 ps at slow_cold and 345 ps at
+  slow_hot, 211 ps at tt. The row stays in the pending list with these figures.
 
 Decision memory
 ---------------
 
 On the first trim runs the residual ramp at 27 C read 0, 1, 0, 1 ... over the whole +/-0.25 mV span, so
 no trip point was bracketed (``trim`` bench, samples 1 and 2 at tt). With the input held at the trip
-point the decisions alternated for 13 cycles. With the second latch, a continuous ramp tripped up to
-0.3 mV away from the bisection, which takes every decision from a fresh operating point.
+point the decisions alternated.
 
-- Cause: the StrongARM outputs were not fully precharged. SN and RN still differed by 64 mV 150 ps before
-  the next CK edge and by about 1 mV just before it, with the sign of the last decision. The second
-  latch's clock buffer was skewed for a fast rising edge, so its falling edge started the precharge late,
-  and a slow fall of the SR latch's set or reset coupled back into SN and RN. Replacing the SR latch by a
-  symmetric pair of SR latches did not stop the alternation, so its state-dependent load was not the
-  cause.
-- Fix: the precharge starts at once from the CK pin, and the SR latch's input inverters and keeper are
-  stronger. SN - RN 20 ps before the edge is now 0.005 mV at tt and 0.025 mV at slow_cold (latch and SR
-  latch alone, input flipped between +8 and -8 mV).
-- The ramp now spans +/-0.5 mV at 0.05 mV a decision, reads the centre of any mixed region and reports
-  its width (``trim.mixed_mv``). A ramp that does not start at 0 and end at 1 gives no figure.
+- First cause: the StrongARM outputs were not fully precharged. The second latch's clock buffer was
+  skewed for a fast rising edge, so its falling edge started the precharge late, and a slow fall of the
+  SR latch's set or reset coupled back into SN and RN. SN - RN was still about 1 mV just before the next
+  edge, with the sign of the last decision. Fix: separate tail and precharge drivers, and stronger SR
+  latch input inverters and keeper. SN - RN 20 ps before the edge fell to 0.010 mV at tt.
+- Second cause, found with the attempt-3 preamplifier: when the drains of the input pair return to VDD at
+  reset, the drain that had fallen kicks its own input through Cgd. The preamplifier output differed by
+  4 mV between cycles 200 ps before the next edge and still by 0.36 mV 20 ps before it, so each decision
+  pushed the next one the other way (mixed region 0.8 to 0.95 mV wide at the chip input). Fix: each
+  drain also couples into the opposite input through a half-size device with source and drain tied, so
+  the reset kick is common mode. The differential residue at the preamplifier output fell to 0.02 mV,
+  and the mixed region to 0.60 to 0.65 mV.
+- What is left comes from the SR latch's recovery into SN and RN (about 0.02 mV). Replacing the SR latch
+  by capacitors removed it on the latch-alone bench.
+- The ramp spans +/-0.5 mV at 0.05 mV a decision, reads the centre of any mixed region and reports its
+  width (``trim.mixed_mv``). A ramp that does not start at 0 and end at 1 gives no figure, so its rows
+  fail as not measured.
 
 SR latch hysteresis
 -------------------

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through it by hand and with small scripts, and ran no circuit simulation. Each finding was fixed in
 the plan first. A second reading of the plan and the specification added the cases R2-1 and R2-2, which
-were also found without simulation. The table keeps the failing case, how bad it was, the fix, and the
+were also found without simulation. The changes made to the plan during design (PMOS bleeders in the
+preamplifier, M2 and Mf at L = 0.2 um, a new SR latch, a 3 uA DAC unit) were reviewed in the same way by
+a reviewer who had no part in them, by hand calculation and small scripts, which gave C-1 and C-2. The
+kickback neutralization pair in the latch was added after that review and has not been reviewed. The table keeps the failing case, how bad it was, the fix, and the
 test or run that now covers it. "Covered" means that test or run exists and runs in CI now, "not yet"
 names what is missing, and the missing part stands in ``signoff/pending``.
 
@@ -108,3 +111,18 @@ names what is missing, and the missing part stands in ``signoff/pending``.
        layout key, and each gets a configuration of kind analog for DRC and LVS. Until then every binding
        row stays in the pending list.
      - Not yet: the layout is not drawn. Listed in ``signoff/pending``.
+   * - C-1
+     - The slow-corner X and Y levels were worked out with the old 63 uA a side of DAC current. With the
+       3 uA unit (94.5 uA a side) and wcs resistors, Y came to about 0.771 V at slow_cold, under the
+       0.78 V that the StrongARM needs, and both levels are small differences of large currents.
+     - costs margin
+     - The sizing carries the 3 uA unit and sets R1 from it (748 ohm). The ac bench prints X and Y at
+       every corner.
+     - Covered: ``ac.x_level_mv`` and ``ac.y_level_mv`` (0.782 V and 0.796 V at slow_cold). Y at slow_hot
+       is 0.779 V, which the plan's window does not cover.
+   * - C-2
+     - M2 at L = 0.2 um with X lower than designed put the M2 tail at or into triode at slow_cold,
+       breaking the 50 mV rule that DR-5 set.
+     - blocks the plan's headroom rule
+     - R1 lowered with the C-1 fix, so X rises and the M2 tail drain with it.
+     - Covered: ``ac.headroom_mv`` is 51 mV at slow_cold.

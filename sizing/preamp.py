@@ -22,7 +22,7 @@ UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=2u l=1u on VBN
 FIRST_TAIL = 140 * UNIT_CURRENT
 SECOND_TAIL = 60 * UNIT_CURRENT
 FEEDBACK_TAIL = 16 * UNIT_CURRENT
-DAC_CURRENT = 63 * 2e-6 / 2      # each X node at mid-scale, drawn from R1 too
+DAC_CURRENT = 63 * 3e-6 / 2      # each X node at mid-scale, drawn from R1 too
 
 # BLEEDERS
 # PMOS sources on VBP carry part of the pair current past R1 and R2, so the resistors
