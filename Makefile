@@ -17,7 +17,7 @@ benches/stimulus/prbs7_2g.inc build/stimulus/prbs7_2g.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 2e9 --start 2.5e-9 --output $@
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # TESTS AND SIGN-OFF
 test:

@@ -3,9 +3,8 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
-from .waves import MeasureError, crossings, read_table
+from .waves import MeasureError, crossings, post, read_table, run_folder
 
 
 def edge_delays(table, vdd, settle):
@@ -34,19 +33,15 @@ def main(argv=None):
     parser.add_argument("--table", default="edges.txt")
     parser.add_argument("--settle", type=float, default=2e-9)
     args = parser.parse_args(argv)
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.table, ["time", "ck", "dout"])
-        delays = edge_delays(table, vdd, args.settle)
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    rise, fall = max(delays["rise"]), max(delays["fall"])
-    print(f"clk_to_q_rise_ps = {rise * 1e12:.2f}")
-    print(f"clk_to_q_fall_ps = {fall * 1e12:.2f}")
-    print(f"clk_to_q_ps = {max(rise, fall) * 1e12:.2f}")
-    return 0
 
+    def measure():
+        table = read_table(run_folder() / args.table, ["time", "ck", "dout"])
+        delays = edge_delays(table, float(os.environ["SIGNOFF_VDD"]), args.settle)
+        rise, fall = max(delays["rise"]), max(delays["fall"])
+        return {"clk_to_q_rise_ps": f"{rise * 1e12:.2f}", "clk_to_q_fall_ps": f"{fall * 1e12:.2f}",
+                "clk_to_q_ps": f"{max(rise, fall) * 1e12:.2f}"}
+
+    return post(measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,10 +3,9 @@
 import argparse
 import os
 import sys
-from pathlib import Path
 
 from .prbs import prbs7
-from .waves import MeasureError, crossings, read_table, value_at
+from .waves import MeasureError, crossings, post, read_table, run_folder, value_at
 
 
 def count_errors(table, vdd, rate, start, lead, bits):
@@ -42,18 +41,13 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, default=127)
     parser.add_argument("--table", default="decisions.txt")
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        table = read_table(folder / args.table, ["time", "ck", "dout", "data"])
-        errors, compared = count_errors(table, vdd, args.rate, args.start, args.lead, args.bits)
-    except (MeasureError, KeyError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    return 0
 
+    def measure():
+        table = read_table(run_folder() / args.table, ["time", "ck", "dout", "data"])
+        errors, compared = count_errors(table, float(os.environ["SIGNOFF_VDD"]), args.rate, args.start, args.lead, args.bits)
+        return {"errors": errors, "bits": compared}
+
+    return post(measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,11 +3,9 @@
 import argparse
 import cmath
 import math
-import os
 import sys
-from pathlib import Path
 
-from .waves import MeasureError, read_table
+from .waves import MeasureError, post, read_table, run_folder
 
 
 def combine(voltage_gain, current_gain):
@@ -47,18 +45,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margin from the loop bench's table.")
     parser.add_argument("--table", default="loop.txt")
     args = parser.parse_args(argv)
-    try:
-        table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.table, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
+
+    def measure():
+        table = read_table(run_folder() / args.table, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
         gains = [combine(complex(a, b), complex(c, d)) for a, b, c, d in
                  zip(table["tv_re"], table["tv_im"], table["ti_re"], table["ti_im"])]
         margin = phase_margin(table["frequency"], gains)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"loop_gain_dc = {gains[0].real:.4g}")
-    print(f"phase_margin_deg = {margin:.2f}")
-    return 0
+        return {"loop_gain_dc": f"{gains[0].real:.4g}", "phase_margin_deg": f"{margin:.2f}"}
 
+    return post(measure)
 
 if __name__ == "__main__":
     sys.exit(main())

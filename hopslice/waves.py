@@ -1,6 +1,8 @@
 """Reading ngspice wrdata tables and finding threshold crossings."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 
@@ -64,3 +66,19 @@ def value_at(times, values, when):
     span = times[high] - times[low]
     share = (when - times[low]) / span if span else 0.0
     return values[low] + share * (values[high] - values[low])
+
+
+def run_folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def post(measure):
+    """Print the figures that measure() returns as 'name = value', or why there are none; the exit code."""
+    try:
+        figures = measure()
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0

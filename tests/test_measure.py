@@ -229,3 +229,18 @@ def test_worst_and_least_in_both_orders():
     assert trim.least([26.0, 21.0]) == 21.0
     with pytest.raises(MeasureError):
         trim.worst_magnitude([])
+
+
+# POST SCRIPTS
+def test_post_prints_figures_or_fails(capsys, tmp_path, monkeypatch):
+    from hopslice.waves import post
+
+    assert post(lambda: {"errors": 0, "bits": 127}) == 0
+    assert capsys.readouterr().out == "errors = 0\nbits = 127\n"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert delay.main([]) == 1
+    assert "edges.txt is missing" in capsys.readouterr().err
+    (tmp_path / "decisions.txt").write_text("time ck dout data\n0 0 0 0\n1e-9 1.2 0 x\n")
+    assert errors.main(["--rate", "1.25e9"]) == 1
+    assert "not a number" in capsys.readouterr().err

@@ -30,7 +30,42 @@ bandwidth at the five corners.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads (kind "models" in sign-off terms): no block
+is drawn yet, so none comes from an extracted layout or from the model. They were made by
+`signoff run signoff/hopslice.toml` on 2026-12-19 on the circuits and benches of commit 5a9aa4e (run R1).
+Mismatch rows are 20 fixed-seed samples at tt; "worst" is the worst corner or sample.
+
+| row | limit | tt | worst | met | run |
+|---|---|---|---|---|---|
+| gain | >= 12 dB | 13.49 dB | 12.16 dB (fast_hot) | yes | R1, ac |
+| bandwidth | >= 2.5 GHz | 3.86 GHz | 3.14 GHz (slow_hot) | yes, on the schematic | R1, ac |
+| bandwidth_stretch | >= 3.5 GHz (printed only) | 3.86 GHz | 3.14 GHz (slow_hot) | no | R1, ac |
+| stability | >= 45 deg | 76.0 deg | 65.0 deg (slow_cold) | yes | R1, loop |
+| noise | <= 0.6 mV rms | 0.335 mV | 0.404 mV (fast_hot) | yes, an estimate from .noise | R1, noise |
+| function_typical | 0 errors | 0 | | yes | R1, prbs |
+| errors | 0 errors | 0 | 0 | yes | R1, prbs |
+| bits | >= 100 | 127 | 127 | yes | R1, prbs |
+| errors_2g_stretch | 0 (printed only) | 0 | 0 | yes | R1, prbs2g |
+| bits_2g_stretch | >= 100 (printed only) | 127 | 127 | yes | R1, prbs2g |
+| delay | <= 300 ps | 211 ps | 345 ps (slow_hot), 342 ps (slow_cold) | no, pending | R1, delay |
+| power | <= 8 mW at tt | 3.55 mW | | yes | R1, power |
+| offset_before | <= 20 mV | | 7.64 mV (sample 14) | yes | R1, trim |
+| residual | <= 1.0 mV | | 0.43 mV (sample 7) | yes | R1, trim |
+| drift | <= 3.0 mV | | 1.28 mV over 19 samples, sample 3 gave no figure | no, pending | R1, trim |
+| model_delay | <= 15 % | | | not built, pending | |
+| logic_failures, logic_cases | 0, >= 100 | | | not built, pending | |
+| reset_unknown, reset_outputs | 0, >= 13 | | | not built, pending | |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | | | not built, pending | |
+| trim_range (own) | >= 20 mV | 26.8 mV | 23.7 mV (fast_cold) | yes | R1, range |
+| trim_isolation (own) | 0 LSB | | 0 LSB | yes | R1, trim |
+
+The delay row misses at the slow corners after five recorded attempts (`doc/attempts/`). The drift row
+lost one sample to the decision memory that is still left near the trip point at 105 C, which the slow
+ramp shows as a mixed region of 0.5 to 0.7 mV (`trim.mixed_mv`). Both stand in `signoff/pending` with
+the parts that are not built yet: the real-number model, the trim logic hs_trim with its bench, reset
+test and flow, the layout of hs_preamp, hs_latch and hs_srlatch with their extracted netlists in every
+bench, the datasheet and the planted faults. Until the layout exists, every binding row is held on the
+schematic only, while the specification binds it on extracted transistors.
 
 ## Pins
 
@@ -87,4 +122,10 @@ make setup check     # unit tests, then signoff run on the whole configuration
 
 `bash .ci/run` is what CI runs: it installs the system and Python packages and then runs `make check`.
 
-CI_TIMING
+## Run time
+
+One decision of the whole circuit (a clock cycle of every block as transistors) costs about 1.1 s of CPU
+time: the prbs deck at tt, 141 clock cycles, took 160.6 s in one ngspice thread on this machine. The
+trim bench spends about 117 decisions a sample (bisections, two searches and three 21-point ramps). Run
+R1 took 16 min 7 s of wall time and 121 min of CPU time on 8 cores, most of it in the 20 trim samples.
+CI_WALL
