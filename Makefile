@@ -1,20 +1,23 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-STIMULUS = benches/stimulus/prbs7_1g25.inc benches/stimulus/prbs7_2g.inc
 
-.PHONY: all setup stimulus test signoff check slice sizing clean
+.PHONY: all setup stimulus stimulus-update test signoff check slice sizing clean
 
 all: stimulus
 
 # PRBS7 SOURCES
-# The committed copies are checked against a fresh build by signoff's rebuilt check.
-stimulus: $(STIMULUS) build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc
+# The benches read the committed copies under benches/stimulus. A build writes fresh ones under build/,
+# and signoff's rebuilt check compares the two; `make stimulus-update` rewrites the committed copies.
+stimulus: build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc
 
-benches/stimulus/prbs7_1g25.inc build/stimulus/prbs7_1g25.inc: hopslice/prbs.py
+build/stimulus/prbs7_1g25.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 1.25e9 --start 2.4e-9 --output $@
 
-benches/stimulus/prbs7_2g.inc build/stimulus/prbs7_2g.inc: hopslice/prbs.py
+build/stimulus/prbs7_2g.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 2e9 --start 2.5e-9 --output $@
+
+stimulus-update: stimulus
+	cp build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc benches/stimulus/
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

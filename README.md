@@ -17,22 +17,12 @@ INP/INN --> hs_tgate (series gates open, --> hs_preamp ==Y==> hs_latch (clock bu
 IREF --> hs_bias (mirrors: preamp tails and bleeders, DAC unit, VCM)
 ```
 
-The preamplifier is sized by the gain-bandwidth method of H. Wang's thesis ("Precision Frequency and
-Phase Synthesis Techniques in Integrated Circuits for Biosensing, Communication and Radar", California
-Institute of Technology, 2009, chapter 7): A*wn^2 contours over the two forward devices under noise and
-offset bounds and a bound on the input pole. PMOS bleeders carry most of the pair current past R1 and
-R2, so the X and Y levels fix the resistors, and the feedback pair is the widest that keeps the gain at
-every corner. The damping of the common-source feedback topology comes from our own node equations. The sizing is in
-`sizing/`, and `python3 -m sizing` prints the sizes that `spice/hs_preamp.spice` carries and its gain and
-bandwidth at the five corners.
-
-![Gain-bandwidth contours](doc/gain_bandwidth_contours.png)
-
 ## Results
 
 All figures are from the schematic with estimated wire loads (kind "models" in sign-off terms): no block
 is drawn yet, so none comes from an extracted layout or from the model. They were made by
-`signoff run signoff/hopslice.toml` on 2026-12-19 on the circuits and benches of commit 5a9aa4e (run R1).
+`signoff run signoff/hopslice.toml` on 2026-12-19 on the circuits and benches of commit 5a9aa4e (run R1),
+and CI on commit 29ace6f (run R2) gave the same figures.
 Mismatch rows are 20 fixed-seed samples at tt; "worst" is the worst corner or sample.
 
 | row | limit | tt | worst | met | run |
@@ -66,6 +56,19 @@ the parts that are not built yet: the real-number model, the trim logic hs_trim 
 test and flow, the layout of hs_preamp, hs_latch and hs_srlatch with their extracted netlists in every
 bench, the datasheet and the planted faults. Until the layout exists, every binding row is held on the
 schematic only, while the specification binds it on extracted transistors.
+
+## Preamplifier sizing
+
+The preamplifier is sized by the gain-bandwidth method of H. Wang's thesis ("Precision Frequency and
+Phase Synthesis Techniques in Integrated Circuits for Biosensing, Communication and Radar", California
+Institute of Technology, 2009, chapter 7): A*wn^2 contours over the two forward devices under noise and
+offset bounds and a bound on the input pole. PMOS bleeders carry most of the pair current past R1 and
+R2, so the X and Y levels fix the resistors, and the feedback pair is the widest that keeps the gain at
+every corner. The damping of the common-source feedback topology comes from our own node equations. The sizing is in
+`sizing/`, and `python3 -m sizing` prints the sizes that `spice/hs_preamp.spice` carries and its gain and
+bandwidth at the five corners.
+
+![Gain-bandwidth contours](doc/gain_bandwidth_contours.png)
 
 ## Pins
 
@@ -111,6 +114,9 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | trim | offset_before, residual, drift, trim_isolation | one mismatch sample a run: offset by bisection, the SAR search in trim mode (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow ramp in normal mode at 27, -40 and 105 C |
 | range | trim_range | trip points at DAC codes 0 and 63 at every corner |
 
+Every bias is mirrored from IREF, so there is no self-biased block and no start-up row. The preamplifier's
+feedback loop is the only feedback amplifier, and the loop bench shows its margin at every corner.
+
 ## Use
 
 On a fresh machine with ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`:
@@ -128,4 +134,5 @@ One decision of the whole circuit (a clock cycle of every block as transistors) 
 time: the prbs deck at tt, 141 clock cycles, took 160.6 s in one ngspice thread on this machine. The
 trim bench spends about 117 decisions a sample (bisections, two searches and three 21-point ramps). Run
 R1 took 16 min 7 s of wall time and 121 min of CPU time on 8 cores, most of it in the 20 trim samples.
-CI_WALL
+`bash .ci/run` on a clean clone with an empty HOME (commit 29ace6f, run R2) took 17 min 21 s of wall
+time and 127 min of CPU time, ended with SIGNOFF OPEN, and gave every figure of R1 again.
