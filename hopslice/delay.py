@@ -1,5 +1,3 @@
-"""Clock to output delay of the delay bench, where DOUT toggles on every rising CK edge."""
-
 import argparse
 import os
 import sys

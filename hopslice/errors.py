@@ -1,5 +1,3 @@
-"""Bit errors of a PRBS7 run, from the waveforms that the prbs benches write."""
-
 import argparse
 import os
 import sys

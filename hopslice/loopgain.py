@@ -1,5 +1,3 @@
-"""Phase margin of a loop from Middlebrook's double injection."""
-
 import argparse
 import cmath
 import math

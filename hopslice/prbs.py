@@ -1,5 +1,3 @@
-"""PRBS7 data pattern and the ngspice PWL sources that drive it."""
-
 import argparse
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Trim bench: offset before trim, the SAR search on transistors, and the residual at 27, -40 and 105 C."""
-
 import argparse
 import os
 import re

@@ -1,5 +1,3 @@
-"""Trip points of a clocked comparator from its decisions."""
-
 from .waves import MeasureError
 
 

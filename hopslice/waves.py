@@ -1,5 +1,3 @@
-"""Reading ngspice wrdata tables and finding threshold crossings."""
-
 import math
 import os
 import sys
