@@ -73,7 +73,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - The delay budget added up to 300 ps while claiming 240, with nothing for extraction.
      - blocks delay after extraction
      - 245 ps at slow_cold on the schematic, 260 ps extracted, Y at 0.78 V or more at slow_cold.
-     - Covered on the schematic: delay row at every corner. Not yet: the extracted latch and SR latch.
+     - Covered on the schematic: delay row at every corner, which misses at slow_cold (342 ps) and
+       slow_hot (345 ps) after five recorded attempts and stands in the pending list. Not yet: the
+       extracted latch and SR latch.
    * - DR-9
      - Running the transistor search at the logic's timing cost about 18,000 decisions in CI.
      - misses the 30 minute aim
