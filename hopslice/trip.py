@@ -23,15 +23,3 @@ def ramp_crossing(inputs, decisions):
     step = inputs[1] - inputs[0]
     return (first_one + last_zero) / 2, last_zero - first_one + step
 
-
-def bisect(decide, low, high, steps):
-    """Trip point of decide(input) -> 0 or 1, rising with input, between low and high in a fixed number of steps."""
-    if decide(low) != 0 or decide(high) != 1:
-        raise MeasureError(f"no crossing between {low:.4g} and {high:.4g}")
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2

@@ -5,7 +5,7 @@ import pytest
 
 from hopslice import delay, errors, loopgain, trim
 from hopslice.prbs import prbs7, pwl_points
-from hopslice.trip import bisect, ramp_crossing
+from hopslice.trip import ramp_crossing
 from hopslice.waves import MeasureError, crossings, read_table, value_at
 
 VDD = 1.2
@@ -214,12 +214,6 @@ def test_ramp_crossing_fails_without_crossing_or_with_swapped_sign():
         ramp_crossing(inputs, [0, 1] * 5 + [0])
     with pytest.raises(MeasureError):
         ramp_crossing(inputs, [0] * 10)
-
-
-def test_bisection_finds_a_4_mv_trip_point():
-    assert bisect(lambda value: int(value > 4e-3), -25e-3, 25e-3, 12) == pytest.approx(4e-3, abs=2e-5)
-    with pytest.raises(MeasureError):
-        bisect(lambda value: 0, -8e-3, 8e-3, 8)
 
 
 def test_worst_and_least_in_both_orders():
