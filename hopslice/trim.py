@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .trip import ramp_crossing
-from .waves import MeasureError
+from .waves import MeasureError, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
@@ -255,32 +255,27 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim bench, or with --range the DAC's reach at its end codes.")
     parser.add_argument("--range", action="store_true")
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as error:
-        print(f"error: the trim bench runs under signoff, which sets {error}", file=sys.stderr)
-        return 1
-    (folder / "trim.sp").write_text((range_deck if args.range else deck)(header, netlist, vdd))
-    with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "trim.log").read_text(errors="replace")
-    failures = [line for line in text.splitlines() if re.match(r"\s*(error|Error|ERROR)\b", line) or "Timestep too small" in line]
-    if done.returncode or failures:
-        print(f"error: ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / 'trim.log'}", file=sys.stderr)
-        return 1
-    try:
-        results, misses = (range_figures(text), []) if args.range else figures(text, vdd)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for miss in misses:
-        print(f"note: no figure from the {miss}")
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
 
+    def measure():
+        try:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"the trim bench runs under signoff, which sets {error}") from None
+        (folder / "trim.sp").write_text((range_deck if args.range else deck)(header, netlist, vdd))
+        with open(folder / "trim.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / "trim.log").read_text(errors="replace")
+        failures = [line for line in text.splitlines() if re.match(r"\s*(error|Error|ERROR)\b", line) or "Timestep too small" in line]
+        if done.returncode or failures:
+            raise MeasureError(f"ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / 'trim.log'}")
+        results, misses = (range_figures(text), []) if args.range else figures(text, vdd)
+        for miss in misses:
+            print(f"note: no figure from the {miss}")
+        return {name: f"{value:.4f}" if isinstance(value, float) else value for name, value in results.items()}
+
+    return post(measure)
 
 if __name__ == "__main__":
     sys.exit(main())
