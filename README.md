@@ -136,4 +136,5 @@ trim bench spends about 117 decisions a sample (bisections, two searches and thr
 R1 took 16 min 7 s of wall time and 121 min of CPU time on 8 cores, most of it in the 20 trim samples.
 `bash .ci/run` on a clean clone with an empty HOME (commit 29ace6f, run R2) took 17 min 21 s of wall
 time and 127 min of CPU time, ended with SIGNOFF OPEN, and gave every figure of R1 again. The same on
-commit cab84c5 (run R3) took 17 min 15 s and 126 min of CPU time, with the same verdict and figures.
+commit cab84c5 (run R3) took 17 min 15 s and 126 min of CPU time, and on commit ab345f2 (run R4) 18 min
+10 s and 129 min, each with the same verdict and figures.
