@@ -3,7 +3,7 @@ Hopslice clock to output delay at 8 mV held, both output edges
 .include fixture.inc
 
 .param vdd=1.2
-.param rate=1.25g edge=50p clock_delay=375p amp=8m vcm={vdd-0.3}
+.param rate=1.25g edge=40p clock_delay=375p amp=8m vcm={vdd-0.3}
 .param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 
 * input flips at every bit boundary, so DOUT toggles on every CK edge

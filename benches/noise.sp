@@ -3,7 +3,7 @@ Hopslice input-referred noise estimate, preamplifier and latch
 .include fixture.inc
 
 .param vdd=1.2
-.param rate=1.25g edge=50p clock_delay=375p amp=0 vcm={vdd-0.3}
+.param rate=1.25g edge=40p clock_delay=375p amp=0 vcm={vdd-0.3}
 .param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 
 vdatap datap_open 0 dc {vcm} ac 0.5

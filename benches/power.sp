@@ -4,7 +4,7 @@ Hopslice supply power, PRBS7 at 1.25 Gb/s, DAC at full scale
 .include stimulus/prbs7_1g25.inc
 
 .param vdd=1.2
-.param rate=1.25g edge=50p clock_delay=375p amp=8m vcm={vdd-0.3}
+.param rate=1.25g edge=40p clock_delay=375p amp=8m vcm={vdd-0.3}
 * DAC current is the same at every code, so code 111111 stands for full scale
 .param trim=0 code0=1 code1=1 code2=1 code3=1 code4=1 code5=1
 

@@ -4,7 +4,7 @@ Hopslice PRBS7 slice at 1.25 Gb/s, 8 mV peak differential
 .include stimulus/prbs7_1g25.inc
 
 .param vdd=1.2
-.param rate=1.25g edge=50p clock_delay=375p amp=8m vcm={vdd-0.3}
+.param rate=1.25g edge=40p clock_delay=375p amp=8m vcm={vdd-0.3}
 * untrimmed part: FUSE 000000 gives DAC code 100000
 .param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 

@@ -125,7 +125,7 @@ def preamble(header, netlist, vdd):
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'hopslice.spice'}",
         fixture,
-        ".param rate=1.25g edge=50p clock_delay=375p",
+        ".param rate=1.25g edge=40p clock_delay=375p",
         ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1",
         f"vdatap datap_open 0 dc {vcm}",
         f"vdatan datan_open 0 dc {vcm}",
