@@ -1,9 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
+CONFIGS := hopslice hs_srlatch
+DRAWN := hs_srlatch
 
-.PHONY: all setup stimulus stimulus-update test signoff check slice sizing clean
+.PHONY: all setup stimulus stimulus-update layout test signoff check slice sizing clean
 
-all: stimulus
+all: stimulus layout
 
 # PRBS7 SOURCES
 # The benches read the committed copies under benches/stimulus. A build writes fresh ones under build/,
@@ -19,6 +22,13 @@ build/stimulus/prbs7_2g.inc: hopslice/prbs.py
 stimulus-update: stimulus
 	cp build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc benches/stimulus/
 
+# LAYOUT
+# One klayout.db script draws every drawn cell; GDS stays under build/.
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/draw.py
+	$(KLAYOUT_PYTHON) layout/draw.py $*
+
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
@@ -26,8 +36,12 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run concurrently; each writes under its own build/signoff/NAME.
 signoff: all
-	$(SIGNOFF) run signoff/hopslice.toml
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 check: test signoff
 	@echo "open items (signoff/pending):"

@@ -1,5 +1,6 @@
 Hopslice preamplifier gain and bandwidth from the pins, latch in reset
 .include ../spice/hopslice.spice
+.include blocks.inc
 .include fixture.inc
 
 .param vdd=1.2

@@ -1,5 +1,6 @@
 Hopslice clock to output delay at 8 mV held, both output edges
 .include ../spice/hopslice.spice
+.include blocks.inc
 .include fixture.inc
 
 .param vdd=1.2

@@ -1,5 +1,6 @@
 Hopslice preamplifier feedback loop, double injection at both Mf gate wires
 .include ../spice/hopslice.spice
+.include blocks.inc
 
 .param vdd=1.2 vcm={vdd-0.3}
 

@@ -1,5 +1,6 @@
 Hopslice input-referred noise estimate, preamplifier and latch
 .include ../spice/hopslice.spice
+.include blocks.inc
 .include fixture.inc
 
 .param vdd=1.2

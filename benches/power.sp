@@ -1,5 +1,6 @@
 Hopslice supply power, PRBS7 at 1.25 Gb/s, DAC at full scale
 .include ../spice/hopslice.spice
+.include blocks.inc
 .include fixture.inc
 .include stimulus/prbs7_1g25.inc
 

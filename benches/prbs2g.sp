@@ -1,5 +1,6 @@
 Hopslice PRBS7 slice at 2 Gb/s, 8 mV peak differential
 .include ../spice/hopslice.spice
+.include blocks.inc
 .include fixture.inc
 .include stimulus/prbs7_2g.inc
 

@@ -1,0 +1,310 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# KIT PCELLS
+# The IHP PCell library imports pya, which the klayout module provides as klayout.db.
+sys.modules["pya"] = db
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+DOC = ROOT / "doc"
+
+LAYER = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "pSD": (14, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+VIA = 0.19
+WIRE = 0.20                 # routed wires at the minimum width of Metal2 to Metal5, for the least capacitance
+PAD = (0.26, 0.56)          # via pads, for the 0.144 um2 minimum area of Metal2 to Metal5
+COLUMN = 0.50               # stub pitch along a row
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    """One top cell with kit PCells placed in it and wires drawn on the kit's layers."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.wires = []     # (layer, box, net) for the overlap check
+
+    def layer(self, name):
+        number, purpose = LAYER[name]
+        return self.layout.layer(number, purpose)
+
+    def box(self, name, x0, y0, x1, y1, net=None):
+        box = db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+        self.top.shapes(self.layer(name)).insert(box)
+        if net is not None:
+            self.wires.append((name, box, net))
+        return box
+
+    def pcell(self, kind, x, y, **parameters):
+        cell = self.layout.create_cell(kind, "SG13_dev", {key: value for key, value in parameters.items()})
+        if cell is None:
+            raise RuntimeError(f"the kit has no PCell {kind}")
+        self.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+        return cell
+
+    def shapes_of(self, cell, name, x, y):
+        found = []
+        iterator = cell.begin_shapes_rec(self.layer(name))
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if not shape.is_text():
+                box = shape.bbox().transformed(iterator.trans())
+                found.append((box.left / 1000 + x, box.bottom / 1000 + y, box.right / 1000 + x, box.top / 1000 + y))
+            iterator.next()
+        return sorted(set(found))
+
+    # VIAS AND WIRES
+    def via(self, lower, upper, x, y, net, horizontal=()):
+        """Via stack from metal `lower` to metal `upper` (1 to 5) centred at x, y. Each pad is long
+        enough for the metal's minimum area, along the wire that leaves it (vertical unless named)."""
+        for level in range(lower, upper + 1):
+            if level == 1:
+                half_x = half_y = 0.16
+            elif level in horizontal:
+                half_x, half_y = PAD[1] / 2, PAD[0] / 2
+            else:
+                half_x, half_y = PAD[0] / 2, PAD[1] / 2
+            self.box(METALS[level - 1], x - half_x, y - half_y, x + half_x, y + half_y, net)
+        for level in range(lower, upper):
+            self.box(VIAS[level - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def wire(self, level, x0, y0, x1, y1, net, width=WIRE):
+        """A straight wire on metal `level` between two centre points on one axis."""
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"wire of {net} is not straight")
+        half = width / 2
+        self.box(METALS[level - 1], min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+    def pin(self, net, x, y, level):
+        """A port: a Metal1 pin box with its label, stacked up to the wire on `level`."""
+        self.via(1, level, x, y, net, horizontal=range(2, 6))
+        self.box("Metal1.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        self.top.shapes(self.layer("Metal1.text")).insert(db.Text(net, db.Trans(um(x), um(y))))
+
+    # CHECKS AND OUTPUT
+    def check(self):
+        """Different nets on one metal must not touch or come closer than the metal's spacing."""
+        spacing = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+        for name in METALS:
+            shapes = [(box, net) for layer, box, net in self.wires if layer == name]
+            gap = um(spacing[name])
+            for index, (box, net) in enumerate(shapes):
+                grown = box.enlarged(gap - 1, gap - 1)
+                for other, other_net in shapes[index + 1:]:
+                    if other_net != net and grown.overlaps(other):
+                        raise RuntimeError(f"{self.name}: {net} and {other_net} meet on {name} at {box} and {other}")
+
+    def write(self):
+        self.check()
+        GDS.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(GDS / f"{self.name}.gds"))
+
+
+class Mos:
+    """A MOS PCell with its gate fingers joined by a poly bar above and its source and drain strips
+    joined by Metal2 bars below. Strips alternate source, drain, source from the left."""
+
+    def __init__(self, canvas, kind, name, x, y, w, l, ng, width=None):
+        self.canvas, self.name = canvas, name
+        self.cell = canvas.pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+        strips = [box for box in canvas.shapes_of(self.cell, "Metal1", x, y)]
+        strips = sorted({(round(box[0], 3), round(box[2], 3)) for box in strips})
+        fingers = sorted({(round(box[0], 3), round(box[2], 3)) for box in canvas.shapes_of(self.cell, "GatPoly", x, y)})
+        active = canvas.shapes_of(self.cell, "Activ", x, y)
+        self.bottom = min(box[1] for box in active)
+        self.top = max(box[3] for box in active)
+        self.left = min(box[0] for box in active)
+        self.right = max(box[2] for box in active)
+        centres = [(left + right) / 2 for left, right in strips]
+        gates = [(left + right) / 2 for left, right in fingers]
+        if len(centres) != ng + 1 or len(gates) != ng:
+            raise RuntimeError(f"{name}: PCell drew {len(centres)} strips and {len(gates)} fingers for ng={ng}")
+        self.width = max(width or 0.0, self.right - self.left)
+        self.x0 = self.left
+        self.x1 = self.left + self.width
+        self.net = {}
+        self.bars = {}
+
+        # GATE BAR
+        top = self.top
+        poly_left = min(left for left, _ in fingers)
+        poly_right = max(right for _, right in fingers)
+        canvas.box("GatPoly", min(poly_left, gates[0] - 0.15), top + 0.14, max(poly_right, gates[-1] + 0.15), top + 0.58)
+        for gate in gates:
+            canvas.box("Cont", gate - 0.08, top + 0.28, gate + 0.08, top + 0.44)
+            canvas.box("Via1", gate - VIA / 2, top + 0.265, gate + VIA / 2, top + 0.455)
+        canvas.box("Metal1", gates[0] - 0.16, top + 0.21, gates[-1] + 0.16, top + 0.51)
+        self.bars["G"] = (top + 0.36, gates)
+
+        # SOURCE AND DRAIN BARS
+        for parity, terminal, level in ((0, "S", self.bottom - 0.475), (1, "D", self.bottom - 1.065)):
+            pads = centres[parity::2]
+            for centre in pads:
+                canvas.box("Metal1", centre - 0.08, self.bottom, centre + 0.08, level)
+                canvas.box("Metal1", centre - 0.145, level - 0.145, centre + 0.145, level + 0.145)
+                canvas.box("Via1", centre - VIA / 2, level - VIA / 2, centre + VIA / 2, level + VIA / 2)
+            self.bars[terminal] = (level, pads)
+
+    def connect(self, **nets):
+        """Name the nets of G, S and D, and draw the three Metal2 bars across the device's slot."""
+        for terminal, net in nets.items():
+            level, points = self.bars[terminal]
+            self.net[terminal] = net
+            self.canvas.box("Metal2", min(self.x0, points[0] - 0.15), level - 0.13,
+                            max(self.x1, points[-1] + 0.15), level + 0.13, net)
+        return self
+
+    def level(self, terminal):
+        return self.bars[terminal][0]
+
+
+class Tap:
+    """A substrate or well tap whose Metal1 is stacked up to the stubs."""
+
+    def __init__(self, canvas, kind, x, y, net):
+        self.canvas = canvas
+        canvas.pcell(kind, x, y, w="1u", l="1u")
+        self.x0, self.x1 = x - 0.4, x + 1.4
+        self.centre = (x + 0.5, y + 0.5)
+        self.net = {"T": net}
+        self.bars = {"T": (y + 0.5, [x + 0.5])}
+        self.base = 1
+
+    def column(self, terminal):
+        return self.centre[0]
+
+
+def place_row(canvas, kind, devices, y, x=0.0, gap=0.6):
+    """Devices left to right from x, each in a slot wide enough for three stub columns."""
+    placed = []
+    for name, w, l, ng, nets in devices:
+        device = Mos(canvas, kind, name, x, y, w, l, ng, width=3 * COLUMN)
+        device.connect(**nets)
+        placed.append(device)
+        x = device.x1 + gap
+    return placed
+
+
+def column(device, terminal):
+    """Stub x of a terminal: gate on the left of the slot, source in the middle, drain on the right."""
+    if isinstance(device, Tap):
+        return device.column(terminal)
+    share = {"G": 0.0, "S": 0.5, "D": 1.0}[terminal]
+    return device.x0 + COLUMN / 2 + share * (device.x1 - device.x0 - COLUMN)
+
+
+def route(canvas, net, trunk, terminals):
+    """Join terminals to a Metal4 trunk at height `trunk`. Each entry is (device, terminal, stub metal):
+    metal 3 stubs for one row and metal 5 for the other, so stubs of two rows never meet."""
+    xs = []
+    for device, terminal, level in terminals:
+        if device.net[terminal] != net:
+            raise RuntimeError(f"{net}: {terminal} of a device is on {device.net[terminal]}")
+        x = column(device, terminal)
+        y = device.bars[terminal][0]
+        base = getattr(device, "base", 2)
+        canvas.via(base, level, x, y, net, horizontal=(2,))
+        # A short stub takes the pads' width, to avoid a notch between its two pads.
+        canvas.wire(level, x, y, x, trunk, net, PAD[0] if abs(y - trunk) < PAD[1] + 0.25 else WIRE)
+        canvas.via(min(level, 4), max(level, 4), x, trunk, net, horizontal=(4,))
+        xs.append(x)
+    canvas.wire(4, min(xs), trunk, max(xs), trunk, net)
+    return min(xs), max(xs)
+
+
+def join_nets(canvas, rows, trunks, taps=(), pins=()):
+    """Route every net of `trunks` over its Metal4 trunk, and label the ports at the trunks' left ends."""
+    for net, height in trunks.items():
+        terminals = [(device, terminal, level) for devices, level in rows for device in devices
+                     for terminal in device.net if device.net[terminal] == net]
+        terminals += [(tap, "T", level) for tap, level in taps if tap.net["T"] == net]
+        if not terminals:
+            raise RuntimeError(f"{canvas.name}: no terminal on {net}")
+        left, _ = route(canvas, net, height, terminals)
+        if net in pins:
+            canvas.pin(net, left, height, 4)
+    named = {net for devices, _ in rows for device in devices for net in device.net.values()}
+    missing = named - set(trunks)
+    if missing:
+        raise RuntimeError(f"{canvas.name}: nets without a trunk: {sorted(missing)}")
+
+
+def well(canvas, devices, taps):
+    """One NWell over a PMOS row and its taps, and one pSD over the row's devices, so that the
+    implants of neighbouring devices never leave a gap under the minimum space."""
+    left = min(device.left for device in devices)
+    right = max(device.right for device in devices)
+    bottom = min(device.bottom for device in devices)
+    top = max(device.top for device in devices)
+    canvas.box("pSD", left - 0.18, bottom - 0.3, right + 0.18, top + 0.3)
+    left = min(left, *[tap.x0 for tap in taps])
+    right = max(right, *[tap.x1 for tap in taps])
+    canvas.box("NWell", left - 0.4, bottom - 0.4, right + 0.4, top + 0.4)
+
+
+# HS_SRLATCH
+def hs_srlatch():
+    canvas = Canvas("hs_srlatch")
+    nmos = place_row(canvas, "nmos", [
+        ("set_inv_n", 1.0, 0.13, 1, dict(G="SN", S="VSS", D="set")),
+        ("reset_inv_n", 1.0, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
+        ("q_down", 2.0, 0.13, 2, dict(G="reset", S="VSS", D="q")),
+        ("qb_down", 2.0, 0.13, 2, dict(G="set", S="VSS", D="qb")),
+        ("keep_qn", 0.6, 0.13, 1, dict(G="qb", S="VSS", D="q")),
+        ("keep_qbn", 0.6, 0.13, 1, dict(G="q", S="VSS", D="qb")),
+        ("out_n", 2.5, 0.13, 2, dict(G="qb", S="VSS", D="DOUT")),
+        ("outb_n", 2.5, 0.13, 2, dict(G="q", S="VSS", D="DOUTB")),
+    ], y=0.0)
+    pmos = place_row(canvas, "pmos", [
+        ("set_inv_p", 2.0, 0.13, 2, dict(G="SN", S="VDD", D="set")),
+        ("reset_inv_p", 2.0, 0.13, 2, dict(G="RN", S="VDD", D="reset")),
+        ("q_up", 4.0, 0.13, 2, dict(G="SN", S="VDD", D="q")),
+        ("qb_up", 4.0, 0.13, 2, dict(G="RN", S="VDD", D="qb")),
+        ("keep_qp", 0.6, 0.13, 1, dict(G="qb", S="VDD", D="q")),
+        ("keep_qbp", 0.6, 0.13, 1, dict(G="q", S="VDD", D="qb")),
+        ("out_p", 4.0, 0.13, 4, dict(G="qb", S="VDD", D="DOUT")),
+        ("outb_p", 4.0, 0.13, 4, dict(G="q", S="VDD", D="DOUTB")),
+    ], y=7.6)
+    left, right = -3.4, max(nmos[-1].x1, pmos[-1].x1) + 0.8
+    ptaps = [Tap(canvas, "ptap1", x, 0.0, "VSS") for x in (left, right)]
+    ntaps = [Tap(canvas, "ntap1", x, 7.6, "VDD") for x in (left, right)]
+    well(canvas, pmos, ntaps)
+    trunks = {"VSS": -2.0, "SN": 2.3, "RN": 2.8, "set": 3.3, "reset": 3.8, "q": 4.3, "qb": 4.8,
+              "DOUT": 5.3, "DOUTB": 5.8, "VDD": 11.0}
+    join_nets(canvas, [(nmos, 3), (pmos, 5)], trunks, taps=[(tap, 3) for tap in ptaps] + [(tap, 5) for tap in ntaps],
+              pins=["VDD", "VSS", "SN", "RN", "DOUT", "DOUTB"])
+    canvas.write()
+    return canvas
+
+
+CELLS = {"hs_srlatch": hs_srlatch}
+
+
+def main(names):
+    for name in names or CELLS:
+        CELLS[name]()
+        print(f"wrote {GDS / (name + '.gds')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
