@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := hopslice hs_srlatch
 DRAWN := hs_srlatch
 
-.PHONY: all setup stimulus stimulus-update layout test signoff check slice sizing clean
+.PHONY: all setup stimulus stimulus-update layout layout-png test signoff check slice sizing clean
 
 all: stimulus layout
 
@@ -28,6 +28,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/draw.py
 	$(KLAYOUT_PYTHON) layout/draw.py $*
+
+# The layout pictures under doc/ are committed, and remade only on request.
+layout-png:
+	$(KLAYOUT_PYTHON) layout/draw.py --png $(DRAWN)
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt

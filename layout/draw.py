@@ -299,10 +299,26 @@ def hs_srlatch():
 CELLS = {"hs_srlatch": hs_srlatch}
 
 
-def main(names):
-    for name in names or CELLS:
+def picture(name):
+    """A small PNG of a drawn cell for the documents, in the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(GDS / f"{name}.gds"), True)
+    view.load_layer_props(str(KIT.parent / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    path = DOC / f"layout_{name}.png"
+    view.save_image(str(path), 640, 480)
+    return path
+
+
+def main(arguments):
+    pictures = "--png" in arguments
+    for name in [word for word in arguments if word != "--png"] or CELLS:
         CELLS[name]()
         print(f"wrote {GDS / (name + '.gds')}")
+        if pictures:
+            print(f"wrote {picture(name)}")
     return 0
 
 
