@@ -96,7 +96,7 @@ class Canvas:
 
     def pin(self, net, x, y, level):
         """A port: a Metal1 pin box with its label, stacked up to the wire on `level`."""
-        self.via(1, level, x, y, net, horizontal=range(2, 6))
+        self.via(1, level, x, y, net, horizontal=(2, 3, 4))
         self.box("Metal1.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
         self.top.shapes(self.layer("Metal1.text")).insert(db.Text(net, db.Trans(um(x), um(y))))
 
@@ -122,6 +122,8 @@ class Canvas:
 class Mos:
     """A MOS PCell with its gate fingers joined by a poly bar above and its source and drain strips
     joined by Metal2 bars below. Strips alternate source, drain, source from the left."""
+
+    base = 2
 
     def __init__(self, canvas, kind, name, x, y, w, l, ng, width=None):
         self.canvas, self.name = canvas, name
@@ -173,56 +175,72 @@ class Mos:
                             max(self.x1, points[-1] + 0.15), level + 0.13, net)
         return self
 
-    def level(self, terminal):
-        return self.bars[terminal][0]
-
 
 class Tap:
-    """A substrate or well tap whose Metal1 is stacked up to the stubs."""
+    """A substrate or well tap whose Metal1 is stacked up to its stub."""
 
-    def __init__(self, canvas, kind, x, y, net):
-        self.canvas = canvas
-        canvas.pcell(kind, x, y, w="1u", l="1u")
-        self.x0, self.x1 = x - 0.4, x + 1.4
-        self.centre = (x + 0.5, y + 0.5)
+    base = 1
+
+    def __init__(self, canvas, kind, x, y, net, level, length=1.0):
+        canvas.pcell(kind, x, y, w=f"{length:g}u", l="1u")
+        self.x0, self.x1 = x - 0.4, x + length + 0.4
+        self.y0, self.y1 = y, y + 1.0
         self.net = {"T": net}
         self.bars = {"T": (y + 0.5, [x + 0.5])}
-        self.base = 1
-
-    def column(self, terminal):
-        return self.centre[0]
+        self.columns = {"T": x + 0.5}
+        self.level = level
 
 
-def place_row(canvas, kind, devices, y, x=0.0, gap=0.6):
-    """Devices left to right from x, each in a slot wide enough for three stub columns."""
+class Resistor:
+    """An rppd bar standing upright, with its Metal1 heads A at the top and B at the bottom."""
+
+    base = 1
+
+    def __init__(self, canvas, name, x, y, w, l, nets, level):
+        self.name = name
+        cell = canvas.pcell("rppd", x, y, w=f"{w:g}u", l=f"{l:g}u", b=0)
+        heads = sorted(canvas.shapes_of(cell, "Metal1", x, y), key=lambda box: box[1])
+        if len(heads) != 2:
+            raise RuntimeError(f"{name}: rppd drew {len(heads)} heads")
+        self.x0, self.x1 = x - 0.2, x + w + 0.2
+        self.bars = {"B": ((heads[0][1] + heads[0][3]) / 2, [x + w / 2]), "A": ((heads[1][1] + heads[1][3]) / 2, [x + w / 2])}
+        self.columns = {"A": x + w / 2, "B": x + w / 2}
+        self.net = dict(nets)
+        self.level = level
+        self.top = heads[1][3]
+
+
+def place_row(canvas, kind, devices, y, x=0.0, gap=0.6, level=3, grid=None, phase=0.0):
+    """Devices left to right from x, each in a slot wide enough for three stub columns. With a grid,
+    every stub of the row sits at phase + 0.25 um on that pitch, so two rows of the same stub metal
+    on phases half a pitch apart never meet."""
     placed = []
     for name, w, l, ng, nets in devices:
-        device = Mos(canvas, kind, name, x, y, w, l, ng, width=3 * COLUMN)
+        if grid:
+            x = -(-round(x, 3) // grid) * grid
+        device = Mos(canvas, kind, name, x, y, w, l, ng, width=(3 * grid + 0.5) if grid else 3 * COLUMN)
         device.connect(**nets)
+        device.level = level
+        if grid:
+            count = int((device.x1 - device.x0 - phase - 0.25) // grid) + 1
+            points = [device.x0 + phase + 0.25 + index * grid for index in range(count)]
+        else:
+            points = [device.x0 + COLUMN / 2, (device.x0 + device.x1) / 2, device.x1 - COLUMN / 2]
+        device.columns = {"G": points[0], "S": points[len(points) // 2], "D": points[-1]}
         placed.append(device)
         x = device.x1 + gap
     return placed
 
 
-def column(device, terminal):
-    """Stub x of a terminal: gate on the left of the slot, source in the middle, drain on the right."""
-    if isinstance(device, Tap):
-        return device.column(terminal)
-    share = {"G": 0.0, "S": 0.5, "D": 1.0}[terminal]
-    return device.x0 + COLUMN / 2 + share * (device.x1 - device.x0 - COLUMN)
-
-
 def route(canvas, net, trunk, terminals):
-    """Join terminals to a Metal4 trunk at height `trunk`. Each entry is (device, terminal, stub metal):
-    metal 3 stubs for one row and metal 5 for the other, so stubs of two rows never meet."""
+    """Join terminals, each (part, terminal), to a Metal4 trunk at height `trunk` by straight stubs on
+    the part's stub metal (3 or 5)."""
     xs = []
-    for device, terminal, level in terminals:
-        if device.net[terminal] != net:
-            raise RuntimeError(f"{net}: {terminal} of a device is on {device.net[terminal]}")
-        x = column(device, terminal)
-        y = device.bars[terminal][0]
-        base = getattr(device, "base", 2)
-        canvas.via(base, level, x, y, net, horizontal=(2,))
+    for part, terminal in terminals:
+        x = part.columns[terminal]
+        y = part.bars[terminal][0]
+        level = part.level
+        canvas.via(part.base, level, x, y, net, horizontal=(2,))
         # A short stub takes the pads' width, to avoid a notch between its two pads.
         canvas.wire(level, x, y, x, trunk, net, PAD[0] if abs(y - trunk) < PAD[1] + 0.25 else WIRE)
         canvas.via(min(level, 4), max(level, 4), x, trunk, net, horizontal=(4,))
@@ -231,21 +249,20 @@ def route(canvas, net, trunk, terminals):
     return min(xs), max(xs)
 
 
-def join_nets(canvas, rows, trunks, taps=(), pins=()):
-    """Route every net of `trunks` over its Metal4 trunk, and label the ports at the trunks' left ends."""
-    for net, height in trunks.items():
-        terminals = [(device, terminal, level) for devices, level in rows for device in devices
-                     for terminal in device.net if device.net[terminal] == net]
-        terminals += [(tap, "T", level) for tap, level in taps if tap.net["T"] == net]
-        if not terminals:
-            raise RuntimeError(f"{canvas.name}: no terminal on {net}")
-        left, _ = route(canvas, net, height, terminals)
-        if net in pins:
-            canvas.pin(net, left, height, 4)
-    named = {net for devices, _ in rows for device in devices for net in device.net.values()}
+def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5):
+    """Route every net over its Metal4 trunk, and label the ports on a column left of every part."""
+    named = {net for part in parts for net in part.net.values()}
     missing = named - set(trunks)
     if missing:
         raise RuntimeError(f"{canvas.name}: nets without a trunk: {sorted(missing)}")
+    for net, height in trunks.items():
+        terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
+        if not terminals:
+            raise RuntimeError(f"{canvas.name}: no terminal on {net}")
+        _, right = route(canvas, net, height, terminals)
+        if net in pins:
+            canvas.wire(4, pin_x, height, right, height, net)
+            canvas.pin(net, pin_x, height, 4)
 
 
 def well(canvas, devices, taps):
@@ -258,13 +275,15 @@ def well(canvas, devices, taps):
     canvas.box("pSD", left - 0.18, bottom - 0.3, right + 0.18, top + 0.3)
     left = min(left, *[tap.x0 for tap in taps])
     right = max(right, *[tap.x1 for tap in taps])
+    bottom = min(bottom, *[tap.y0 for tap in taps])
+    top = max(top, *[tap.y1 for tap in taps])
     canvas.box("NWell", left - 0.4, bottom - 0.4, right + 0.4, top + 0.4)
 
 
 # HS_SRLATCH
 def hs_srlatch():
     canvas = Canvas("hs_srlatch")
-    nmos = place_row(canvas, "nmos", [
+    nmos = place_row(canvas, "nmos", level=3, devices=[
         ("set_inv_n", 1.0, 0.13, 1, dict(G="SN", S="VSS", D="set")),
         ("reset_inv_n", 1.0, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
         ("q_down", 2.0, 0.13, 2, dict(G="reset", S="VSS", D="q")),
@@ -274,7 +293,7 @@ def hs_srlatch():
         ("out_n", 2.5, 0.13, 2, dict(G="qb", S="VSS", D="DOUT")),
         ("outb_n", 2.5, 0.13, 2, dict(G="q", S="VSS", D="DOUTB")),
     ], y=0.0)
-    pmos = place_row(canvas, "pmos", [
+    pmos = place_row(canvas, "pmos", level=5, devices=[
         ("set_inv_p", 2.0, 0.13, 2, dict(G="SN", S="VDD", D="set")),
         ("reset_inv_p", 2.0, 0.13, 2, dict(G="RN", S="VDD", D="reset")),
         ("q_up", 4.0, 0.13, 2, dict(G="SN", S="VDD", D="q")),
@@ -285,18 +304,109 @@ def hs_srlatch():
         ("outb_p", 4.0, 0.13, 4, dict(G="q", S="VDD", D="DOUTB")),
     ], y=7.6)
     left, right = -3.4, max(nmos[-1].x1, pmos[-1].x1) + 0.8
-    ptaps = [Tap(canvas, "ptap1", x, 0.0, "VSS") for x in (left, right)]
-    ntaps = [Tap(canvas, "ntap1", x, 7.6, "VDD") for x in (left, right)]
+    ptaps = [Tap(canvas, "ptap1", x, 0.0, "VSS", 3) for x in (left, right)]
+    ntaps = [Tap(canvas, "ntap1", x, 7.6, "VDD", 5) for x in (left, right)]
     well(canvas, pmos, ntaps)
     trunks = {"VSS": -2.0, "SN": 2.3, "RN": 2.8, "set": 3.3, "reset": 3.8, "q": 4.3, "qb": 4.8,
               "DOUT": 5.3, "DOUTB": 5.8, "VDD": 11.0}
-    join_nets(canvas, [(nmos, 3), (pmos, 5)], trunks, taps=[(tap, 3) for tap in ptaps] + [(tap, 5) for tap in ntaps],
-              pins=["VDD", "VSS", "SN", "RN", "DOUT", "DOUTB"])
+    join_nets(canvas, nmos + pmos + ptaps + ntaps, trunks, pins=["VDD", "VSS", "SN", "RN", "DOUT", "DOUTB"])
     canvas.write()
     return canvas
 
 
-CELLS = {"hs_srlatch": hs_srlatch}
+# HS_PREAMP
+BELOW = 1.065 + PAD[1] / 2 + 0.25    # from a row's origin down to the clear space under its lowest pad
+ABOVE = 0.36 + PAD[1] / 2 + 0.25     # from a row's active top up to the clear space over its gate pads
+
+
+def channel(cursor, nets):
+    """Metal4 trunk heights for nets stacked up from cursor, and the cursor above them."""
+    heights = {net: cursor + 0.13 + index * 0.5 for index, net in enumerate(nets)}
+    return heights, cursor + 0.13 + (len(nets) - 1) * 0.5 + 0.13 + 0.25
+
+
+def hs_preamp():
+    canvas = Canvas("hs_preamp")
+    grid, left = 1.0, -3.0
+    trunks, lanes = {}, []
+
+    # GROUND
+    lanes.append(0.0)
+    heights, cursor = channel(1.25, ["VSS"])
+    trunks.update(heights)
+
+    # TAILS
+    tail = {"T1": ("S1", 20, 7), "T2": ("S2", 20, 3), "TF": ("SF", 16, 1)}
+    pieces = [(f"{name}_{index}", 2.0 * fingers, 1.0, fingers, dict(G="VBN", S="VSS", D=drain))
+              for name, (drain, fingers, count) in tail.items() for index in range(count)]
+    tails = []
+    for phase, chunk in ((0.0, pieces[:4]), (0.5, pieces[4:8]), (1.0, pieces[8:])):
+        tails += place_row(canvas, "nmos", chunk, y=cursor + BELOW, level=3, grid=1.5, phase=phase)
+        cursor = tails[-1].top + ABOVE
+    lanes.append(cursor)
+    heights, cursor = channel(cursor + 1.25, ["VBN", "S1", "S2", "SF"])
+    trunks.update(heights)
+
+    # INPUT, SECOND AND FEEDBACK PAIRS
+    # Each pair is a cross-quad of halves, and M1 has a dummy finger at each end of both rows.
+    device = {
+        "M1P": (27.5, 0.3, 11, dict(G="INP", S="S1", D="XP")), "M1N": (27.5, 0.3, 11, dict(G="INN", S="S1", D="XN")),
+        "M2P": (13.5, 0.2, 5, dict(G="XP", S="S2", D="OUTP")), "M2N": (13.5, 0.2, 5, dict(G="XN", S="S2", D="OUTN")),
+        "MFP": (6.5, 0.2, 5, dict(G="FBP", S="SF", D="XN")), "MFN": (6.5, 0.2, 5, dict(G="FBN", S="SF", D="XP")),
+        "D1": (2.5, 0.3, 1, dict(G="VSS", S="VSS", D="VSS")),
+    }
+    pairs = []
+    for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
+        names = ["D1", f"M1{first}", f"M1{second}", "D1", f"M2{first}", f"M2{second}", f"MF{first}", f"MF{second}"]
+        entries = [(f"{name}_{index}{position}", *device[name]) for position, name in enumerate(names)]
+        pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=5, grid=grid, phase=0.5 * index))
+        cursor = max(part.top for part in pairs[-1]) + ABOVE
+    lanes.append(cursor)
+
+    # X AND Y
+    # The trunks of each signal phase lie together and the two phases sit 1.5 um apart, so the
+    # differential coupling between them, which counts twice, stays small.
+    heights, cursor = channel(cursor + 1.25, ["INP", "FBP", "OUTP", "XN"])
+    trunks.update(heights)
+    heights, cursor = channel(cursor + 1.0, ["XP", "OUTN", "FBN", "INN"])
+    trunks.update(heights)
+
+    # BLEEDERS
+    bleed = []
+    for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
+        bleed += place_row(canvas, "pmos", [
+            (f"BX{first}_{index}", 37.5, 0.2, 15, dict(G="VBP", S="VDD", D=f"X{first}")),
+            (f"BX{second}_{index}", 37.5, 0.2, 15, dict(G="VBP", S="VDD", D=f"X{second}")),
+            (f"BY{first}_{index}", 15.0, 0.2, 6, dict(G="VBP", S="VDD", D=f"OUT{first}")),
+            (f"BY{second}_{index}", 15.0, 0.2, 6, dict(G="VBP", S="VDD", D=f"OUT{second}")),
+        ], y=cursor + BELOW, level=3, grid=grid, phase=0.5 * index)
+        cursor = max(part.top for part in bleed) + ABOVE
+    wells = [Tap(canvas, "ntap1", left, cursor, "VDD", 3, length=max(part.x1 for part in bleed) - left)]
+    well(canvas, bleed, wells)
+
+    # LOADS
+    # R1 and R2 of both sides interleave between two dummy bars, so each pair is centred on one axis.
+    x = max(part.x1 for part in bleed) + 3.0
+    loads = []
+    for name, length, nets in (("RD_0", 21.62, dict(A="VDD", B="VDD")), ("R2P", 21.62, dict(A="VDD", B="OUTP")),
+                               ("R1P", 5.5, dict(A="VDD", B="XP")), ("R1N", 5.5, dict(A="VDD", B="XN")),
+                               ("R2N", 21.62, dict(A="VDD", B="OUTN")), ("RD_1", 21.62, dict(A="VDD", B="VDD"))):
+        loads.append(Resistor(canvas, name, x, bleed[0].bottom, 2.0, length, nets, level=3))
+        x += 3.0
+    cursor = max(cursor + 1.25, max(load.top for load in loads) + 0.5)
+    heights, cursor = channel(cursor, ["VBP", "VDD"])
+    trunks.update(heights)
+
+    # Substrate ties run the whole width of their lanes, so no device is more than 20 um from one.
+    width = max(part.x1 for part in tails + pairs[0] + loads) + 1.0
+    taps = [Tap(canvas, "ptap1", left, lane, "VSS", 3, length=width - left) for lane in lanes]
+
+    parts = tails + pairs[0] + pairs[1] + bleed + loads + taps + wells
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "INP", "INN", "VBN", "VBP", "XP", "XN", "OUTP", "OUTN", "FBP", "FBN"])
+    canvas.write()
+    return canvas
+
+CELLS = {"hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
 
 def picture(name):
