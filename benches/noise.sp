@@ -2,6 +2,7 @@ Hopslice input-referred noise estimate, preamplifier and latch
 .include ../spice/hopslice.spice
 .include blocks.inc
 .include fixture.inc
+.include hs_latch_schematic.inc
 
 .param vdd=1.2
 .param rate=1.25g edge=40p clock_delay=375p amp=0 vcm={vdd-0.3}
@@ -11,11 +12,12 @@ vdatap datap_open 0 dc {vcm} ac 0.5
 vdatan datan_open 0 dc {vcm} ac 0.5 180
 
 * LATCH AT ITS EVALUATION BIAS
-* A copy of hs_latch, clocked once, gives the input pair's gm over the integration time.
+* A schematic copy of hs_latch, clocked once, gives the input pair's gm over the integration time,
+* so the latch term is a schematic figure whichever view of hs_latch the rest of the bench simulates.
 vlatch_cm latch_cm 0 0.9
 vpulse_ck pulse_open 0 PULSE(0 {vdd} 100p 50p 50p 400p 1n)
 rpulse_ck pulse_open pulse_ck 50
-xlatch_time vdd 0 pulse_ck latch_cm latch_cm time_sn time_rn hs_latch
+xlatch_time vdd 0 pulse_ck latch_cm latch_cm time_sn time_rn hs_latch_schematic
 bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg
 
@@ -49,9 +51,9 @@ meas tran pair_gm avg @n.xlatch_time.xinp.nsg13_lv_nmos[gm] from=$&clock_start t
 set gm_value = "$&pair_gm"
 let integration_ps = (integrated - clock_start) * 1e12
 * thermal noise factor 1.5 for the short input devices
-let latch_mv = sqrt(4 * 1.380649e-23 * $kelvin_value * 1.5 / ($gm_value * (integrated - clock_start))) * 1e3
-let latch_referred_mv = latch_mv / $gain_value
+let latch_schematic_mv = sqrt(4 * 1.380649e-23 * $kelvin_value * 1.5 / ($gm_value * (integrated - clock_start))) * 1e3
+let latch_referred_mv = latch_schematic_mv / $gain_value
 let input_mv_rms = sqrt($preamp_value^2 + latch_referred_mv^2)
-print integration_ps latch_mv latch_referred_mv input_mv_rms
+print integration_ps latch_schematic_mv latch_referred_mv input_mv_rms
 .endc
 .end
