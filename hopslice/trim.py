@@ -1,124 +1,67 @@
 import argparse
+import math
 import os
 import re
+import resource
 import subprocess
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trip import ramp_crossing
+from .trip import RAMP_POINTS, bisect, staircase_trip, successive_approximation
 from .waves import MeasureError, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
+MID_CODE = 0b100000
+EDGE = 40e-12
+FIRST_EDGE = 0.375e-9
 RAMP_STEP = 0.05e-3
-RAMP_POINTS = 21
-BIT_TIME = 0.8e-9
-RAMP_START = 1.6e-9
-DECISION_END = 1.15e-9
+LEAD_IN = 2  # decisions at a staircase's first level before it counts
+BELOW_EDGE = 5  # first staircase start, in steps below the lower edge of the mixed region
 
 
-def decision(vcm, vdd, label):
-    """Control lines for one decision at the input $vd: CK rises at 0.4 ns, DOUT is read before the next edge."""
-    return f"""
-let vp = {vcm} + $vd / 2
-let vn = {vcm} - $vd / 2
-alter vdatap dc = $&vp
-alter vdatan dc = $&vn
-tran 5p {DECISION_END}
-meas tran q find v(dout) at={DECISION_END - 0.05e-9}
-if q > {vdd / 2}
-  set decision = 1
-else
-  set decision = 0
-end
-echo "decision {label} $vd $decision"
-destroy all
-"""
+@dataclass(frozen=True)
+class Clocking:
+    period: float
+    read: float  # DOUT read and stop, after the CK edge
+    toggle: float  # start of the tester's input and code edges, after the CK edge
+    window: float  # SN and RN are watched from the edge to here
+    max_step: float
 
 
-def bisection(vcm, vdd, label, span, steps):
-    """The trip point of DOUT between -span and +span, left in $trip; a missing crossing ends the run."""
-    return f"""
-set vd = {-span}
-{decision(vcm, vdd, label + "_low")}
-if $decision eq 1
-  echo "error: no crossing in {label}: DOUT is 1 at {-span * 1e3:g} mV"
-  quit 1
-end
-set lo = {-span}
-set vd = {span}
-{decision(vcm, vdd, label + "_high")}
-if $decision eq 0
-  echo "error: no crossing in {label}: DOUT is 0 at {span * 1e3:g} mV"
-  quit 1
-end
-set hi = {span}
-repeat {steps}
-  let middle = ($lo + $hi) / 2
-  set vd = "$&middle"
-  {decision(vcm, vdd, label)}
-  if $decision eq 1
-    set hi = "$vd"
-  else
-    set lo = "$vd"
-  end
-end
-let middle = ($lo + $hi) / 2
-set trip = "$&middle"
-echo "bisection {label} $trip"
-"""
+# The search runs at the TCLK rate, as the tester runs it during trim, and so do the bisections, which
+# need a fresh input before every decision. The slow staircases run at the product's rate.
+TCLK = Clocking(period=4e-9, read=1.0e-9, toggle=1.2e-9, window=1.0e-9, max_step=400e-12)
+PRODUCT = Clocking(period=0.8e-9, read=0.775e-9, toggle=0.4e-9, window=0.6e-9, max_step=5e-12)
 
 
-def ramp(vcm, vdd, label):
-    """One transient with the input stepping by RAMP_STEP a bit around $trip; DOUT read before each following edge."""
-    reads = "\n".join(f"meas tran q{index} find v(dout) at={RAMP_START + 0.4e-9 + (index + 1) * BIT_TIME - 0.05e-9}\n"
-                      f"echo \"ramp {label} {index} $&q{index}\"" for index in range(RAMP_POINTS))
-    return f"""
-let vp = {vcm} + $trip / 2
-let vn = {vcm} - $trip / 2
-alter vdatap dc = $&vp
-alter vdatan dc = $&vn
-alter vstep dc = 1
-tran 5p {RAMP_START + 0.4e-9 + (RAMP_POINTS + 1) * BIT_TIME}
-{reads}
-echo "ramp_center {label} $trip"
-alter vstep dc = 0
-destroy all
-"""
+@dataclass(frozen=True)
+class Drive:
+    level: float = 0.0  # differential input, V
+    code: int = MID_CODE
+    trim: bool = False
 
 
-def search(vcm, vdd, label, held):
-    """The SAR search in trim mode, one decision a bit, with the driver holding `held` volts differential."""
-    lines = [f"set vd = {held}", "alter vtrim dc = " + str(vdd)]
-    for bit in reversed(range(BITS)):
-        lines += [f"alter vcode{bit} dc = {vdd}", decision(vcm, vdd, f"{label}_bit{bit}"),
-                  "if $decision eq 1", f"  alter vcode{bit} dc = 0", f"  set code{bit} = 0", "else", f"  set code{bit} = 1", "end"]
-    lines += ["echo \"code " + label + " " + " ".join(f"$code{bit}" for bit in reversed(range(BITS))) + "\"",
-              "alter vtrim dc = 0"]
-    return "\n".join(lines)
+# DECK
+def rewire(text, old, new):
+    if old not in text:
+        raise MeasureError(f"the fixture has no line '{old}'")
+    return text.replace(old, new)
 
 
-def set_code(vdd, code):
-    return "\n".join(f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(BITS))
-
-
-def ramp_source():
-    """A series staircase in the INP lead, zero until alter vstep dc = 1 scales it in."""
-    points = ["0 0", f"{RAMP_START * 1e12:.1f}p 0"]
-    for index in range(RAMP_POINTS):
-        level = (index - (RAMP_POINTS - 1) / 2) * RAMP_STEP
-        edge = RAMP_START + index * BIT_TIME
-        points += [f"{(edge + 0.025e-9) * 1e12:.1f}p {level:.6g}", f"{(edge + BIT_TIME - 0.025e-9) * 1e12:.1f}p {level:.6g}"]
-    return ("vstep step 0 dc 0\n"
-            "bstepp datap_ramp datap_open v=v(step)*v(stair)/2\n"
-            "bstepn datan_ramp datan_open v=-v(step)*v(stair)/2\n"
-            "vstair stair 0 PWL(" + " ".join(points) + ")\n")
-
-
-def preamble(header, netlist, vdd):
+def deck(header, netlist, vdd):
     vcm = vdd - 0.3
     fixture = (ROOT / "benches" / "fixture.inc").read_text()
-    fixture = fixture.replace("rdatap datap_open inp", "rdatap datap_ramp inp").replace("rdatan datan_open inn", "rdatan datan_ramp inn")
+
+    # The fixture's pin sources stay in place at 0 V, in series with the tester's switched drivers.
+    fixture = rewire(fixture, "vtrim trim_en 0 ", "vtrim trim_en trim_drive ")
+    for bit in range(BITS):
+        fixture = rewire(fixture, f"vcode{bit} d{bit} 0 ", f"vcode{bit} d{bit} code{bit}_drive ")
+
+    def fade(name):
+        return f"(v({name}_a)*(1-v(fade))+v({name}_b)*v(fade))"
+
     body = [
         "* Hopslice trim bench, one mismatch sample",
         f".include {header}",
@@ -126,54 +69,366 @@ def preamble(header, netlist, vdd):
         f".include {ROOT / 'spice' / 'hopslice.spice'}",
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p",
-        ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1",
-        f"vdatap datap_open 0 dc {vcm}",
-        f"vdatan datan_open 0 dc {vcm}",
-        ramp_source(),
-        ".save v(dout) v(xdut.vbn)",
+        ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=0",
+        "",
+        "* TESTER",
+        "* Every pin value has two holding sources. The fade toggles between them once a CK period, with",
+        "* 40 ps edges, and the search writes the next value into the idle one while the transient is stopped.",
+        f"vfade fade 0 PULSE(0 1 {FIRST_EDGE + PRODUCT.toggle:.6g} {EDGE:.6g} {EDGE:.6g} {PRODUCT.period - EDGE:.6g} {2 * PRODUCT.period:.6g})",
+        "vlevel_a level_a 0 dc 0",
+        "vlevel_b level_b 0 dc 0",
+        f"bdatap datap_open 0 v={vcm:.6g}+{fade('level')}/2",
+        f"bdatan datan_open 0 v={vcm:.6g}-{fade('level')}/2",
+        "vtrim_a trim_a 0 dc 0",
+        "vtrim_b trim_b 0 dc 0",
+        f"btrim trim_drive 0 v={fade('trim')}",
+    ]
+    for bit in range(BITS):
+        body += [f"vcode{bit}_a code{bit}_a 0 dc 0", f"vcode{bit}_b code{bit}_b 0 dc 0",
+                 f"bcode{bit} code{bit}_drive 0 v={fade(f'code{bit}')}"]
+    body += [
+        ".save v(dout) v(xdut.sn) v(xdut.rn) v(xdut.vbn)",
         ".control",
+        "set num_threads=1",
         "set noaskquit",
+        ".endc",
+        ".end",
     ]
-    return body
-
-
-def deck(header, netlist, vdd):
-    vcm = vdd - 0.3
-    body = preamble(header, netlist, vdd) + [
-        # Untrimmed: FUSE 000000 gives DAC code 100000.
-        set_code(vdd, 0b100000),
-        bisection(vcm, vdd, "before", 25e-3, 10),
-        search(vcm, vdd, "held", 5e-3),
-        set_code(vdd, 0b100000),
-        search(vcm, vdd, "trim", 0.0),
-    ]
-    # The trial code reaches the DAC in normal mode as FUSE XOR 100000 with FUSE = CODE, which is the trial code again.
-    for temperature, label in ((27, "t27"), (-40, "tm40"), (105, "t105")):
-        body += [f"option temp={temperature}", "op", "let bias_level = v(xdut.vbn)", f"echo \"bias {label} $&bias_level\"", "destroy all",
-                 bisection(vcm, vdd, label, 8e-3, 8), ramp(vcm, vdd, label)]
-    body += [".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
-def range_deck(header, netlist, vdd):
+# NGSPICE SESSION
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|failed!|no such (device|vector)", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+at=\s*\S+)?\s*$")
+
+
+def measured(lines):
+    """{name: value} of the 'name = number' lines of one command block; anything unparsed is left out."""
+    values = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"not a number in '{line.strip()}'") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"not a finite number in '{line.strip()}'")
+            values[match.group(1).lower()] = value
+    return values
+
+
+def errors_in(lines):
+    return [line.strip() for line in lines if ERROR_LINE.search(line)]
+
+
+class Session:
+    """One ngspice in pipe mode, driven a block of commands at a time, with a transcript."""
+
+    def __init__(self, folder, deck_name="trim.sp", log_name="trim.log"):
+        self.log = open(folder / log_name, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.blocks = 0
+        self.decisions = 0
+        self.unsettled = 0
+        try:
+            self.send([])
+        except MeasureError:
+            self.close(check=False)
+            raise
+
+    def note(self, text):
+        self.log.write(f"* {text}\n")
+        self.log.flush()
+
+    def send(self, commands):
+        """Output lines of the commands; an ngspice error or a lost process fails."""
+        self.blocks += 1
+        marker = f"@@block{self.blocks}"
+        self.process.stdin.write("".join(command + "\n" for command in commands) + f"echo {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise MeasureError(f"ngspice ended: {errors_in(lines)[:2] or commands[:3]}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        self.log.write("".join(lines))
+        self.log.flush()
+        failures = errors_in(lines)
+        if failures:
+            raise MeasureError(f"ngspice failed: {failures[:2]}")
+        return lines
+
+    def close(self, check=True):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        code = self.process.wait()
+        if code and check:
+            raise MeasureError(f"ngspice exited with {code}")
+
+
+# DECISIONS IN ONE TRANSIENT
+def judge(values, vdd, stop):
+    """(DOUT at the read, whether it had settled), checked against the StrongARM outputs after the intended edge.
+
+    Near its trip point at the product's rate the latch can still be resolving when the next precharge
+    starts, and DOUT can sit between the rails at the read. Such a decision is taken at half the supply
+    and counted, because a tie has no wrong answer. A clear StrongARM decision that DOUT contradicts fails.
+    """
+    for name in ("stop_time", "dout_read", "sn_start", "rn_start", "sn_low", "rn_low"):
+        if name not in values:
+            raise MeasureError(f"no value of {name} at the read at {stop:.4g} s")
+    if abs(values["stop_time"] - stop) > 1e-13:
+        raise MeasureError(f"the transient stopped at {values['stop_time']:.6g} s, where the read is at {stop:.6g} s")
+    if min(values["sn_start"], values["rn_start"]) < 0.9 * vdd:
+        raise MeasureError(f"SN and RN are not precharged at the CK edge before {stop:.4g} s")
+    if min(values["sn_low"], values["rn_low"]) > 0.5 * vdd:
+        raise MeasureError(f"the latch did not evaluate after the CK edge before {stop:.4g} s")
+    dout = values["dout_read"]
+    decision = int(dout > vdd / 2)
+    settled = not 0.1 * vdd < dout < 0.9 * vdd
+    split = values["rn_low"] - values["sn_low"]  # SN falls when INP wins, and sets DOUT
+    if settled and abs(split) > 0.01 * vdd and decision != int(split > 0):
+        raise MeasureError(f"DOUT at {stop:.4g} s disagrees with the StrongARM decision at the edge before it")
+    return decision, settled
+
+
+class Transient:
+    """One continuous transient: a decision at every CK edge, with the tester's pins set a period ahead."""
+
+    def __init__(self, session, vdd, clocking, capacity, label):
+        self.session, self.vdd, self.clock, self.label = session, vdd, clocking, label
+        self.capacity = capacity
+        self.drives = []
+        self.sets = {"a": None, "b": None}
+        self.decisions = []
+        period = clocking.period
+        session.send([
+            "destroy all",
+            f"alter @vck[pulse] = [ 0 {vdd:.6g} {FIRST_EDGE:.6g} {EDGE:.6g} {EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g} ]",
+            f"alter @vfade[pulse] = [ 0 1 {FIRST_EDGE + clocking.toggle:.6g} {EDGE:.6g} {EDGE:.6g} {period - EDGE:.6g} {2 * period:.6g} ]",
+        ])
+
+    def edge(self, index):
+        return FIRST_EDGE + index * self.clock.period
+
+    def toggle(self, index):
+        return self.edge(index) + self.clock.toggle
+
+    def read_time(self, index):
+        return self.edge(index) + self.clock.read
+
+    def now(self):
+        return self.read_time(len(self.decisions) - 1) if self.decisions else 0.0
+
+    def write(self, which, drive):
+        held = self.sets[which]
+        commands = []
+        if held is None or held.level != drive.level:
+            commands.append(f"alter vlevel_{which} dc = {drive.level:.9g}")
+        if held is None or held.trim != drive.trim:
+            commands.append(f"alter vtrim_{which} dc = {self.vdd if drive.trim else 0}")
+        for bit in range(BITS):
+            if held is None or (held.code ^ drive.code) >> bit & 1:
+                commands.append(f"alter vcode{bit}_{which} dc = {self.vdd if drive.code >> bit & 1 else 0}")
+        if commands:
+            self.session.send(commands)
+        self.sets[which] = drive
+
+    def queue(self, drive):
+        """Sets the pins for the next decision not yet set, once its holding source is idle."""
+        while len(self.drives) >= 2 and self.toggle(len(self.drives) - 2) + EDGE > self.now():
+            self.read_next()
+        index = len(self.drives)
+        if index == 0:
+            self.write("a", drive)
+            self.write("b", drive)
+        elif self.toggle(index - 1) <= self.now():
+            raise MeasureError(f"{self.label}: the pins for decision {index} are set after their edge")
+        else:
+            self.write("ab"[index % 2], drive)
+        self.drives.append(drive)
+        return index
+
+    def read_next(self):
+        index = len(self.decisions)
+        if index >= self.capacity:
+            raise MeasureError(f"{self.label}: more than {self.capacity} decisions in one transient")
+        stop = self.read_time(index)
+
+        # A decision whose pins nobody set holds the ones before it.
+        while self.toggle(len(self.drives) - 1) < stop:
+            self.write("ab"[len(self.drives) % 2], self.drives[-1])
+            self.drives.append(self.drives[-1])
+
+        run = "resume" if self.decisions else f"tran 5p {self.edge(self.capacity):.6g} 0 {self.clock.max_step:.6g}"
+        lines = self.session.send(["delete all", f"stop when time = {stop:.9g}", run])
+        if not self.decisions:
+            self.temperature = analysis_temperature(lines)
+        edge = self.edge(index)
+        values = measured(self.session.send([
+            "let stop_time = time[length(time)-1]",
+            "print stop_time",
+            f"meas tran dout_read find v(dout) at={stop:.9g}",
+            f"meas tran sn_start find v(xdut.sn) at={edge:.9g}",
+            f"meas tran rn_start find v(xdut.rn) at={edge:.9g}",
+            f"meas tran sn_low min v(xdut.sn) from={edge:.9g} to={edge + self.clock.window:.9g}",
+            f"meas tran rn_low min v(xdut.rn) from={edge:.9g} to={edge + self.clock.window:.9g}",
+        ]))
+        decision, settled = judge(values, self.vdd, stop)
+        self.decisions.append(decision)
+        self.session.decisions += 1
+        self.session.unsettled += not settled
+        drive = self.drives[index]
+        self.session.note(f"{self.label} decision {index}: level {drive.level * 1e3:.5f} mV, code {drive.code:06b}, "
+                          f"trim {int(drive.trim)}, DOUT {decision}" + ("" if settled else ", not settled at the read"))
+        return decision
+
+    def run(self, drives):
+        """Decisions at the given pins, one CK edge each, after any edges needed to set them."""
+        indices = [self.queue(drive) for drive in drives]
+        while len(self.decisions) <= indices[-1]:
+            self.read_next()
+        return [self.decisions[index] for index in indices]
+
+    def decide(self, drive):
+        return self.run([drive])[0]
+
+    def value_at(self, node, time):
+        values = measured(self.session.send([f"meas tran probe find v({node}) at={time:.9g}"]))
+        if "probe" not in values:
+            raise MeasureError(f"no value of v({node}) at {time:.4g} s")
+        return values["probe"]
+
+
+def analysis_temperature(lines):
+    found = [float(match.group(1)) for line in lines for match in [re.search(r"Doing analysis at TEMP = (\S+)", line)] if match]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} analysis temperatures reported where one transient started")
+    return found[0]
+
+
+# BENCHES
+def bisection(session, vdd, drive, span, steps, label, after_zero=False):
+    """Trip point over +/-span at the drive's code and mode, one TCLK transient.
+
+    With after_zero, a decision at -span clears any 1 before each trial, so the bisection finds the lower
+    edge of the mixed region, where the slicer trips after a 0, instead of a point somewhere inside it.
+    """
+    transient = Transient(session, vdd, TCLK, 2 * steps + 3, label)
+
+    def decide(level):
+        if after_zero and transient.decisions and transient.decisions[-1] == 1:
+            transient.decide(replace(drive, level=-span))
+        return transient.decide(replace(drive, level=level))
+
+    trip = bisect(decide, span, steps)
+    session.note(f"{label} trip point {trip * 1e3:.5f} mV")
+    return trip, transient
+
+
+def search(transient, drive):
+    return successive_approximation(lambda trial: transient.decide(replace(drive, code=trial)), BITS)
+
+
+def ramp(session, vdd, code, lower_edge, label):
+    """(trip point, mixed width, attempts) on slow staircases at the product's CK rate.
+
+    The lower edge comes from a TCLK bisection. At the product's rate the mixed region reaches up to
+    0.15 mV further down, so the first staircase starts BELOW_EDGE steps below that edge.
+    """
+    capacity = (LEAD_IN + RAMP_POINTS + 1) * 4
+    transient = Transient(session, vdd, PRODUCT, capacity, label)
+
+    def staircase(levels):
+        drives = [Drive(level=level, code=code) for level in [levels[0]] * LEAD_IN + list(levels)]
+        decisions = transient.run(drives)[LEAD_IN:]
+        session.note(f"{label} staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
+                     + "".join(map(str, decisions)))
+        return decisions
+
+    centre = lower_edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
+    trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)
+    check_temperature(transient, session)
+    return trip, width, attempts
+
+
+def check_temperature(transient, session):
+    if abs(transient.temperature - session.temperature) > 1e-6:
+        raise MeasureError(f"{transient.label} ran at {transient.temperature:g} C, where {session.temperature:g} C was set")
+
+
+def set_temperature(session, temperature):
+    session.send([f"option temp={temperature}"])
+    session.temperature = temperature
+
+
+def trim_figures(session, vdd):
+    set_temperature(session, 27)
+
+    # Untrimmed: FUSE 000000 gives DAC code 100000.
+    before, transient = bisection(session, vdd, Drive(code=MID_CODE), 25e-3, 10, "before")
+    check_temperature(transient, session)
+
+    # Both searches in trim mode at the TCLK rate, the first with the driver holding 5 mV.
+    transient = Transient(session, vdd, TCLK, 2 * BITS + 1, "search")
+    held = search(transient, Drive(level=5e-3, trim=True))
+    code = search(transient, Drive(level=0.0, trim=True))
+    check_temperature(transient, session)
+    session.note(f"codes found: {held:06b} with 5 mV held, {code:06b} with none")
+
+    # The trial code reaches the DAC in normal mode as FUSE XOR 100000 with FUSE = CODE, which is the trial code again.
+    trips, widths, retries, bias = {}, {}, 0, {}
+    for temperature, label in ((27, "t27"), (-40, "tm40"), (105, "t105")):
+        set_temperature(session, temperature)
+        lower_edge, transient = bisection(session, vdd, Drive(code=code), 8e-3, 8, f"{label}_bisection", after_zero=True)
+        check_temperature(transient, session)
+        bias[label] = transient.value_at("xdut.vbn", 0.0)
+        session.note(f"{label} VBN {bias[label] * 1e3:.3f} mV")
+        try:
+            trips[label], widths[label], attempts = ramp(session, vdd, code, lower_edge, f"{label}_ramp")
+        except MeasureError as error:
+            raise MeasureError(f"ramp at {label}: {error}") from None
+        retries += len(attempts) - 1
+
+    return {
+        "offset_before_mv": abs(before) * 1e3,
+        "code": code,
+        "fuse_code": code ^ MID_CODE,
+        "code_shift_lsb": abs(code - held),
+        "vbn_27_mv": bias["t27"] * 1e3,
+        "vbn_cold_mv": bias["tm40"] * 1e3,
+        "vbn_hot_mv": bias["t105"] * 1e3,
+        "residual_mv": abs(trips["t27"]) * 1e3,
+        "offset_cold_mv": trips["tm40"] * 1e3,
+        "offset_hot_mv": trips["t105"] * 1e3,
+        "drift_mv": worst_magnitude([trips["tm40"], trips["t105"]]) * 1e3,
+        "mixed_mv": max(widths.values()) * 1e3,
+        "retries": retries,
+        "unsettled_reads": session.unsettled,
+        "decisions": session.decisions,
+    }
+
+
+def range_figures(session, vdd):
     """Trip points at the DAC's end codes, which bound the offset that a trim can cancel."""
-    vcm = vdd - 0.3
-    body = preamble(header, netlist, vdd)
-    for code, label in ((0, "code0"), (63, "code63")):
-        body += [set_code(vdd, code), bisection(vcm, vdd, label, 40e-3, 10)]
-    return "\n".join(body + [".endc", ".end"]) + "\n"
-
-
-def range_figures(text):
-    found, _ = parse(text)
-    try:
-        low = float(found[("bisection", "code0")][0][0])
-        high = float(found[("bisection", "code63")][0][0])
-    except (KeyError, IndexError, ValueError) as error:
-        raise MeasureError(f"the run log lacks a result: {error}") from None
+    low, transient = bisection(session, vdd, Drive(code=0), 40e-3, 10, "code0")
+    check_temperature(transient, session)
+    high, transient = bisection(session, vdd, Drive(code=63), 40e-3, 10, "code63")
+    check_temperature(transient, session)
     # Code 0 sends every unit to XN, so a positive input is needed to trip: a swapped DAC prints negative figures.
     reach = [low * 1e3, -high * 1e3]
-    return {"low_mv": reach[0], "high_mv": reach[1], "min_mv": least(reach)}
+    return {"low_mv": reach[0], "high_mv": reach[1], "min_mv": least(reach), "decisions": session.decisions}
 
 
 def least(values):
@@ -182,73 +437,15 @@ def least(values):
     return min(values)
 
 
-def parse(text):
-    """{(kind, label): [words]} of the bench's own echo lines, and the temperatures that analyses ran at."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] in ("decision", "bisection", "ramp", "ramp_center", "code", "bias"):
-            found.setdefault((words[0], words[1]), []).append(words[2:])
-    temperatures = sorted({float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)})
-    return found, temperatures
-
-
-def trip_from_ramp(found, label, vdd):
-    center = float(found[("ramp_center", label)][0][0])
-    rows = sorted(found.get(("ramp", label), []), key=lambda row: int(row[0]))
-    if len(rows) != RAMP_POINTS:
-        raise MeasureError(f"{len(rows)} ramp decisions at {label}, where {RAMP_POINTS} were run")
-    inputs = [center + (int(index) - (RAMP_POINTS - 1) / 2) * RAMP_STEP for index, _ in rows]
-    decisions = [int(float(value) > vdd / 2) for _, value in rows]
-    return ramp_crossing(inputs, decisions)
-
-
 def worst_magnitude(values):
     if not values:
         raise MeasureError("no values to pick the worst of")
     return max(abs(value) for value in values)
 
 
-def figures(text, vdd):
-    found, temperatures = parse(text)
-    for wanted in (-40.0, 27.0, 105.0):
-        if wanted not in temperatures:
-            raise MeasureError(f"no analysis ran at {wanted:g} C")
-    try:
-        before = float(found[("bisection", "before")][0][0])
-        code = int("".join(found[("code", "trim")][0]), 2)
-        held = int("".join(found[("code", "held")][0]), 2)
-        bias = {label: float(found[("bias", label)][0][0]) for label in ("t27", "tm40", "t105")}
-    except (KeyError, IndexError, ValueError) as error:
-        raise MeasureError(f"the run log lacks a result: {error}") from None
-    values = {
-        "offset_before_mv": abs(before) * 1e3,
-        "code": code,
-        "fuse_code": code ^ 0b100000,
-        "code_shift_lsb": abs(code - held),
-        "vbn_27_mv": bias["t27"] * 1e3,
-        "vbn_cold_mv": bias["tm40"] * 1e3,
-        "vbn_hot_mv": bias["t105"] * 1e3,
-        "decisions": sum(len(rows) for (kind, _), rows in found.items() if kind == "decision") + 3 * RAMP_POINTS,
-    }
-    # A ramp with no clean crossing leaves its figures out, so their rows fail as not measured.
-    ramps, misses = {}, []
-    for label in ("t27", "tm40", "t105"):
-        try:
-            ramps[label] = trip_from_ramp(found, label, vdd)
-        except MeasureError as miss:
-            misses.append(f"ramp at {label}: {miss}")
-    if "t27" in ramps:
-        values["residual_mv"] = abs(ramps["t27"][0]) * 1e3
-    if "tm40" in ramps:
-        values["offset_cold_mv"] = ramps["tm40"][0] * 1e3
-    if "t105" in ramps:
-        values["offset_hot_mv"] = ramps["t105"][0] * 1e3
-    if "tm40" in ramps and "t105" in ramps:
-        values["drift_mv"] = worst_magnitude([ramps["tm40"][0], ramps["t105"][0]]) * 1e3
-    if ramps:
-        values["mixed_mv"] = max(width for _, width in ramps.values()) * 1e3
-    return values, misses
+def cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
@@ -260,19 +457,21 @@ def main(argv=None):
         try:
             folder = Path(os.environ["SIGNOFF_DIR"])
             vdd = float(os.environ["SIGNOFF_VDD"])
+            temperature = float(os.environ["SIGNOFF_TEMP"])
             header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         except (KeyError, ValueError) as error:
             raise MeasureError(f"the trim bench runs under signoff, which sets {error}") from None
-        (folder / "trim.sp").write_text((range_deck if args.range else deck)(header, netlist, vdd))
-        with open(folder / "trim.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        text = (folder / "trim.log").read_text(errors="replace")
-        failures = [line for line in text.splitlines() if re.match(r"\s*(error|Error|ERROR)\b", line) or "Timestep too small" in line]
-        if done.returncode or failures:
-            raise MeasureError(f"ngspice failed (exit {done.returncode}): {failures[:2]}; see {folder / 'trim.log'}")
-        results, misses = (range_figures(text), []) if args.range else figures(text, vdd)
-        for miss in misses:
-            print(f"note: no figure from the {miss}")
+        (folder / "trim.sp").write_text(deck(header, netlist, vdd))
+        start = cpu_time()
+        session = Session(folder)
+        session.temperature = temperature
+        try:
+            results = range_figures(session, vdd) if args.range else trim_figures(session, vdd)
+        except MeasureError as error:
+            session.close(check=False)
+            raise MeasureError(f"{error}; see {folder / 'trim.log'}") from None
+        session.close()
+        results["cpu_s"] = cpu_time() - start
         return {name: f"{value:.4f}" if isinstance(value, float) else value for name, value in results.items()}
 
     return post(measure)

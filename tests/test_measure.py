@@ -1,9 +1,11 @@
 import cmath
 import math
+import re
 
 import pytest
 
 from hopslice import delay, errors, loopgain, trim
+from hopslice import trip as trip_module
 from hopslice.prbs import prbs7, pwl_points
 from hopslice.trip import ramp_crossing
 from hopslice.waves import MeasureError, crossings, read_table, value_at
@@ -191,6 +193,25 @@ def test_phase_margin_rejects_short_or_unfinished_sweeps():
 
 
 # TRIP POINTS
+class Slicer:
+    """A comparator whose threshold moves by `memory` against its last decision, with a DAC of `lsb` a code."""
+
+    def __init__(self, offset, memory=0.0, lsb=0.68e-3, tempco=0.0):
+        self.offset, self.memory, self.lsb, self.tempco = offset, memory, lsb, tempco
+        self.last = None
+
+    def trip(self, code, temperature=27):
+        return self.offset + self.tempco * (temperature - 27) - (code - 32) * self.lsb
+
+    def decide(self, level, code=32, trim=False, temperature=27):
+        # In trim mode the inputs are isolated and the half-step cell moves the comparison up by half a code.
+        threshold = self.trip(code, temperature) + (self.lsb / 2 if trim else 0.0)
+        if self.last is not None:
+            threshold += self.memory if self.last else -self.memory
+        self.last = int((0.0 if trim else level) > threshold)
+        return self.last
+
+
 def test_ramp_crossing_known_answer():
     inputs = [(-2.5 + 0.5 * k) * 1e-4 + 4e-3 for k in range(11)]
     decisions = [int(value > 4.01e-3) for value in inputs]
@@ -216,6 +237,106 @@ def test_ramp_crossing_fails_without_crossing_or_with_swapped_sign():
         ramp_crossing(inputs, [0] * 10)
 
 
+def staircase_runner(slicer, calls):
+    def run(levels):
+        calls.append(levels)
+        for _ in range(2):
+            slicer.decide(levels[0])
+        return [slicer.decide(level) for level in levels]
+    return run
+
+
+@pytest.mark.parametrize("offset", [0.123e-3, -2.345e-3])
+def test_staircase_reads_centre_and_width_of_the_memory(offset):
+    calls = []
+    trip, width, attempts = trip_module.staircase_trip(staircase_runner(Slicer(offset, memory=0.25e-3), calls), offset + 0.04e-3, 0.05e-3)
+    assert len(attempts) == 1
+    assert trip == pytest.approx(offset, abs=0.05e-3)
+    assert width == pytest.approx(0.5e-3, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_staircase_that_misses_brackets_after_doubling(side):
+    calls = []
+    offset = side * 0.6e-3
+    trip, width, attempts = trip_module.staircase_trip(staircase_runner(Slicer(offset, memory=0.3e-3), calls), 0.0, 0.05e-3)
+    assert len(attempts) == 2
+    first, second = calls
+    assert second[1] - second[0] == pytest.approx(2 * (first[1] - first[0]))
+    assert len(second) == len(first) == 21
+    assert trip == pytest.approx(offset, abs=0.1e-3)
+    assert width == pytest.approx(0.6e-3, abs=0.1e-3)
+    # The second staircase starts below the region and ends above it.
+    assert second[0] < offset - 0.3e-3 and second[-1] > offset + 0.3e-3
+
+
+def test_staircase_starting_on_an_alternation_is_not_bracketed():
+    # 0101... at the bottom is inside the mixed region, even though the first decision is 0.
+    assert not trip_module.brackets([0, 1, 0, 1, 0, 1, 1, 1])
+    assert not trip_module.brackets([0, 0, 0, 1, 0, 1, 0, 1])
+    assert trip_module.brackets([0, 0, 0, 1, 0, 1, 1, 1])
+
+
+def test_recentre_moves_towards_the_missing_side():
+    levels = trip_module.staircase(0.0, 0.1e-3)
+    up = trip_module.recentre(levels, [0] * 21)
+    down = trip_module.recentre(levels, [1] * 21)
+    assert up == pytest.approx(2.6e-3) and down == pytest.approx(-2.6e-3)
+    assert trip_module.recentre(levels, [1, 0] * 10 + [1]) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        trip_module.recentre(levels, [0] * 10 + [1] * 11)
+
+
+def test_staircase_that_never_brackets_fails_after_three_retries():
+    calls = []
+
+    def alternating(levels):
+        calls.append(levels)
+        return [index % 2 for index in range(len(levels))]
+
+    with pytest.raises(MeasureError, match="after 3 retries"):
+        trip_module.staircase_trip(alternating, 0.0, 0.05e-3)
+    assert len(calls) == 4
+    assert calls[-1][1] - calls[-1][0] == pytest.approx(0.4e-3)
+
+
+def test_staircase_rejects_garbled_decisions():
+    with pytest.raises(MeasureError):
+        trip_module.staircase_trip(lambda levels: [0] * (len(levels) - 1), 0.0, 0.05e-3)
+    with pytest.raises(MeasureError):
+        trip_module.staircase_trip(lambda levels: [0] * 10 + [2] * 11, 0.0, 0.05e-3)
+
+
+@pytest.mark.parametrize("trip", [3.21e-3, -3.21e-3])
+def test_bisection_known_answer(trip):
+    found = trip_module.bisect(lambda level: int(level > trip), 8e-3, 10)
+    assert found == pytest.approx(trip, abs=16e-3 / 2 ** 10)
+
+
+def test_bisection_without_crossing_fails():
+    with pytest.raises(MeasureError, match="DOUT is 1"):
+        trip_module.bisect(lambda level: 1, 8e-3, 8)
+    with pytest.raises(MeasureError, match="DOUT is 0"):
+        trip_module.bisect(lambda level: 0, 8e-3, 8)
+
+
+@pytest.mark.parametrize("offset", [3.9e-3, -7.3e-3, 0.1e-3])
+def test_search_leaves_half_a_code_at_most(offset):
+    slicer = Slicer(offset)
+    code = trip_module.successive_approximation(lambda trial: slicer.decide(0.0, trial, trim=True), 6)
+    assert abs(slicer.trip(code)) <= slicer.lsb / 2
+    best = min(range(64), key=lambda candidate: abs(slicer.trip(candidate)))
+    assert code == best
+    # A DOUT of the wrong sign walks the code to the far end instead.
+    flipped = trip_module.successive_approximation(lambda trial: 1 - slicer.decide(0.0, trial, trim=True), 6)
+    assert flipped != code
+
+
+def test_search_rejects_garbled_decision():
+    with pytest.raises(MeasureError):
+        trip_module.successive_approximation(lambda trial: None, 6)
+
+
 def test_worst_and_least_in_both_orders():
     assert trim.worst_magnitude([-2.5e-3, 1.0e-3]) == 2.5e-3
     assert trim.worst_magnitude([1.0e-3, -2.5e-3]) == 2.5e-3
@@ -223,6 +344,290 @@ def test_worst_and_least_in_both_orders():
     assert trim.least([26.0, 21.0]) == 21.0
     with pytest.raises(MeasureError):
         trim.worst_magnitude([])
+    with pytest.raises(MeasureError):
+        trim.least([])
+
+
+# TRIM BENCH AGAINST A SIMULATOR STAND-IN
+def pulse(values, time):
+    low, high, delay, rise, fall, width, period = values
+    if time < delay:
+        return low
+    phase = (time - delay) % period
+    if phase < rise:
+        return low + (high - low) * phase / rise
+    if phase <= rise + width:
+        return high
+    if phase < rise + width + fall:
+        return high - (high - low) * (phase - rise - width) / fall
+    return low
+
+
+class Ngspice:
+    """Answers the bench's commands as ngspice would, deciding with a Slicer at every CK edge.
+
+    It fails a test when a pin is written while its source drives the pins, or when the pins are still
+    moving within `settle` of an edge.
+    """
+
+    settle = 0.3e-9
+    delay = 0.3e-9  # DOUT after the edge
+
+    def __init__(self, slicer, vdd=VDD, drop=(), memory_by_temperature=None):
+        self.slicer, self.vdd, self.drop = slicer, vdd, set(drop)
+        self.memory_by_temperature = memory_by_temperature or {}
+        self.decisions = self.unsettled = 0
+        self.temperature = 27.0
+        self.notes, self.commands, self.transients = [], [], []
+        self.sets = {"a": {}, "b": {}}
+        self.running = False
+
+    def note(self, text):
+        self.notes.append(text)
+
+    def edges(self):
+        low, high, delay, rise, fall, width, period = self.clock
+        return delay, period
+
+    def active(self, time):
+        fade = pulse(self.fade, time)
+        assert fade in (0.0, 1.0), f"the pins are moving at {time:.4g} s"
+        return "b" if fade else "a"
+
+    def pins(self, which):
+        held = self.sets[which]
+        code = sum(1 << bit for bit in range(6) if held.get(f"code{bit}", 0) > self.vdd / 2)
+        return held.get("level", 0.0), code, held.get("trim", 0) > self.vdd / 2
+
+    def advance(self, stop):
+        delay, period = self.edges()
+        index = 0 if not self.outcomes else max(self.outcomes) + 1
+        while delay + index * period <= stop + 1e-15:
+            edge = delay + index * period
+            which = self.active(edge)
+            for before in (edge - self.settle, edge - self.settle / 2):
+                assert self.active(before) == which, f"the pins moved within {self.settle:.3g} s of the edge at {edge:.4g} s"
+            level, code, trim_mode = self.pins(which)
+            self.outcomes[index] = (edge, self.slicer.decide(level, code, trim_mode, self.temperature))
+            self.transients[-1]["trim"].add(trim_mode)
+            self.transients[-1]["decisions"] += 1
+            index += 1
+        self.time = stop
+
+    def dout(self, time):
+        settled = [outcome for edge, outcome in self.outcomes.values() if edge + self.delay <= time]
+        moving = [edge for edge, _ in self.outcomes.values() if edge < time < edge + self.delay]
+        if moving:
+            return self.vdd / 2
+        return self.vdd * settled[-1] if settled else 0.0
+
+    def evaluation(self, node, start, end):
+        found = [outcome for edge, outcome in self.outcomes.values() if start - 1e-15 <= edge < end]
+        if not found:
+            return self.vdd
+        sn_falls = found[-1] == 1
+        return 0.0 if (node == "xdut.sn") == sn_falls else 0.55 * self.vdd
+
+    def answer(self, command):
+        words = command.split()
+        vector = re.findall(r"= \[(.*)\]", command)
+        if command.startswith("alter @vck[pulse]"):
+            self.clock = [float(word) for word in vector[0].split()]
+        elif command.startswith("alter @vfade[pulse]"):
+            self.fade = [float(word) for word in vector[0].split()]
+        elif words[0] == "alter":
+            name, value = words[1], float(words[-1])
+            which = name[-1]
+            if self.running:
+                assert self.active(self.time) != which, f"{name} written while it drives the pins at {self.time:.4g} s"
+            key = "level" if name.startswith("vlevel") else "trim" if name.startswith("vtrim") else name[1:-2]
+            self.sets[which][key] = value
+        elif words[0] == "option":
+            self.temperature = float(command.split("=")[1])
+        elif words[0] == "destroy":
+            self.running = False
+        elif words[:2] == ["stop", "when"]:
+            self.stop = float(words[-1])
+        elif words[0] == "tran":
+            self.running, self.time, self.outcomes = True, 0.0, {}
+            self.transients.append({"clock": list(self.clock), "trim": set(), "decisions": 0})
+            self.slicer.last = None
+            self.slicer.memory = self.memory_by_temperature.get(self.temperature, self.slicer.memory)
+            self.end = float(words[2])
+            assert self.stop <= self.end
+            self.advance(self.stop)
+            return [f"Doing analysis at TEMP = {self.temperature:f} and TNOM = 27.000000"]
+        elif words[0] == "resume":
+            if "resume" in self.drop:
+                return ["doAnalyses: TRAN:  Timestep too small; time = 2.1e-09, timestep = 1.25e-20: trouble with node xdut.sn"]
+            assert self.stop <= self.end
+            self.advance(self.stop)
+        elif words[0] == "print":
+            return [f"stop_time = {self.time:e}"]
+        elif words[0] == "meas":
+            name = words[2]
+            if name in self.drop:
+                return [f"Error: measure  {name}  failed", f"meas tran {name} failed!"]
+            node = re.search(r"v\(([^)]*)\)", command).group(1)
+            times = {key: float(value) for key, value in re.findall(r"(at|from|to)=(\S+)", command)}
+            if node == "dout":
+                value = self.dout(times["at"])
+            elif node == "xdut.vbn":
+                value = 0.42 - 0.2e-3 * (self.temperature - 27)
+            elif "at" in times:
+                value = self.vdd
+            else:
+                return [f"{name} = {self.evaluation(node, times['from'], times['to']):e} at= {times['from']:e}"]
+            return [f"{name} = {value:e}"]
+        return []
+
+    def send(self, commands):
+        self.commands += commands
+        lines = []
+        for command in commands:
+            found = self.answer(command)
+            lines += found
+        failures = trim.errors_in(lines)
+        if failures:
+            raise MeasureError(f"ngspice failed: {failures}")
+        return lines
+
+
+@pytest.mark.parametrize("tempco", [-8e-6, 8e-6])
+def test_trim_bench_known_answer(tempco):
+    # The worse temperature is 105 C with the falling offset and -40 C with the rising one.
+    slicer = Slicer(3.9e-3, memory=0.1e-3, tempco=tempco)
+    figures = trim.trim_figures(Ngspice(slicer), VDD)
+    code = 38  # trip(38) = -0.18 mV, the only code within half a step
+    assert figures["code"] == code and figures["fuse_code"] == code ^ 0b100000
+    assert figures["code_shift_lsb"] == 0
+    # The bisection ends anywhere inside the 0.2 mV mixed region.
+    assert figures["offset_before_mv"] == pytest.approx(abs(slicer.trip(32)) * 1e3, abs=0.15)
+    assert figures["residual_mv"] == pytest.approx(abs(slicer.trip(code)) * 1e3, abs=0.03)
+    assert figures["offset_cold_mv"] == pytest.approx(slicer.trip(code, -40) * 1e3, abs=0.03)
+    assert figures["offset_hot_mv"] == pytest.approx(slicer.trip(code, 105) * 1e3, abs=0.03)
+    worse = max(abs(slicer.trip(code, -40)), abs(slicer.trip(code, 105)))
+    assert worse > 0.6e-3
+    assert figures["drift_mv"] == pytest.approx(worse * 1e3, abs=0.03)
+    assert figures["mixed_mv"] == pytest.approx(0.2, abs=0.05)
+    assert figures["vbn_cold_mv"] > figures["vbn_27_mv"] > figures["vbn_hot_mv"]
+    assert figures["decisions"] >= 12 + 12 + 3 * (10 + 23)
+    assert figures["retries"] == 0 and figures["unsettled_reads"] == 0
+
+
+def test_trim_bench_widens_a_staircase_and_reports_the_widest_region():
+    slicer = Slicer(3.9e-3, memory=0.1e-3, tempco=-8e-6)
+    figures = trim.trim_figures(Ngspice(slicer, memory_by_temperature={105.0: 0.45e-3}), VDD)
+    assert figures["retries"] >= 1
+    assert figures["mixed_mv"] == pytest.approx(0.9, abs=0.11)
+    assert figures["offset_hot_mv"] == pytest.approx(slicer.trip(38, 105) * 1e3, abs=0.1)
+
+
+def test_trim_bench_sees_the_held_driver_only_through_the_code():
+    class Leaky(Slicer):
+        def decide(self, level, code=32, trim=False, temperature=27):
+            return super().decide(level, code, False, temperature) if trim else super().decide(level, code, trim, temperature)
+
+    figures = trim.trim_figures(Ngspice(Leaky(3.9e-3)), VDD)
+    assert figures["code_shift_lsb"] > 0
+
+
+def test_trim_bench_clocks_the_search_at_tclk_and_the_staircases_at_the_product_rate():
+    simulator = Ngspice(Slicer(3.9e-3, memory=0.1e-3))
+    trim.trim_figures(simulator, VDD)
+    for transient in simulator.transients:
+        low, high, delay, rise, fall, width, period = transient["clock"]
+        assert (low, high, rise, fall) == (0, VDD, 40e-12, 40e-12)
+        if True in transient["trim"]:
+            assert period == pytest.approx(4e-9)
+        if transient["decisions"] > 20:
+            assert period == pytest.approx(0.8e-9)
+    assert sum(True in transient["trim"] for transient in simulator.transients) == 1
+    assert sum(transient["decisions"] > 20 for transient in simulator.transients) == 3
+
+
+def test_lower_edge_bisection_finds_where_the_slicer_trips_after_a_zero():
+    slicer = Slicer(1.234e-3, memory=0.3e-3)
+    edge, _ = trim.bisection(Ngspice(slicer), VDD, trim.Drive(code=32), 8e-3, 8, "edge", after_zero=True)
+    assert edge == pytest.approx(1.234e-3 - 0.3e-3, abs=16e-3 / 2 ** 8)
+    inside, _ = trim.bisection(Ngspice(Slicer(1.234e-3, memory=0.3e-3)), VDD, trim.Drive(code=32), 8e-3, 8, "inside")
+    assert 1.234e-3 - 0.3e-3 - 0.07e-3 <= inside <= 1.234e-3 + 0.3e-3 + 0.07e-3
+
+
+@pytest.mark.parametrize("drop", [{"sn_low"}, {"dout_read"}, {"resume"}])
+def test_trim_bench_fails_on_a_failed_measure_or_analysis(drop):
+    with pytest.raises(MeasureError):
+        trim.trim_figures(Ngspice(Slicer(3.9e-3), drop=drop), VDD)
+
+
+def test_range_bench_known_answer():
+    figures = trim.range_figures(Ngspice(Slicer(1.0e-3)), VDD)
+    slicer = Slicer(1.0e-3)
+    assert figures["low_mv"] == pytest.approx(slicer.trip(0) * 1e3, abs=0.1)
+    assert figures["high_mv"] == pytest.approx(-slicer.trip(63) * 1e3, abs=0.1)
+    assert figures["min_mv"] == min(figures["low_mv"], figures["high_mv"])
+
+
+def test_session_reads_blocks_and_fails_on_errors(tmp_path):
+    (tmp_path / "rc.sp").write_text("* rc\nv1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1p\n.end\n")
+    session = trim.Session(tmp_path, deck_name="rc.sp")
+    assert trim.measured(session.send(["alter v1 dc = 0.25", "op", "let level = v(b)", "print level"])) == {"level": pytest.approx(0.25)}
+    with pytest.raises(MeasureError, match="failed"):
+        session.send(["meas tran rise when v(b)=0.5 rise=1"])
+    session.close()
+    assert "print level" in (tmp_path / "trim.log").read_text()
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    (tmp_path / "trim.sp").write_text("* broken\n.include absent.spice\nr1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        trim.Session(tmp_path)
+
+
+# DECISION READS
+def read_values(**changes):
+    values = {"stop_time": 1.15e-9, "dout_read": VDD, "sn_start": VDD, "rn_start": VDD, "sn_low": 0.01, "rn_low": 0.66}
+    values.update(changes)
+    return values
+
+
+def test_judge_reads_the_decision_of_the_edge():
+    assert trim.judge(read_values(), VDD, 1.15e-9) == (1, True)
+    assert trim.judge(read_values(dout_read=0.0, sn_low=0.66, rn_low=0.01), VDD, 1.15e-9) == (0, True)
+    # A tie that the SR latch had not settled by the read is taken at half the supply.
+    assert trim.judge(read_values(dout_read=0.7, sn_low=0.493, rn_low=0.494), VDD, 1.15e-9) == (1, False)
+
+
+@pytest.mark.parametrize("changes", [
+    {"dout_read": 0.0},  # DOUT against the StrongARM
+    {"sn_start": 0.8},  # not precharged at the edge
+    {"sn_low": 0.7, "rn_low": 0.7},  # no evaluation
+    {"stop_time": 1.16e-9},  # stopped elsewhere
+])
+def test_judge_rejects_reads_that_are_not_of_the_edge(changes):
+    with pytest.raises(MeasureError):
+        trim.judge(read_values(**changes), VDD, 1.15e-9)
+
+
+def test_judge_rejects_missing_values():
+    values = read_values()
+    del values["rn_low"]
+    with pytest.raises(MeasureError):
+        trim.judge(values, VDD, 1.15e-9)
+
+
+def test_ngspice_output_parsing():
+    lines = ["ngspice 12 -> meas tran sn_low min v(xdut.sn) from=1e-9 to=2e-9\n",
+             "sn_low              =  5.894973e-01 at=  5.743816e-10\n", "stop_time = 1.375000e-09\n"]
+    assert trim.measured(lines) == {"sn_low": pytest.approx(0.5894973), "stop_time": pytest.approx(1.375e-9)}
+    with pytest.raises(MeasureError):
+        trim.measured(["dout_read = 1.2.3\n"])
+    with pytest.raises(MeasureError):
+        trim.measured(["dout_read = nan\n"])
+    assert trim.errors_in(["Error: measure  q2  find(AT) : out of interval\n", " meas tran q2 find v(y) at=3.5n failed!\n",
+                           "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "Note: No compatibility mode selected!\n"]) == [
+        "Error: measure  q2  find(AT) : out of interval", "meas tran q2 find v(y) at=3.5n failed!",
+        "doAnalyses: TRAN:  Timestep too small; time = 1e-9"]
 
 
 # POST SCRIPTS
