@@ -132,6 +132,7 @@ class Session:
         self.blocks = 0
         self.decisions = 0
         self.unsettled = 0
+        self.temperature = None  # set by the bench, checked against every transient
         try:
             self.send([])
         except MeasureError:
@@ -212,6 +213,7 @@ class Transient:
         self.drives = []
         self.sets = {"a": None, "b": None}
         self.decisions = []
+        self.temperature = None
         period = clocking.period
         session.send([
             "destroy all",
