@@ -158,10 +158,13 @@ class Mos:
         self.bars["G"] = (top + 0.36, gates)
 
         # SOURCE AND DRAIN BARS
-        for parity, terminal, level in ((0, "S", self.bottom - 0.475), (1, "D", self.bottom - 1.065)):
+        # The drain bar runs over the fingers, which keeps the switching node free of strip extensions,
+        # and the source bar lies below the device.
+        middle = (self.bottom + self.top) / 2
+        for parity, terminal, level in ((0, "S", self.bottom - 0.475), (1, "D", middle)):
             pads = centres[parity::2]
             for centre in pads:
-                canvas.box("Metal1", centre - 0.08, self.bottom, centre + 0.08, level)
+                canvas.box("Metal1", centre - 0.08, min(self.bottom, level), centre + 0.08, max(self.bottom, level))
                 canvas.box("Metal1", centre - 0.145, level - 0.145, centre + 0.145, level + 0.145)
                 canvas.box("Via1", centre - VIA / 2, level - VIA / 2, centre + VIA / 2, level + VIA / 2)
             self.bars[terminal] = (level, pads)
@@ -315,7 +318,7 @@ def hs_srlatch():
 
 
 # HS_PREAMP
-BELOW = 1.065 + PAD[1] / 2 + 0.25    # from a row's origin down to the clear space under its lowest pad
+BELOW = 0.475 + PAD[1] / 2 + 0.25    # from a row's origin down to the clear space under its lowest pad
 ABOVE = 0.36 + PAD[1] / 2 + 0.25     # from a row's active top up to the clear space over its gate pads
 
 
