@@ -30,7 +30,8 @@ COLUMN = 0.50               # stub pitch along a row
 
 
 def um(value):
-    return int(round(value * 1000))
+    """Database units on the kit's 5 nm drawing grid."""
+    return 5 * int(round(value * 200))
 
 
 class Canvas:
@@ -237,8 +238,9 @@ def place_row(canvas, kind, devices, y, x=0.0, gap=0.6, level=3, grid=None, phas
 
 def route(canvas, net, trunk, terminals):
     """Join terminals, each (part, terminal), to a Metal4 trunk at height `trunk` by straight stubs on
-    the part's stub metal (3 or 5)."""
-    xs = []
+    the part's stub metal (3 or 5). A stub that lands within a pad of another one on the same metal
+    jogs over to that via instead of placing its own."""
+    xs, vias = [], {}
     for part, terminal in terminals:
         x = part.columns[terminal]
         y = part.bars[terminal][0]
@@ -246,26 +248,48 @@ def route(canvas, net, trunk, terminals):
         canvas.via(part.base, level, x, y, net, horizontal=(2,))
         # A short stub takes the pads' width, to avoid a notch between its two pads.
         canvas.wire(level, x, y, x, trunk, net, PAD[0] if abs(y - trunk) < PAD[1] + 0.25 else WIRE)
-        canvas.via(min(level, 4), max(level, 4), x, trunk, net, horizontal=(4,))
+        near = [other for other in vias.get(level, []) if abs(other - x) < 0.6]
+        if near:
+            canvas.box(METALS[level - 1], min(x, near[0]) - PAD[0] / 2, trunk - PAD[1] / 2,
+                       max(x, near[0]) + PAD[0] / 2, trunk + PAD[1] / 2, net)
+        else:
+            canvas.via(min(level, 4), max(level, 4), x, trunk, net, horizontal=(4,))
+            vias.setdefault(level, []).append(x)
         xs.append(x)
     canvas.wire(4, min(xs), trunk, max(xs), trunk, net)
     return min(xs), max(xs)
 
 
 def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5):
-    """Route every net over its Metal4 trunk, and label the ports on a column left of every part."""
+    """Route every net over its Metal4 trunk, and label the ports on a column left of every part.
+    A net given several trunk heights takes each terminal to the nearest trunk, and the trunks are
+    tied by a Metal5 riser further left."""
     named = {net for part in parts for net in part.net.values()}
     missing = named - set(trunks)
     if missing:
         raise RuntimeError(f"{canvas.name}: nets without a trunk: {sorted(missing)}")
-    for net, height in trunks.items():
+    riser = pin_x - 0.3
+    for net, heights in trunks.items():
+        heights = heights if isinstance(heights, (list, tuple)) else [heights]
         terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
         if not terminals:
             raise RuntimeError(f"{canvas.name}: no terminal on {net}")
-        _, right = route(canvas, net, height, terminals)
+        for height in heights:
+            nearest = [(part, terminal) for part, terminal in terminals
+                       if min(heights, key=lambda trunk: abs(trunk - part.bars[terminal][0])) == height]
+            if not nearest:
+                raise RuntimeError(f"{canvas.name}: the trunk of {net} at {height} serves no terminal")
+            _, right = route(canvas, net, height, nearest)
+            start = pin_x if net in pins else right
+            if len(heights) > 1:
+                start = riser - 0.6
+                canvas.via(4, 5, start, height, net, horizontal=(4,))
+            canvas.wire(4, start, height, right, height, net)
+        if len(heights) > 1:
+            riser -= 0.6
+            canvas.wire(5, riser, min(heights), riser, max(heights), net)
         if net in pins:
-            canvas.wire(4, pin_x, height, right, height, net)
-            canvas.pin(net, pin_x, height, 4)
+            canvas.pin(net, pin_x, heights[0], 4)
 
 
 def well(canvas, devices, taps):
@@ -319,7 +343,7 @@ def hs_srlatch():
 
 # HS_PREAMP
 BELOW = 0.475 + PAD[1] / 2 + 0.25    # from a row's origin down to the clear space under its lowest pad
-ABOVE = 0.36 + PAD[1] / 2 + 0.25     # from a row's active top up to the clear space over its gate pads
+ABOVE = 0.36 + PAD[1] + 0.21 - 0.13   # from a row's active top up to a channel whose pads clear the gate pads
 
 
 def channel(cursor, nets):
@@ -409,7 +433,77 @@ def hs_preamp():
     canvas.write()
     return canvas
 
-CELLS = {"hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
+# HS_LATCH
+def hs_latch():
+    canvas = Canvas("hs_latch")
+    trunks, parts = {}, []
+
+    # GROUND AND TAIL
+    heights, cursor = channel(0.0, ["VSS"])
+    trunks.update(heights)
+    tail = place_row(canvas, "nmos", [
+        ("tail_a", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
+        ("tail_b", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
+    ], y=cursor + BELOW, x=1.0, level=3)
+    cursor = max(part.top for part in tail) + ABOVE
+    heights, cursor = channel(cursor, ["CK", "tail"])
+    trunks.update({"tail": heights["tail"]})
+    clock = [heights["CK"]]
+
+    # INPUT PAIR
+    # Two-finger pieces in ABBA and BAAB rows with a dummy finger at each end, so both devices share
+    # one centroid, and the two rows take their stubs on different metals.
+    piece = {"A": (4.0, 0.13, 2, dict(G="INP", S="tail", D="drain_p")),
+             "B": (4.0, 0.13, 2, dict(G="INN", S="tail", D="drain_n")),
+             "D": (2.0, 0.13, 1, dict(G="VSS", S="VSS", D="VSS"))}
+    pairs = []
+    for index, (order, level) in enumerate((("DABBAD", 5), ("DBAABD", 3))):
+        entries = [(f"in_{index}{position}", *piece[kind]) for position, kind in enumerate(order)]
+        pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=level))
+        cursor = max(part.top for part in pairs[-1]) + ABOVE
+        if index == 0:
+            heights, cursor = channel(cursor, ["VSS", "INP", "INN"])
+            trunks.update({"INP": heights["INP"], "INN": heights["INN"]})
+            trunks["VSS"] = [trunks["VSS"], heights["VSS"]]
+    heights, cursor = channel(cursor, ["drain_p", "drain_n"])
+    trunks.update(heights)
+
+    # CROSS-COUPLED NMOS
+    cross = place_row(canvas, "nmos", [
+        ("ncross_s", 4.5, 0.18, 6, dict(G="RN", S="drain_p", D="SN")),
+        ("ncross_r", 4.5, 0.18, 6, dict(G="SN", S="drain_n", D="RN")),
+    ], y=cursor + BELOW, x=2.0, level=5)
+    cursor = max(part.top for part in cross) + ABOVE
+    heights, cursor = channel(cursor, ["SN", "RN", "CK"])
+    trunks.update({"SN": heights["SN"], "RN": heights["RN"]})
+    clock.append(heights["CK"])
+    trunks["CK"] = clock
+
+    # PRECHARGE AND CROSS-COUPLED PMOS
+    top = place_row(canvas, "pmos", [
+        ("pre_dp", 3.0, 0.13, 2, dict(G="CK", S="VDD", D="drain_p")),
+        ("pre_sn", 4.1, 0.13, 2, dict(G="CK", S="VDD", D="SN")),
+        ("pcross_s", 0.7, 0.13, 1, dict(G="RN", S="VDD", D="SN")),
+        ("pcross_r", 0.7, 0.13, 1, dict(G="SN", S="VDD", D="RN")),
+        ("pre_rn", 4.1, 0.13, 2, dict(G="CK", S="VDD", D="RN")),
+        ("pre_dn", 3.0, 0.13, 2, dict(G="CK", S="VDD", D="drain_n")),
+    ], y=cursor + BELOW, level=3)
+    cursor = max(part.top for part in top) + ABOVE
+    width = max(part.x1 for part in pairs[0] + top + tail + cross)
+    wells = [Tap(canvas, "ntap1", x, top[0].bottom, "VDD", 3) for x in (-3.0, width + 1.0)]
+    well(canvas, top, wells)
+    heights, cursor = channel(cursor + 0.5, ["VDD"])
+    trunks.update(heights)
+
+    # TAPS
+    taps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row in (tail, *pairs, cross) for x in (-3.0, width + 1.0)]
+
+    parts = tail + pairs[0] + pairs[1] + cross + top + taps + wells
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "CK", "INP", "INN", "SN", "RN"])
+    canvas.write()
+    return canvas
+
+CELLS = {"hs_latch": hs_latch, "hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
 
 def picture(name):
