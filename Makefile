@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := hopslice hs_srlatch
 DRAWN := hs_srlatch
 
-.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice sizing clean
+.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing clean
 
 all: stimulus latch-copy layout
 
@@ -68,6 +68,16 @@ check: test signoff
 slice: all
 	$(SIGNOFF) sim signoff/hopslice.toml prbs --corner tt
 	$(SIGNOFF) sim signoff/hopslice.toml delay --corner tt
+
+# CROSSED CORNERS
+# The shortest bench of each block at the crossings of benches/crossed.toml, outside CI.
+CROSSINGS := ff_low_hot ss_high_cold ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSED_BENCHES := ac loop delay range
+
+crossed: all
+	mkdir -p build/crossed
+	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
+	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner || exit 1; done; done | tee build/crossed/results.txt
 
 sizing:
 	$(PYTHON) -m sizing
