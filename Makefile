@@ -70,14 +70,16 @@ slice: all
 	$(SIGNOFF) sim signoff/hopslice.toml delay --corner tt
 
 # CROSSED CORNERS
-# The shortest bench of each block at the crossings of benches/crossed.toml, outside CI.
+# The shortest bench of each block at the crossings of benches/crossed.toml, outside CI. A missed row
+# exits non-zero, so every run is recorded and the misses are counted at the end.
 CROSSINGS := ff_low_hot ss_high_cold ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSED_BENCHES := ac loop delay range
 
 crossed: all
 	mkdir -p build/crossed
 	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
-	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner || exit 1; done; done | tee build/crossed/results.txt
+	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner; done; done 2>&1 | tee build/crossed/results.txt
+	@echo "missed at the crossings: $$(grep -c ', missed' build/crossed/results.txt)"
 
 sizing:
 	$(PYTHON) -m sizing
