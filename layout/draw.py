@@ -34,6 +34,11 @@ def um(value):
     return 5 * int(round(value * 200))
 
 
+def snap(value):
+    """A centre on the 5 nm grid, so that a via's edges land on it too."""
+    return round(value * 200) / 200
+
+
 class Canvas:
     """One top cell with kit PCells placed in it and wires drawn on the kit's layers."""
 
@@ -77,6 +82,7 @@ class Canvas:
     def via(self, lower, upper, x, y, net, horizontal=()):
         """Via stack from metal `lower` to metal `upper` (1 to 5) centred at x, y. Each pad is long
         enough for the metal's minimum area, along the wire that leaves it (vertical unless named)."""
+        x, y = snap(x), snap(y)
         for level in range(lower, upper + 1):
             if level == 1:
                 half_x = half_y = 0.16
@@ -90,6 +96,7 @@ class Canvas:
 
     def wire(self, level, x0, y0, x1, y1, net, width=WIRE):
         """A straight wire on metal `level` between two centre points on one axis."""
+        x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
         if x0 != x1 and y0 != y1:
             raise ValueError(f"wire of {net} is not straight")
         half = width / 2
@@ -161,12 +168,12 @@ class Mos:
         # SOURCE AND DRAIN BARS
         # The drain bar runs over the fingers, which keeps the switching node free of strip extensions,
         # and the source bar lies below the device.
-        middle = (self.bottom + self.top) / 2
+        middle = snap((self.bottom + self.top) / 2)
         for parity, terminal, level in ((0, "S", self.bottom - 0.475), (1, "D", middle)):
             pads = centres[parity::2]
             for centre in pads:
                 canvas.box("Metal1", centre - 0.08, min(self.bottom, level), centre + 0.08, max(self.bottom, level))
-                canvas.box("Metal1", centre - 0.145, level - 0.145, centre + 0.145, level + 0.145)
+                canvas.box("Metal1", centre - 0.15, level - 0.16, centre + 0.15, level + 0.16)
                 canvas.box("Via1", centre - VIA / 2, level - VIA / 2, centre + VIA / 2, level + VIA / 2)
             self.bars[terminal] = (level, pads)
 
@@ -256,12 +263,14 @@ def route(canvas, net, trunk, terminals):
             canvas.via(min(level, 4), max(level, 4), x, trunk, net, horizontal=(4,))
             vias.setdefault(level, []).append(x)
         xs.append(x)
-    canvas.wire(4, min(xs), trunk, max(xs), trunk, net)
+    # The trunk is as wide as its via pads, to avoid notches between pads that land close together.
+    canvas.wire(4, min(xs), trunk, max(xs), trunk, net, PAD[0])
     return min(xs), max(xs)
 
 
-def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5):
-    """Route every net over its Metal4 trunk, and label the ports on a column left of every part.
+def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5, right_pins=()):
+    """Route every net over its Metal4 trunk, and label the ports on a column left of every part, or
+    right of every part for those in right_pins.
     A net given several trunk heights takes each terminal to the nearest trunk, and the trunks are
     tied by a Metal5 riser further left."""
     named = {net for part in parts for net in part.net.values()}
@@ -269,6 +278,7 @@ def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5):
     if missing:
         raise RuntimeError(f"{canvas.name}: nets without a trunk: {sorted(missing)}")
     riser = pin_x - 0.3
+    east = max(part.x1 for part in parts) + 1.5
     for net, heights in trunks.items():
         heights = heights if isinstance(heights, (list, tuple)) else [heights]
         terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
@@ -279,17 +289,21 @@ def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5):
                        if min(heights, key=lambda trunk: abs(trunk - part.bars[terminal][0])) == height]
             if not nearest:
                 raise RuntimeError(f"{canvas.name}: the trunk of {net} at {height} serves no terminal")
-            _, right = route(canvas, net, height, nearest)
+            left, right = route(canvas, net, height, nearest)
+            if net in right_pins:
+                canvas.wire(4, left, height, east, height, net, PAD[0])
             start = pin_x if net in pins else right
             if len(heights) > 1:
                 start = riser - 0.6
                 canvas.via(4, 5, start, height, net, horizontal=(4,))
-            canvas.wire(4, start, height, right, height, net)
+            canvas.wire(4, start, height, right, height, net, PAD[0])
         if len(heights) > 1:
             riser -= 0.6
             canvas.wire(5, riser, min(heights), riser, max(heights), net)
         if net in pins:
             canvas.pin(net, pin_x, heights[0], 4)
+        if net in right_pins:
+            canvas.pin(net, east, heights[0], 4)
 
 
 def well(canvas, devices, taps):
@@ -310,33 +324,44 @@ def well(canvas, devices, taps):
 # HS_SRLATCH
 def hs_srlatch():
     canvas = Canvas("hs_srlatch")
-    nmos = place_row(canvas, "nmos", level=3, devices=[
-        ("set_inv_n", 1.0, 0.13, 1, dict(G="SN", S="VSS", D="set")),
-        ("reset_inv_n", 1.0, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
-        ("q_down", 2.0, 0.13, 2, dict(G="reset", S="VSS", D="q")),
-        ("qb_down", 2.0, 0.13, 2, dict(G="set", S="VSS", D="qb")),
-        ("keep_qn", 0.6, 0.13, 1, dict(G="qb", S="VSS", D="q")),
-        ("keep_qbn", 0.6, 0.13, 1, dict(G="q", S="VSS", D="qb")),
-        ("out_n", 2.5, 0.13, 2, dict(G="qb", S="VSS", D="DOUT")),
-        ("outb_n", 2.5, 0.13, 2, dict(G="q", S="VSS", D="DOUTB")),
-    ], y=0.0)
-    pmos = place_row(canvas, "pmos", level=5, devices=[
-        ("set_inv_p", 2.0, 0.13, 2, dict(G="SN", S="VDD", D="set")),
-        ("reset_inv_p", 2.0, 0.13, 2, dict(G="RN", S="VDD", D="reset")),
-        ("q_up", 4.0, 0.13, 2, dict(G="SN", S="VDD", D="q")),
-        ("qb_up", 4.0, 0.13, 2, dict(G="RN", S="VDD", D="qb")),
-        ("keep_qp", 0.6, 0.13, 1, dict(G="qb", S="VDD", D="q")),
-        ("keep_qbp", 0.6, 0.13, 1, dict(G="q", S="VDD", D="qb")),
-        ("out_p", 4.0, 0.13, 4, dict(G="qb", S="VDD", D="DOUT")),
-        ("outb_p", 4.0, 0.13, 4, dict(G="q", S="VDD", D="DOUTB")),
-    ], y=7.6)
-    left, right = -3.4, max(nmos[-1].x1, pmos[-1].x1) + 0.8
-    ptaps = [Tap(canvas, "ptap1", x, 0.0, "VSS", 3) for x in (left, right)]
-    ntaps = [Tap(canvas, "ntap1", x, 7.6, "VDD", 5) for x in (left, right)]
+
+    # The set path sits on the left and the reset path on the right, with the keepers between them,
+    # so that set and reset, and setb and resetb, share a trunk height.
+    heights, cursor = channel(0.0, ["VSS"])
+    trunks = dict(heights)
+    nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, devices=[
+        ("set_n", 0.7, 0.13, 1, dict(G="SN", S="VSS", D="set")),
+        ("setb_n", 5.4, 0.13, 3, dict(G="set", S="VSS", D="setb")),
+        ("doutb_dn", 2.4, 0.13, 1, dict(G="set", S="VSS", D="DOUTB")),
+        ("keep_n", 0.3, 0.13, 1, dict(G="DOUTB", S="VSS", D="DOUT")),
+        ("keepb_n", 0.3, 0.13, 1, dict(G="DOUT", S="VSS", D="DOUTB")),
+        ("dout_dn", 2.4, 0.13, 1, dict(G="reset", S="VSS", D="DOUT")),
+        ("resetb_n", 5.4, 0.13, 3, dict(G="reset", S="VSS", D="resetb")),
+        ("reset_n", 0.7, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
+    ])
+    cursor = max(part.top for part in nmos) + ABOVE
+    heights, cursor = channel(cursor, ["SN", "set", "DOUT", "setb", "DOUTB", "RN"])
+    trunks.update(heights)
+    trunks["reset"], trunks["resetb"] = trunks["set"], trunks["setb"]
+    pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, devices=[
+        ("set_p", 8.1, 0.13, 4, dict(G="SN", S="VDD", D="set")),
+        ("setb_p", 0.7, 0.13, 1, dict(G="set", S="VDD", D="setb")),
+        ("dout_up", 10.0, 0.13, 5, dict(G="setb", S="VDD", D="DOUT")),
+        ("keep_p", 0.3, 0.13, 1, dict(G="DOUTB", S="VDD", D="DOUT")),
+        ("keepb_p", 0.3, 0.13, 1, dict(G="DOUT", S="VDD", D="DOUTB")),
+        ("doutb_up", 10.0, 0.13, 5, dict(G="resetb", S="VDD", D="DOUTB")),
+        ("resetb_p", 0.7, 0.13, 1, dict(G="reset", S="VDD", D="resetb")),
+        ("reset_p", 8.1, 0.13, 4, dict(G="RN", S="VDD", D="reset")),
+    ])
+    cursor = max(part.top for part in pmos) + ABOVE
+    width = max(part.x1 for part in nmos + pmos)
+    ptaps = [Tap(canvas, "ptap1", x, nmos[0].bottom, "VSS", 3) for x in (-3.4, width + 0.8)]
+    ntaps = [Tap(canvas, "ntap1", x, pmos[0].bottom, "VDD", 5) for x in (-3.4, width + 0.8)]
     well(canvas, pmos, ntaps)
-    trunks = {"VSS": -2.0, "SN": 2.3, "RN": 2.8, "set": 3.3, "reset": 3.8, "q": 4.3, "qb": 4.8,
-              "DOUT": 5.3, "DOUTB": 5.8, "VDD": 11.0}
-    join_nets(canvas, nmos + pmos + ptaps + ntaps, trunks, pins=["VDD", "VSS", "SN", "RN", "DOUT", "DOUTB"])
+    heights, cursor = channel(cursor + 0.5, ["VDD"])
+    trunks.update(heights)
+    join_nets(canvas, nmos + pmos + ptaps + ntaps, trunks, pins=["VDD", "VSS", "SN", "DOUT", "DOUTB"],
+              right_pins=["RN"])
     canvas.write()
     return canvas
 
