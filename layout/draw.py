@@ -221,11 +221,18 @@ class Resistor:
         self.top = heads[1][3]
 
 
-def place_row(canvas, kind, devices, y, x=0.0, gap=0.6, level=3, grid=None, phase=0.0):
+def slot(l, ng):
+    """Width of a MOS PCell's active, at the kit's finger pitch of l + 0.38 um, or of a three-column slot."""
+    return max(ng * (l + 0.38) + 0.3, 3 * COLUMN)
+
+
+def place_row(canvas, kind, devices, y, x=0.0, gap=0.6, level=3, grid=None, phase=0.0, mirror=False, axis=None):
     """Devices left to right from x, each in a slot wide enough for three stub columns. With a grid,
     every stub of the row sits at phase + 0.25 um on that pitch, so two rows of the same stub metal
     on phases half a pitch apart never meet."""
     placed = []
+    if axis is not None:
+        x = snap(axis - (sum(slot(l, ng) for _, _, l, ng, _ in devices) + gap * (len(devices) - 1)) / 2)
     for name, w, l, ng, nets in devices:
         if grid:
             x = -(-round(x, 3) // grid) * grid
@@ -238,12 +245,15 @@ def place_row(canvas, kind, devices, y, x=0.0, gap=0.6, level=3, grid=None, phas
         else:
             points = [device.x0 + COLUMN / 2, (device.x0 + device.x1) / 2, device.x1 - COLUMN / 2]
         device.columns = {"G": points[0], "S": points[len(points) // 2], "D": points[-1]}
+        # In a mirrored row the right half takes its gate on the right, so the row is symmetric.
+        if mirror and 2 * len(placed) >= len(devices):
+            device.columns["G"], device.columns["D"] = device.columns["D"], device.columns["G"]
         placed.append(device)
         x = device.x1 + gap
     return placed
 
 
-def route(canvas, net, trunk, terminals):
+def route(canvas, net, trunk, terminals, span=()):
     """Join terminals, each (part, terminal), to a Metal4 trunk at height `trunk` by straight stubs on
     the part's stub metal (3 or 5). A stub that lands within a pad of another one on the same metal
     jogs over to that via instead of placing its own."""
@@ -264,13 +274,15 @@ def route(canvas, net, trunk, terminals):
             vias.setdefault(level, []).append(x)
         xs.append(x)
     # The trunk is as wide as its via pads, to avoid notches between pads that land close together.
-    canvas.wire(4, min(xs), trunk, max(xs), trunk, net, PAD[0])
-    return min(xs), max(xs)
+    left, right = min(xs + list(span)), max(xs + list(span))
+    canvas.wire(4, left, trunk, right, trunk, net, PAD[0])
+    return left, right
 
 
-def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5, right_pins=()):
+def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5, right_pins=(), pairs=(), axis=None):
     """Route every net over its Metal4 trunk, and label the ports on a column left of every part, or
-    right of every part for those in right_pins.
+    right of every part for those in right_pins. The two nets of each differential pair get trunks of
+    the same span, so that their wiring loads match.
     A net given several trunk heights takes each terminal to the nearest trunk, and the trunks are
     tied by a Metal5 riser further left."""
     named = {net for part in parts for net in part.net.values()}
@@ -278,7 +290,15 @@ def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5, right_pins=()):
     if missing:
         raise RuntimeError(f"{canvas.name}: nets without a trunk: {sorted(missing)}")
     riser = pin_x - 0.3
-    east = max(part.x1 for part in parts) + 1.5
+    east = 2 * axis - pin_x if axis is not None else max(part.x1 for part in parts) + 1.5
+    columns = {}
+    for part in parts:
+        for terminal, name in part.net.items():
+            columns.setdefault(name, []).append(part.columns[terminal])
+    spans = {}
+    for first, second in pairs:
+        both = columns[first] + columns[second]
+        spans[first] = spans[second] = (min(both), max(both))
     for net, heights in trunks.items():
         heights = heights if isinstance(heights, (list, tuple)) else [heights]
         terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
@@ -289,7 +309,7 @@ def join_nets(canvas, parts, trunks, pins=(), pin_x=-1.5, right_pins=()):
                        if min(heights, key=lambda trunk: abs(trunk - part.bars[terminal][0])) == height]
             if not nearest:
                 raise RuntimeError(f"{canvas.name}: the trunk of {net} at {height} serves no terminal")
-            left, right = route(canvas, net, height, nearest)
+            left, right = route(canvas, net, height, nearest, spans.get(net, ()))
             if net in right_pins:
                 canvas.wire(4, left, height, east, height, net, PAD[0])
             start = pin_x if net in pins else right
@@ -325,11 +345,11 @@ def well(canvas, devices, taps):
 def hs_srlatch():
     canvas = Canvas("hs_srlatch")
 
-    # The set path sits on the left and the reset path on the right, with the keepers between them,
-    # so that set and reset, and setb and resetb, share a trunk height.
+    # The set path sits on the left and the reset path on the right, mirrored about the keepers, so
+    # that SN and RN, set and reset, and setb and resetb each share a trunk height.
     heights, cursor = channel(0.0, ["VSS"])
     trunks = dict(heights)
-    nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, devices=[
+    nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, devices=[
         ("set_n", 0.7, 0.13, 1, dict(G="SN", S="VSS", D="set")),
         ("setb_n", 5.4, 0.13, 3, dict(G="set", S="VSS", D="setb")),
         ("doutb_dn", 2.4, 0.13, 1, dict(G="set", S="VSS", D="DOUTB")),
@@ -340,10 +360,10 @@ def hs_srlatch():
         ("reset_n", 0.7, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
     ])
     cursor = max(part.top for part in nmos) + ABOVE
-    heights, cursor = channel(cursor, ["SN", "set", "DOUT", "setb", "DOUTB", "RN"])
+    heights, cursor = channel(cursor, ["DOUT", "SN", "set", "setb", "DOUTB"])
     trunks.update(heights)
-    trunks["reset"], trunks["resetb"] = trunks["set"], trunks["setb"]
-    pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, devices=[
+    trunks["RN"], trunks["reset"], trunks["resetb"] = trunks["SN"], trunks["set"], trunks["setb"]
+    pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, devices=[
         ("set_p", 8.1, 0.13, 4, dict(G="SN", S="VDD", D="set")),
         ("setb_p", 0.7, 0.13, 1, dict(G="set", S="VDD", D="setb")),
         ("dout_up", 10.0, 0.13, 5, dict(G="setb", S="VDD", D="DOUT")),
@@ -361,7 +381,7 @@ def hs_srlatch():
     heights, cursor = channel(cursor + 0.5, ["VDD"])
     trunks.update(heights)
     join_nets(canvas, nmos + pmos + ptaps + ntaps, trunks, pins=["VDD", "VSS", "SN", "DOUT", "DOUTB"],
-              right_pins=["RN"])
+              right_pins=["RN"], pairs=[("DOUT", "DOUTB")])
     canvas.write()
     return canvas
 
@@ -454,7 +474,8 @@ def hs_preamp():
     taps = [Tap(canvas, "ptap1", left, lane, "VSS", 3, length=width - left) for lane in lanes]
 
     parts = tails + pairs[0] + pairs[1] + bleed + loads + taps + wells
-    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "INP", "INN", "VBN", "VBP", "XP", "XN", "OUTP", "OUTN", "FBP", "FBN"])
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "INP", "INN", "VBN", "VBP", "XP", "XN", "OUTP", "OUTN", "FBP", "FBN"],
+              pairs=[("INP", "INN"), ("XP", "XN"), ("OUTP", "OUTN"), ("FBP", "FBN")])
     canvas.write()
     return canvas
 
@@ -462,6 +483,7 @@ def hs_preamp():
 def hs_latch():
     canvas = Canvas("hs_latch")
     trunks, parts = {}, []
+    axis = 7.0
 
     # GROUND AND TAIL
     heights, cursor = channel(0.0, ["VSS"])
@@ -469,7 +491,7 @@ def hs_latch():
     tail = place_row(canvas, "nmos", [
         ("tail_a", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
         ("tail_b", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
-    ], y=cursor + BELOW, x=1.0, level=3)
+    ], y=cursor + BELOW, level=3, mirror=True, axis=axis)
     cursor = max(part.top for part in tail) + ABOVE
     heights, cursor = channel(cursor, ["CK", "tail"])
     trunks.update({"tail": heights["tail"]})
@@ -484,7 +506,7 @@ def hs_latch():
     pairs = []
     for index, (order, level) in enumerate((("DABBAD", 5), ("DBAABD", 3))):
         entries = [(f"in_{index}{position}", *piece[kind]) for position, kind in enumerate(order)]
-        pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=level))
+        pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=level, mirror=True, axis=axis))
         cursor = max(part.top for part in pairs[-1]) + ABOVE
         if index == 0:
             heights, cursor = channel(cursor, ["VSS", "INP", "INN"])
@@ -497,12 +519,13 @@ def hs_latch():
     cross = place_row(canvas, "nmos", [
         ("ncross_s", 4.5, 0.18, 6, dict(G="RN", S="drain_p", D="SN")),
         ("ncross_r", 4.5, 0.18, 6, dict(G="SN", S="drain_n", D="RN")),
-    ], y=cursor + BELOW, x=2.0, level=5)
+    ], y=cursor + BELOW, level=5, mirror=True, axis=axis)
     cursor = max(part.top for part in cross) + ABOVE
-    heights, cursor = channel(cursor, ["SN", "RN", "CK"])
+    # SN and RN mirror each other about the axis, and the CK trunk between them shields each from the
+    # other while its edges kick both alike.
+    heights, cursor = channel(cursor, ["SN", "CK", "RN"])
     trunks.update({"SN": heights["SN"], "RN": heights["RN"]})
     clock.append(heights["CK"])
-    trunks["CK"] = clock
 
     # PRECHARGE AND CROSS-COUPLED PMOS
     top = place_row(canvas, "pmos", [
@@ -512,19 +535,22 @@ def hs_latch():
         ("pcross_r", 0.7, 0.13, 1, dict(G="SN", S="VDD", D="RN")),
         ("pre_rn", 4.1, 0.13, 2, dict(G="CK", S="VDD", D="RN")),
         ("pre_dn", 3.0, 0.13, 2, dict(G="CK", S="VDD", D="drain_n")),
-    ], y=cursor + BELOW, level=3)
+    ], y=cursor + BELOW, level=3, mirror=True, axis=axis)
     cursor = max(part.top for part in top) + ABOVE
     width = max(part.x1 for part in pairs[0] + top + tail + cross)
-    wells = [Tap(canvas, "ntap1", x, top[0].bottom, "VDD", 3) for x in (-3.0, width + 1.0)]
+    start = min(part.x0 for part in pairs[0] + top + tail + cross)
+    wells = [Tap(canvas, "ntap1", x, top[0].bottom, "VDD", 3) for x in (start - 3.0, 2 * axis - start + 2.0)]
     well(canvas, top, wells)
     heights, cursor = channel(cursor + 0.5, ["VDD"])
     trunks.update(heights)
+    trunks["CK"] = clock
 
     # TAPS
-    taps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row in (tail, *pairs, cross) for x in (-3.0, width + 1.0)]
+    taps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row in (tail, *pairs, cross) for x in (start - 3.0, 2 * axis - start + 2.0)]
 
     parts = tail + pairs[0] + pairs[1] + cross + top + taps + wells
-    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "CK", "INP", "INN", "SN", "RN"])
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "CK", "INP", "SN"], right_pins=["INN", "RN"],
+              pin_x=start - 1.5, axis=axis)
     canvas.write()
     return canvas
 
