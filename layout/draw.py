@@ -397,6 +397,21 @@ def channel(cursor, nets):
     return heights, cursor + 0.13 + (len(nets) - 1) * 0.5 + 0.13 + 0.25
 
 
+PREAMP = {                                   # w (um), l (um), ng of each schematic device
+    "M1": (57.0, 0.2, 20), "M2": (27.0, 0.2, 10), "MF": (10.0, 0.2, 10),
+    "T1": (840.0, 1.0, 140), "T2": (420.0, 1.0, 70), "TF": (144.0, 1.0, 24),
+    "BX": (110.0, 0.2, 44), "BY": (35.0, 0.2, 14),
+    "R1": (1.0, 5.07), "R2": (0.5, 4.03),
+}
+TAIL_FINGERS = {"T1": 20, "T2": 14, "TF": 12}  # fingers a tail piece
+
+
+def half(name, nets):
+    """One half of a cross-quad pair device."""
+    w, l, ng = PREAMP[name]
+    return (w / 2, l, ng // 2, nets)
+
+
 def hs_preamp():
     canvas = Canvas("hs_preamp")
     grid, left = 1.0, -3.0
@@ -408,9 +423,12 @@ def hs_preamp():
     trunks.update(heights)
 
     # TAILS
-    tail = {"T1": ("S1", 20, 7), "T2": ("S2", 20, 3), "TF": ("SF", 16, 1)}
-    pieces = [(f"{name}_{index}", 2.0 * fingers, 1.0, fingers, dict(G="VBN", S="VSS", D=drain))
-              for name, (drain, fingers, count) in tail.items() for index in range(count)]
+    pieces = []
+    for name, drain in (("T1", "S1"), ("T2", "S2"), ("TF", "SF")):
+        w, l, ng = PREAMP[name]
+        fingers = TAIL_FINGERS[name]
+        pieces += [(f"{name}_{index}", w / ng * fingers, l, fingers, dict(G="VBN", S="VSS", D=drain))
+                   for index in range(ng // fingers)]
     tails = []
     for phase, chunk in ((0.0, pieces[:4]), (0.5, pieces[4:8]), (1.0, pieces[8:])):
         tails += place_row(canvas, "nmos", chunk, y=cursor + BELOW, level=3, grid=1.5, phase=phase)
@@ -422,10 +440,10 @@ def hs_preamp():
     # INPUT, SECOND AND FEEDBACK PAIRS
     # Each pair is a cross-quad of halves, and M1 has a dummy finger at each end of both rows.
     device = {
-        "M1P": (27.5, 0.3, 11, dict(G="INP", S="S1", D="XP")), "M1N": (27.5, 0.3, 11, dict(G="INN", S="S1", D="XN")),
-        "M2P": (13.5, 0.2, 5, dict(G="XP", S="S2", D="OUTP")), "M2N": (13.5, 0.2, 5, dict(G="XN", S="S2", D="OUTN")),
-        "MFP": (6.5, 0.2, 5, dict(G="FBP", S="SF", D="XN")), "MFN": (6.5, 0.2, 5, dict(G="FBN", S="SF", D="XP")),
-        "D1": (2.5, 0.3, 1, dict(G="VSS", S="VSS", D="VSS")),
+        "M1P": half("M1", dict(G="INP", S="S1", D="XP")), "M1N": half("M1", dict(G="INN", S="S1", D="XN")),
+        "M2P": half("M2", dict(G="XP", S="S2", D="OUTP")), "M2N": half("M2", dict(G="XN", S="S2", D="OUTN")),
+        "MFP": half("MF", dict(G="FBP", S="SF", D="XN")), "MFN": half("MF", dict(G="FBN", S="SF", D="XP")),
+        "D1": (PREAMP["M1"][0] / PREAMP["M1"][2], PREAMP["M1"][1], 1, dict(G="VSS", S="VSS", D="VSS")),
     }
     pairs = []
     for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
@@ -447,10 +465,10 @@ def hs_preamp():
     bleed = []
     for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
         bleed += place_row(canvas, "pmos", [
-            (f"BX{first}_{index}", 37.5, 0.2, 15, dict(G="VBP", S="VDD", D=f"X{first}")),
-            (f"BX{second}_{index}", 37.5, 0.2, 15, dict(G="VBP", S="VDD", D=f"X{second}")),
-            (f"BY{first}_{index}", 15.0, 0.2, 6, dict(G="VBP", S="VDD", D=f"OUT{first}")),
-            (f"BY{second}_{index}", 15.0, 0.2, 6, dict(G="VBP", S="VDD", D=f"OUT{second}")),
+            (f"BX{first}_{index}", *half("BX", dict(G="VBP", S="VDD", D=f"X{first}"))),
+            (f"BX{second}_{index}", *half("BX", dict(G="VBP", S="VDD", D=f"X{second}"))),
+            (f"BY{first}_{index}", *half("BY", dict(G="VBP", S="VDD", D=f"OUT{first}"))),
+            (f"BY{second}_{index}", *half("BY", dict(G="VBP", S="VDD", D=f"OUT{second}"))),
         ], y=cursor + BELOW, level=3, grid=grid, phase=0.5 * index)
         cursor = max(part.top for part in bleed) + ABOVE
     wells = [Tap(canvas, "ntap1", left, cursor, "VDD", 3, length=max(part.x1 for part in bleed) - left)]
@@ -460,11 +478,12 @@ def hs_preamp():
     # R1 and R2 of both sides interleave between two dummy bars, so each pair is centred on one axis.
     x = max(part.x1 for part in bleed) + 3.0
     loads = []
-    for name, length, nets in (("RD_0", 21.62, dict(A="VDD", B="VDD")), ("R2P", 21.62, dict(A="VDD", B="OUTP")),
-                               ("R1P", 5.5, dict(A="VDD", B="XP")), ("R1N", 5.5, dict(A="VDD", B="XN")),
-                               ("R2N", 21.62, dict(A="VDD", B="OUTN")), ("RD_1", 21.62, dict(A="VDD", B="VDD"))):
-        loads.append(Resistor(canvas, name, x, bleed[0].bottom, 2.0, length, nets, level=3))
-        x += 3.0
+    for name, size, nets in (("RD_0", "R2", dict(A="VDD", B="VDD")), ("R2P", "R2", dict(A="VDD", B="OUTP")),
+                             ("R1P", "R1", dict(A="VDD", B="XP")), ("R1N", "R1", dict(A="VDD", B="XN")),
+                             ("R2N", "R2", dict(A="VDD", B="OUTN")), ("RD_1", "R2", dict(A="VDD", B="VDD"))):
+        width, length = PREAMP[size]
+        loads.append(Resistor(canvas, name, x, bleed[0].bottom, width, length, nets, level=3))
+        x += width + 1.0
     cursor = max(cursor + 1.25, max(load.top for load in loads) + 0.5)
     heights, cursor = channel(cursor, ["VBP", "VDD"])
     trunks.update(heights)
