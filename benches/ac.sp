@@ -13,66 +13,20 @@ vdatan datan_open 0 dc {vcm} ac 0.5 180
 .ac dec 40 1meg 40g
 
 .control
-* smallest Vds - Vdsat in the preamplifier
+* net levels for the headroom, which the post script takes against the schematic's Vdsat table
 op
-let margin = 1
-let headroom = @n.xdut.xpre.xm1p.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm1p.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xm1n.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm1n.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xt1.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt1.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xm2p.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm2p.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xm2n.nsg13_lv_nmos[vds] - @n.xdut.xpre.xm2n.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xt2.nsg13_lv_nmos[vds] - @n.xdut.xpre.xt2.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmfp.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xmfn.nsg13_lv_nmos[vds] - @n.xdut.xpre.xmfn.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = @n.xdut.xpre.xtf.nsg13_lv_nmos[vds] - @n.xdut.xpre.xtf.nsg13_lv_nmos[vdss]
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xdut.xpre.xbxp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbxp.nsg13_lv_pmos[vdss])
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xdut.xpre.xbxn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbxn.nsg13_lv_pmos[vdss])
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xdut.xpre.xbyp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbyp.nsg13_lv_pmos[vdss])
-if headroom < margin
-  let margin = headroom
-end
-let headroom = abs(@n.xdut.xpre.xbyn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xbyn.nsg13_lv_pmos[vdss])
-if headroom < margin
-  let margin = headroom
-end
-let headroom_mv = margin * 1e3
-let x_level_mv = (v(xdut.xp) + v(xdut.xn)) / 2 * 1e3
-let y_level_mv = (v(xdut.yp) + v(xdut.yn)) / 2 * 1e3
-print headroom_mv x_level_mv y_level_mv
-set headroom_value = "$&headroom_mv"
+let supply_level_mv = v(vdd) * 1e3
+let s1_level_mv = v(xdut.xpre.s1) * 1e3
+let s2_level_mv = v(xdut.xpre.s2) * 1e3
+let sf_level_mv = v(xdut.xpre.sf) * 1e3
+let xp_level_mv = v(xdut.xp) * 1e3
+let xn_level_mv = v(xdut.xn) * 1e3
+let yp_level_mv = v(xdut.yp) * 1e3
+let yn_level_mv = v(xdut.yn) * 1e3
+let x_level_mv = (xp_level_mv + xn_level_mv) / 2
+let y_level_mv = (yp_level_mv + yn_level_mv) / 2
+print supply_level_mv s1_level_mv s2_level_mv sf_level_mv xp_level_mv xn_level_mv yp_level_mv yn_level_mv
+print x_level_mv y_level_mv
 
 run
 let output = db(v(xdut.yp) - v(xdut.yn))

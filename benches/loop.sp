@@ -20,15 +20,15 @@ rdatap datap_open inp 50
 rdatan datan_open inn 50
 
 * THE BLOCKS AS IN HOPSLICE, FEEDBACK WIRES OPEN
-xbias vdd 0 iref vbn vbp vcm hs_bias
+xbias vdd 0 iref vbn vbp vcm vbd hs_bias
 xgate vdd 0 inp inn trim_en vcm gp gn hs_tgate
 xpre vdd 0 gp gn vbn vbp xp xn yp yn fbp fbn hs_preamp
-xdac vdd 0 vbn xp xn d0 d1 d2 d3 d4 d5 trim_en hs_dac
+xdac vdd 0 vbd xp xn d0 d1 d2 d3 d4 d5 trim_en hs_dac
 xlatch vdd 0 ck yp yn sn rn hs_latch
 xsr vdd 0 sn rn dout doutb hs_srlatch
 cdout dout 0 20f
 cdoutb doutb 0 20f
-xwires vdd 0 gp gn xp xn yp yn sn rn vbn hs_wires
+xwires vdd 0 gp gn xp xn yp yn sn rn vbn vbd hs_wires
 
 * INJECTION: series voltage, then shunt current, both balanced
 vbreakp fbp yp dc 0 ac 0.5

@@ -19,14 +19,14 @@ def plot_contours(design, path):
     axes.clabel(contours, fontsize=7, fmt="%.1f")
     for mask, colour, label in ((design.mask_noise, "tab:red", "noise"),
                                 (design.mask_offset, "tab:green", "offset"),
-                                (design.mask_gain, "tab:orange", "gain and headroom")):
+                                (design.mask_gain, "tab:orange", "gain, headroom and input pole")):
         axes.contour(pa.WIDTHS_FIRST, pa.WIDTHS_SECOND, mask.astype(float), levels=[0.5],
                      colors=colour, linewidths=1.5)
         axes.plot([], [], color=colour, label=f"{label} bound")
     axes.plot(design.width1, design.width2, "k*", markersize=9, label="chosen")
     axes.set_xlabel(f"W1 (um), L = {pa.FIRST_LENGTH} um, {pa.FIRST_TAIL / 2 * 1e3:.2f} mA")
     axes.set_ylabel(f"W2 (um), L = {pa.SECOND_LENGTH} um, {pa.SECOND_TAIL / 2 * 1e3:.2f} mA")
-    axes.set_title("A wn^2 at tt (1e21 rad^2/s^2), allowed region up and right of the bounds",
+    axes.set_title("A wn^2 at tt (1e21 rad^2/s^2), allowed region inside the bounds",
                    fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
@@ -52,26 +52,27 @@ def main():
         print(f"  {name:16s} w={width:g}u l={length}u ng={fingers}  {current * 1e3:.3f} mA")
     for name, tail in (("first", pa.FIRST_TAIL), ("second", pa.SECOND_TAIL),
                        ("feedback", pa.FEEDBACK_TAIL)):
-        print(f"  {name:8s} tail    w={2 * units(tail)}u l=1u ({units(tail)} units, "
-              f"{tail * 1e3:.2f} mA)")
+        print(f"  {name:8s} tail    w={pa.UNIT_WIDTH * units(tail):g}u l=1u ng={units(tail)} "
+              f"({units(tail)} units, {tail * 1e3:.2f} mA)")
     for name, current in (("X bleeder", pa.FIRST_BLEED), ("Y bleeder", pa.SECOND_BLEED)):
         width = pa.bleeder_width(current)
         print(f"  {name:16s} w={width:g}u l={pa.BLEED_LENGTH}u ng={finger_count(width)}  "
               f"{current * 1e3:.3f} mA")
     r1, r2 = amplifier.resistors("tt", design.r1_length, design.r2_length)
-    print(f"  R1 rppd w={pa.RESISTOR_WIDTH}u l={design.r1_length}u ({r1:.0f} ohm at tt)")
-    print(f"  R2 rppd w={pa.RESISTOR_WIDTH}u l={design.r2_length}u ({r2:.0f} ohm at tt)")
+    print(f"  R1 rppd w={pa.FIRST_RESISTOR_WIDTH}u l={design.r1_length}u ({r1:.0f} ohm at tt)")
+    print(f"  R2 rppd w={pa.SECOND_RESISTOR_WIDTH}u l={design.r2_length}u ({r2:.0f} ohm at tt)")
     total = pa.FIRST_TAIL + pa.SECOND_TAIL + pa.FEEDBACK_TAIL
     print(f"  total current {total * 1e3:.2f} mA, gain target at tt {design.gain_target_db:.2f} dB")
 
     print("CORNERS")
-    print(f"  {'corner':10s} {'gain dB':>8s} {'open dB':>8s} {'T':>5s} {'xi':>5s} "
-          f"{'f3dB GHz':>9s} {'2-node':>7s} {'fin GHz':>8s} {'C1 fF':>6s} {'CL fF':>6s} "
-          f"{'X V':>5s} {'Y V':>5s}")
+    print(f"  {'corner':10s} {'gain dB':>8s} {'open dB':>8s} {'T':>5s} {'K kohm2':>8s} {'xi':>5s} "
+          f"{'Rin ohm':>8s} {'f3dB GHz':>9s} {'2-node':>7s} {'fin GHz':>8s} {'C1 fF':>6s} "
+          f"{'CL fF':>6s} {'X V':>5s} {'Y V':>5s}")
     for corner in CORNERS:
         result = amplifier.evaluate(corner, design)
         print(f"  {corner:10s} {result['gain_db']:8.2f} {result['open_loop_db']:8.2f} "
-              f"{result['loop_gain']:5.2f} {result['xi']:5.2f} {result['bandwidth'] / 1e9:9.2f} "
+              f"{result['loop_gain']:5.2f} {result['k'] / 1e6:8.3f} {result['xi']:5.2f} "
+              f"{result['input_resistance']:8.0f} {result['bandwidth'] / 1e9:9.2f} "
               f"{result['bandwidth_two_node'] / 1e9:7.2f} {result['input_pole'] / 1e9:8.2f} "
               f"{result['c1'] * 1e15:6.1f} {result['cl'] * 1e15:6.1f} "
               f"{result['x_level']:5.3f} {result['y_level']:5.3f}")

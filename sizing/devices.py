@@ -104,18 +104,24 @@ class DeviceTable:
 
 
 class MismatchTable:
-    """Pair offset sigma against gate area, fitted as an area law over a floor."""
+    """Pair offset sigma against size: an area law plus a term in 1/L.
+
+    The kit draws the length of every instance with a fixed sigma, so that part of the offset does
+    not shrink with width and grows as the device gets shorter.
+    """
 
     def __init__(self, path=DATA / "nmos_lv_mismatch.csv"):
         rows = read_rows(path, MISMATCH_COLUMNS)
         if len(rows) < 2:
             raise DeviceDataError(f"{path}: a fit needs two sizes or more")
-        inverse_area = np.array([1.0 / (r["w_um"] * r["l_um"]) for r in rows])
+        length = np.array([r["l_um"] for r in rows])
+        width = np.array([r["w_um"] for r in rows])
         variance = np.array([r["sigma_pair_mv"] ** 2 for r in rows])
-        matrix = np.vstack([inverse_area, np.ones_like(inverse_area)]).T
-        (slope, floor), *_ = np.linalg.lstsq(matrix, variance, rcond=None)
-        self.area_coefficient = math.sqrt(max(slope, 0.0))  # mV um
-        self.floor = math.sqrt(max(floor, 0.0))             # mV
+        matrix = np.vstack([1.0 / (width * length), 1.0 / length ** 2]).T
+        (area, draw), *_ = np.linalg.lstsq(matrix, variance, rcond=None)
+        self.area_coefficient = math.sqrt(max(area, 0.0))    # mV um
+        self.length_coefficient = math.sqrt(max(draw, 0.0))  # mV um
 
     def sigma_pair(self, length, width):
-        return math.hypot(self.area_coefficient / math.sqrt(width * length), self.floor) * 1e-3
+        return math.hypot(self.area_coefficient / math.sqrt(width * length),
+                          self.length_coefficient / length) * 1e-3

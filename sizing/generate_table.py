@@ -8,7 +8,6 @@ from pathlib import Path
 import numpy as np
 
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
-RUN_FOLDER = Path(__file__).resolve().parent.parent
 DATA = Path(__file__).resolve().parent / "data"
 DEVICE_TABLE = DATA / "nmos_lv.csv"
 MISMATCH_TABLE = DATA / "nmos_lv_mismatch.csv"
@@ -32,9 +31,10 @@ DRAIN_SOURCE = 0.5
 FREQUENCY = 1e9
 
 # MISMATCH SET
-MISMATCH_SIZES = ((0.3, 4.0), (0.3, 10.0), (0.3, 20.0), (0.3, 40.0),
+MISMATCH_SIZES = ((0.2, 10.0), (0.2, 30.0), (0.2, 60.0),
+                  (0.3, 4.0), (0.3, 10.0), (0.3, 20.0), (0.3, 40.0),
                   (0.4, 10.0), (0.4, 30.0), (0.5, 10.0), (0.5, 30.0))
-MISMATCH_COPIES = 24
+MISMATCH_COPIES = 48
 MISMATCH_GATE = 0.55
 MISMATCH_SEED = 7
 
@@ -42,7 +42,10 @@ MISMATCH_SEED = 7
 def run_ngspice(deck_text, workdir):
     deck = Path(workdir) / "deck.sp"
     deck.write_text(deck_text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(RUN_FOLDER), PDK="ihp-sg13g2")
+    # ngspice loads the kit's compact models from a start-up file in the work folder
+    models = sorted(Path(MODELS).parent.joinpath("osdi").glob("*.osdi"))
+    Path(workdir, ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {model}\n" for model in models))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(workdir), PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=environment,
                             capture_output=True, text=True, timeout=900)
     if result.returncode != 0:

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import cherry_hooper as ch
-from .devices import DeviceTable, MismatchTable
+from .devices import DeviceDataError, DeviceTable, MismatchTable
 from .search import best_point, bound_mask, gain_bandwidth_grid
 
 # CORNERS
@@ -18,53 +18,74 @@ CORNERS = {
 }
 
 # BIAS
-UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=2u l=1u on VBN
+UNIT_CURRENT = 10e-6             # sg13_lv_nmos w=6u l=1u on VBN
+UNIT_WIDTH = 6.0
 FIRST_TAIL = 140 * UNIT_CURRENT
-SECOND_TAIL = 60 * UNIT_CURRENT
-FEEDBACK_TAIL = 16 * UNIT_CURRENT
-DAC_CURRENT = 63 * 3e-6 / 2      # each X node at mid-scale, drawn from R1 too
+SECOND_TAIL = 70 * UNIT_CURRENT
+FEEDBACK_TAIL = 24 * UNIT_CURRENT
+DAC_UNIT = 3.19e-6               # 25.5 uA from three tail units, over eight DAC unit devices
+DAC_CURRENT = 63 * DAC_UNIT / 2  # each X node at mid-scale, drawn from R1 too
 
 # BLEEDERS
 # PMOS sources on VBP carry part of the pair current past R1 and R2, so the resistors
-# can be larger for the same drop. Figures per bleeder at tt, from ngspice operating points.
-FIRST_BLEED = 0.5e-3
-SECOND_BLEED = 0.2e-3
-BLEED_DENSITY = 6.7e-6           # A/um, set by the VBP diode in hs_bias
+# can be larger for the same drop.
+FIRST_BLEED = 110 * 50e-6 / 7.5
+SECOND_BLEED = 35 * 50e-6 / 7.5
+BLEED_DENSITY = 50e-6 / 7.5      # A/um, set by the VBP reference in hs_bias
 BLEED_LENGTH = 0.2
 BLEED_DRAIN_CAPACITANCE = 0.62e-15   # F/um, junctions and overlap at the drain
-BLEED_CONDUCTANCE = 0.6          # gds over drain current, 1/V, at 0.3 V source-drain
 BLEED_GM_OVER_ID = 6.5
 
-# Unit current against its tt value, from operating points of hs_bias with the preamplifier.
-# The X and Y levels are set with these, so they must be measured again when hs_bias changes.
-UNIT_SCALE = {
-    "tt": 0.98,
-    "slow_cold": 0.88,
-    "slow_hot": 0.92,
-    "fast_cold": 1.05,
-    "fast_hot": 1.06,
+# CIRCUIT FIGURES AT EACH CORNER
+# From operating points of hs_bias with the preamplifier in the ac bench, one step before the present
+# sizes (M2 at 26 um, Mf at 12 um on 22 units). They must be measured again when hs_bias or the
+# preamplifier currents change, because the X and Y levels follow them. On the present circuit the
+# bleed currents are 0.6 % higher, and X sits 8 mV above the figure printed for slow_cold.
+# The reference's lower device runs at the first tail's drain level at the slow corners only, so
+# the tails carry more than nominal at tt and the fast corners.
+UNIT_SCALE = {                   # tail current over nominal
+    "tt": 1.047,
+    "slow_cold": 0.992,
+    "slow_hot": 1.007,
+    "fast_cold": 1.129,
+    "fast_hot": 1.173,
 }
-
-# Bleed current against its nominal value, measured with the preamplifier in place. It
-# falls below the unit current because the bleeders sit at 0.3 V while the VBP diode does not.
-BLEED_SCALE = {
-    "tt": 0.96,
-    "slow_cold": 0.85,
-    "slow_hot": 0.91,
-    "fast_cold": 1.01,
-    "fast_hot": 1.04,
+BLEED_SCALE = {                  # bleed current over nominal
+    "tt": 1.028,
+    "slow_cold": 0.970,
+    "slow_hot": 0.983,
+    "fast_cold": 1.115,
+    "fast_hot": 1.154,
+}
+DAC_SCALE = {                    # DAC unit over DAC_UNIT
+    "tt": 1.083,
+    "slow_cold": 1.008,
+    "slow_hot": 1.015,
+    "fast_cold": 1.218,
+    "fast_hot": 1.238,
+}
+# Bleeder gds over drain current. The Y bleeders sit nearer to saturation at the fast corners.
+BLEED_CONDUCTANCE = {
+    "tt": (0.64, 0.67),
+    "slow_cold": (0.64, 0.67),
+    "slow_hot": (0.58, 0.62),
+    "fast_cold": (0.68, 0.71),
+    "fast_hot": (0.62, 0.67),
 }
 
 # LENGTHS
-# M2 and Mf run below the 0.3 um of M1 because their gates load X and Y. Their higher
-# threshold is paid for in the X level and checked at slow_cold.
-FIRST_LENGTH = 0.3
+FIRST_LENGTH = 0.2
 SECOND_LENGTH = 0.2
 FEEDBACK_LENGTH = 0.2
 
+# Vgs in the circuit against the table at slow_cold. M1 and M2 sit near 0.6 V of Vds where the
+# table has 0.5 V, and Mf has 1 um fingers against the table's 2.5 um.
+VGS_PAIR = -0.010
+VGS_FEEDBACK = 0.013
+
 # LOADS
 C_X_WIRE = 8e-15 + 3e-15         # DAC switch drains and wiring
-C_Y_LOAD = 6e-15 + 5e-15         # StrongARM pair and wiring
+C_Y_LOAD = 12e-15 + 5e-15        # StrongARM input in reset (ac run of hs_latch) and wiring
 SOURCE = 50.0
 SERIES_GATE = 100.0              # ohm at slow_cold, for the noise bound
 C_GP_WIRE = 4e-15
@@ -79,28 +100,29 @@ GATE = {
     "fast_cold": (29.0, 42e-15),
     "fast_hot": (32.0, 40e-15),
 }
-RESISTOR_WIDTH = 2.0             # um, R1 bar too short at 1 um
+FIRST_RESISTOR_WIDTH = 1.0       # um
+SECOND_RESISTOR_WIDTH = 0.5      # um, R2 carries about 0.12 mA
 
 # HEADROOM AT SLOW_COLD
 INPUT_COMMON_MODE = 0.78
-X_LEVEL = 0.80
+X_LEVEL = 0.775
 Y_LEVEL = 0.79
-TAIL_DRAIN_MIN = 0.20            # 1 um tails have 0.15 V of Vdsat at slow_cold, plus 50 mV
+TAIL_DRAIN_MIN = 0.175           # 0.12 V of tail Vdsat at slow_cold, 50 mV of margin, 5 mV of model error
 
 # TARGETS
 GAIN_CORNER_DB = 12.0
-GAIN_MARGIN_DB = 0.3
-FEEDBACK_WIDTHS = np.arange(4.0, 20.1, 1.0)
+GAIN_MARGIN_DB = 0.6
+FEEDBACK_WIDTHS = np.arange(4.0, 20.1, 0.5)
 BANDWIDTH_TT = 4.5e9
 BANDWIDTH_CORNER = 3.6e9
-INPUT_POLE_MIN = 5.0e9           # at slow_cold, behind the source and the series gate
+INPUT_POLE_MIN = 6.0e9           # at slow_cold, behind the source and the series gate
 XI_TARGET = 1.0 / math.sqrt(2.0)
 NOISE_MAX = 0.45e-3
-OFFSET_FIRST_MAX = 2.0e-3
-OFFSET_SECOND_MAX = 1.7e-3
+OFFSET_TOTAL_MAX = 3.0e-3        # M1 pair, M2 pair referred and the latch over the gain
+OFFSET_LATCH = 1.0e-3
 
-WIDTHS_FIRST = np.arange(20.0, 120.1, 5.0)
-WIDTHS_SECOND = np.arange(6.0, 40.1, 1.0)
+WIDTHS_FIRST = np.arange(30.0, 90.1, 3.0)
+WIDTHS_SECOND = np.arange(10.0, 40.1, 1.0)
 
 
 def rppd_resistance(length, width, sheet, temperature):
@@ -130,8 +152,8 @@ def bleeder_capacitance(current):
     return BLEED_DRAIN_CAPACITANCE * bleeder_width(current)
 
 
-def bleeder_conductance(corner, current):
-    return BLEED_CONDUCTANCE * current * BLEED_SCALE[corner]
+def bleeder_conductance(corner, current, node=0):
+    return BLEED_CONDUCTANCE[corner][node] * current * BLEED_SCALE[corner]
 
 
 def parallel(first, second):
@@ -176,27 +198,27 @@ class Preamp:
 
     def resistors(self, corner, r1_length, r2_length):
         _, sheet, _, temperature = CORNERS[corner]
-        return (rppd_resistance(r1_length, RESISTOR_WIDTH, sheet, temperature),
-                rppd_resistance(r2_length, RESISTOR_WIDTH, sheet, temperature))
+        return (rppd_resistance(r1_length, FIRST_RESISTOR_WIDTH, sheet, temperature),
+                rppd_resistance(r2_length, SECOND_RESISTOR_WIDTH, sheet, temperature))
 
     def headroom_lengths(self):
         """R1 at its largest and R2 from the X and Y levels at slow_cold."""
         _, sheet, supply, temperature = CORNERS["slow_cold"]
         scale = UNIT_SCALE["slow_cold"]
         bleed = BLEED_SCALE["slow_cold"]
-        r1 = (supply - X_LEVEL) / (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale
-                                   - FIRST_BLEED * bleed)
+        r1 = (supply - X_LEVEL) / ((FIRST_TAIL + FEEDBACK_TAIL) / 2 * scale
+                                   + DAC_CURRENT * DAC_SCALE["slow_cold"] - FIRST_BLEED * bleed)
         r2 = (supply - Y_LEVEL) / (SECOND_TAIL / 2 * scale - SECOND_BLEED * bleed)
-        return (rppd_length(r1, RESISTOR_WIDTH, sheet, temperature),
-                rppd_length(r2, RESISTOR_WIDTH, sheet, temperature))
+        return (rppd_length(r1, FIRST_RESISTOR_WIDTH, sheet, temperature),
+                rppd_length(r2, SECOND_RESISTOR_WIDTH, sheet, temperature))
 
     def node_capacitances(self, corner, width1, width2, width_f, r1_length, r2_length):
         m1 = self.device(corner, width1, FIRST_TAIL / 2)
         m2 = self.second(corner, width2)
         mf = self.feedback(corner, width_f)
-        c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH)
+        c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, FIRST_RESISTOR_WIDTH)
               + C_X_WIRE + bleeder_capacitance(FIRST_BLEED))
-        cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH)
+        cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, SECOND_RESISTOR_WIDTH)
               + C_Y_LOAD + bleeder_capacitance(SECOND_BLEED))
         return m1, m2, mf, c1, cl
 
@@ -204,9 +226,9 @@ class Preamp:
 
     def search_forward(self, width_f, r1_length, r2_length):
         m_f = self.feedback("tt", width_f)
-        c1_fixed = (m_f["cdd"] + rppd_capacitance(r1_length, RESISTOR_WIDTH) + C_X_WIRE
+        c1_fixed = (m_f["cdd"] + rppd_capacitance(r1_length, FIRST_RESISTOR_WIDTH) + C_X_WIRE
                     + bleeder_capacitance(FIRST_BLEED))
-        cl_fixed = (m_f["cgg"] + rppd_capacitance(r2_length, RESISTOR_WIDTH) + C_Y_LOAD
+        cl_fixed = (m_f["cgg"] + rppd_capacitance(r2_length, SECOND_RESISTOR_WIDTH) + C_Y_LOAD
                     + bleeder_capacitance(SECOND_BLEED))
         grid = gain_bandwidth_grid(
             WIDTHS_FIRST, WIDTHS_SECOND,
@@ -230,7 +252,7 @@ class Preamp:
             gm1 = self.device("tt", width1, FIRST_TAIL / 2)["gm"]
             first = self.mismatch.sigma_pair(FIRST_LENGTH, width1)
             second = self.mismatch.sigma_pair(SECOND_LENGTH, width2) / (gm1 * r1_tt)
-            return first <= OFFSET_FIRST_MAX and second <= OFFSET_SECOND_MAX
+            return math.sqrt(first ** 2 + second ** 2 + OFFSET_LATCH ** 2) <= OFFSET_TOTAL_MAX
 
         # The open-loop gain at fast_hot must clear the corner gain with a little loop gain
         # left over, and M1 and M2 must leave their tails the drain voltage at slow_cold.
@@ -238,14 +260,13 @@ class Preamp:
             m1 = self.device("fast_hot", width1, FIRST_TAIL / 2)
             m2 = self.second("fast_hot", width2)
             r1 = parallel(r1_fast, 1 / (m1["gds"] + bleeder_conductance("fast_hot", FIRST_BLEED)))
-            r2 = parallel(r2_fast, 1 / (m2["gds"] + bleeder_conductance("fast_hot", SECOND_BLEED)))
+            r2 = parallel(r2_fast, 1 / (m2["gds"] + bleeder_conductance("fast_hot", SECOND_BLEED, 1)))
             open_loop = 20 * math.log10(m1["gm"] * r1 * m2["gm"] * r2)
-            vgs1 = self.device("slow_cold", width1, FIRST_TAIL / 2)["vgs"]
-            vgs2 = self.second("slow_cold", width2)["vgs"]
-            # M2 gets the 10 mV allowance of Mf (see feedback_floor) for its fingers.
+            vgs1 = self.device("slow_cold", width1, FIRST_TAIL / 2)["vgs"] + VGS_PAIR
+            vgs2 = self.second("slow_cold", width2)["vgs"] + VGS_PAIR
             return (open_loop >= GAIN_CORNER_DB + 1.0
                     and INPUT_COMMON_MODE - vgs1 >= TAIL_DRAIN_MIN
-                    and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN + 0.01)
+                    and X_LEVEL - vgs2 >= TAIL_DRAIN_MIN)
 
         # The loop holds X near an X gain of 1, so the Miller part of M1 is taken as one Cgd.
         def input_pole(width1, width2):
@@ -266,16 +287,14 @@ class Preamp:
     # FEEDBACK
 
     def feedback_floor(self):
-        """Narrowest Mf on the 0.5 um grid whose source clears its tail at slow_cold.
-
-        Mf fingers are narrower than the 2.5 um of the table and need about 7 mV more Vgs in
-        the circuit, so 10 mV is added to the tail drain here.
-        """
-        width = 1.0
-        for _ in range(40):
-            if Y_LEVEL - self.feedback("slow_cold", width)["vgs"] >= TAIL_DRAIN_MIN + 0.01:
-                return width
-            width += 0.5
+        """Narrowest Mf on the 0.5 um grid whose source clears its tail at slow_cold."""
+        for width in np.arange(1.0, 20.1, 0.5):
+            try:
+                vgs = self.feedback("slow_cold", width)["vgs"]
+            except DeviceDataError:
+                continue
+            if Y_LEVEL - vgs - VGS_FEEDBACK >= TAIL_DRAIN_MIN:
+                return float(width)
         raise ValueError("no Mf width leaves its tail the drain voltage at slow_cold")
 
     # CORNERS
@@ -286,7 +305,7 @@ class Preamp:
                                                     design.r2_length)
         r1_bar, r2_bar = self.resistors(corner, design.r1_length, design.r2_length)
         r1 = parallel(r1_bar, 1 / (m1["gds"] + mf["gds"] + bleeder_conductance(corner, FIRST_BLEED)))
-        r2 = parallel(r2_bar, 1 / (m2["gds"] + bleeder_conductance(corner, SECOND_BLEED)))
+        r2 = parallel(r2_bar, 1 / (m2["gds"] + bleeder_conductance(corner, SECOND_BLEED, 1)))
         gm1, gm2, gmf, cgd2 = m1["gm"], m2["gm"], mf["gm"], m2["cgd"]
         k = ch.k_topology3(r1, r2, gmf, gm2)
         gain = ch.dc_gain(gm1, gm2, k)
@@ -302,8 +321,8 @@ class Preamp:
         omega_n, xi = ch.nodal_poles(r1, r2, gmf, gm2, c1, cl, cgd2)
         supply = CORNERS[corner][2]
         scale, bleed = UNIT_SCALE[corner], BLEED_SCALE[corner]
-        x_level = supply - r1_bar * (((FIRST_TAIL + FEEDBACK_TAIL) / 2 + DAC_CURRENT) * scale
-                                     - FIRST_BLEED * bleed)
+        x_level = supply - r1_bar * ((FIRST_TAIL + FEEDBACK_TAIL) / 2 * scale
+                                     + DAC_CURRENT * DAC_SCALE[corner] - FIRST_BLEED * bleed)
         y_level = supply - r2_bar * (SECOND_TAIL / 2 * scale - SECOND_BLEED * bleed)
         return {
             "gain_db": 20 * math.log10(gain),
@@ -315,11 +334,13 @@ class Preamp:
             "bandwidth_two_node": ch.bandwidth_3db(frequencies, two_node),
             "bandwidth": ch.bandwidth_3db(frequencies, with_input),
             "input_pole": input_pole / (2 * math.pi),
-            "r1": r1, "r2": r2, "r1_bar": r1_bar, "r2_bar": r2_bar, "gm1": gm1, "gm2": gm2, "gmf": gmf, "c1": c1, "cl": cl,
-            "cgd2": cgd2, "x_level": x_level, "y_level": y_level,
-            "m1_source": supply - 0.3 - m1["vgs"],
-            "m2_source": x_level - m2["vgs"],
-            "mf_source": y_level - mf["vgs"],
+            "k": k,
+            "input_resistance": ch.input_resistance_topology3(r1, r2, gmf, gm2),
+            "r1": r1, "r2": r2, "r1_bar": r1_bar, "r2_bar": r2_bar, "gm1": gm1, "gm2": gm2,
+            "gmf": gmf, "c1": c1, "cl": cl, "cgd2": cgd2, "x_level": x_level, "y_level": y_level,
+            "m1_source": supply - 0.3 - m1["vgs"] - VGS_PAIR,
+            "m2_source": x_level - m2["vgs"] - VGS_PAIR,
+            "mf_source": y_level - mf["vgs"] - VGS_FEEDBACK,
         }
 
     def noise(self, design):
