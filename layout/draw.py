@@ -342,6 +342,12 @@ def well(canvas, devices, taps):
 
 
 # HS_SRLATCH
+SRLATCH = {                                  # w (um), l (um), ng of each schematic device
+    "set_n": (0.7, 0.13, 1), "set_p": (8.1, 0.13, 4), "setb_n": (5.4, 0.13, 3), "setb_p": (0.7, 0.13, 1),
+    "dout_up": (10.0, 0.13, 5), "dout_dn": (2.4, 0.13, 1), "keep_n": (0.3, 0.13, 1), "keep_p": (0.3, 0.13, 1),
+}
+
+
 def hs_srlatch():
     canvas = Canvas("hs_srlatch")
 
@@ -350,28 +356,28 @@ def hs_srlatch():
     heights, cursor = channel(0.0, ["VSS"])
     trunks = dict(heights)
     nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, devices=[
-        ("set_n", 0.7, 0.13, 1, dict(G="SN", S="VSS", D="set")),
-        ("setb_n", 5.4, 0.13, 3, dict(G="set", S="VSS", D="setb")),
-        ("doutb_dn", 2.4, 0.13, 1, dict(G="set", S="VSS", D="DOUTB")),
-        ("keep_n", 0.3, 0.13, 1, dict(G="DOUTB", S="VSS", D="DOUT")),
-        ("keepb_n", 0.3, 0.13, 1, dict(G="DOUT", S="VSS", D="DOUTB")),
-        ("dout_dn", 2.4, 0.13, 1, dict(G="reset", S="VSS", D="DOUT")),
-        ("resetb_n", 5.4, 0.13, 3, dict(G="reset", S="VSS", D="resetb")),
-        ("reset_n", 0.7, 0.13, 1, dict(G="RN", S="VSS", D="reset")),
+        ("set_n", *SRLATCH["set_n"][:3], dict(G="SN", S="VSS", D="set")),
+        ("setb_n", *SRLATCH["setb_n"][:3], dict(G="set", S="VSS", D="setb")),
+        ("doutb_dn", *SRLATCH["dout_dn"][:3], dict(G="set", S="VSS", D="DOUTB")),
+        ("keep_n", *SRLATCH["keep_n"][:3], dict(G="DOUTB", S="VSS", D="DOUT")),
+        ("keepb_n", *SRLATCH["keep_n"][:3], dict(G="DOUT", S="VSS", D="DOUTB")),
+        ("dout_dn", *SRLATCH["dout_dn"][:3], dict(G="reset", S="VSS", D="DOUT")),
+        ("resetb_n", *SRLATCH["setb_n"][:3], dict(G="reset", S="VSS", D="resetb")),
+        ("reset_n", *SRLATCH["set_n"][:3], dict(G="RN", S="VSS", D="reset")),
     ])
     cursor = max(part.top for part in nmos) + ABOVE
     heights, cursor = channel(cursor, ["DOUT", "SN", "set", "setb", "DOUTB"])
     trunks.update(heights)
     trunks["RN"], trunks["reset"], trunks["resetb"] = trunks["SN"], trunks["set"], trunks["setb"]
     pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, devices=[
-        ("set_p", 8.1, 0.13, 4, dict(G="SN", S="VDD", D="set")),
-        ("setb_p", 0.7, 0.13, 1, dict(G="set", S="VDD", D="setb")),
-        ("dout_up", 10.0, 0.13, 5, dict(G="setb", S="VDD", D="DOUT")),
-        ("keep_p", 0.3, 0.13, 1, dict(G="DOUTB", S="VDD", D="DOUT")),
-        ("keepb_p", 0.3, 0.13, 1, dict(G="DOUT", S="VDD", D="DOUTB")),
-        ("doutb_up", 10.0, 0.13, 5, dict(G="resetb", S="VDD", D="DOUTB")),
-        ("resetb_p", 0.7, 0.13, 1, dict(G="reset", S="VDD", D="resetb")),
-        ("reset_p", 8.1, 0.13, 4, dict(G="RN", S="VDD", D="reset")),
+        ("set_p", *SRLATCH["set_p"][:3], dict(G="SN", S="VDD", D="set")),
+        ("setb_p", *SRLATCH["setb_p"][:3], dict(G="set", S="VDD", D="setb")),
+        ("dout_up", *SRLATCH["dout_up"][:3], dict(G="setb", S="VDD", D="DOUT")),
+        ("keep_p", *SRLATCH["keep_p"][:3], dict(G="DOUTB", S="VDD", D="DOUT")),
+        ("keepb_p", *SRLATCH["keep_p"][:3], dict(G="DOUT", S="VDD", D="DOUTB")),
+        ("doutb_up", *SRLATCH["dout_up"][:3], dict(G="resetb", S="VDD", D="DOUTB")),
+        ("resetb_p", *SRLATCH["setb_p"][:3], dict(G="reset", S="VDD", D="resetb")),
+        ("reset_p", *SRLATCH["set_p"][:3], dict(G="RN", S="VDD", D="reset")),
     ])
     cursor = max(part.top for part in pmos) + ABOVE
     width = max(part.x1 for part in nmos + pmos)
@@ -499,6 +505,18 @@ def hs_preamp():
     return canvas
 
 # HS_LATCH
+LATCH = {                                    # w (um), l (um), ng of each schematic device
+    "tail": (43.7, 0.13, 22), "input": (16.0, 0.13, 8), "ncross": (4.5, 0.18, 6),
+    "pcross": (0.7, 0.13, 1), "pre": (4.1, 0.13, 2), "pre_drain": (3.0, 0.13, 2),
+}
+
+
+def part_of(table, name, share, nets):
+    """A piece of a schematic device holding `share` of its fingers."""
+    w, l, ng = table[name]
+    return (w * share, l, int(round(ng * share)), nets)
+
+
 def hs_latch():
     canvas = Canvas("hs_latch")
     trunks, parts = {}, []
@@ -508,8 +526,8 @@ def hs_latch():
     heights, cursor = channel(0.0, ["VSS"])
     trunks.update(heights)
     tail = place_row(canvas, "nmos", [
-        ("tail_a", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
-        ("tail_b", 21.85, 0.13, 11, dict(G="CK", S="VSS", D="tail")),
+        ("tail_a", *part_of(LATCH, "tail", 0.5, dict(G="CK", S="VSS", D="tail"))),
+        ("tail_b", *part_of(LATCH, "tail", 0.5, dict(G="CK", S="VSS", D="tail"))),
     ], y=cursor + BELOW, level=3, mirror=True, axis=axis)
     cursor = max(part.top for part in tail) + ABOVE
     heights, cursor = channel(cursor, ["CK", "tail"])
@@ -517,11 +535,12 @@ def hs_latch():
     clock = [heights["CK"]]
 
     # INPUT PAIR
-    # Two-finger pieces in ABBA and BAAB rows with a dummy finger at each end, so both devices share
-    # one centroid, and the two rows take their stubs on different metals.
-    piece = {"A": (4.0, 0.13, 2, dict(G="INP", S="tail", D="drain_p")),
-             "B": (4.0, 0.13, 2, dict(G="INN", S="tail", D="drain_n")),
-             "D": (2.0, 0.13, 1, dict(G="VSS", S="VSS", D="VSS"))}
+    # Quarters of each device in ABBA and BAAB rows with a dummy finger at each end, so both devices
+    # share one centroid, and the two rows take their stubs on different metals.
+    w, l, ng = LATCH["input"]
+    piece = {"A": part_of(LATCH, "input", 0.25, dict(G="INP", S="tail", D="drain_p")),
+             "B": part_of(LATCH, "input", 0.25, dict(G="INN", S="tail", D="drain_n")),
+             "D": (w / ng, l, 1, dict(G="VSS", S="VSS", D="VSS"))}
     pairs = []
     for index, (order, level) in enumerate((("DABBAD", 5), ("DBAABD", 3))):
         entries = [(f"in_{index}{position}", *piece[kind]) for position, kind in enumerate(order)]
@@ -536,8 +555,8 @@ def hs_latch():
 
     # CROSS-COUPLED NMOS
     cross = place_row(canvas, "nmos", [
-        ("ncross_s", 4.5, 0.18, 6, dict(G="RN", S="drain_p", D="SN")),
-        ("ncross_r", 4.5, 0.18, 6, dict(G="SN", S="drain_n", D="RN")),
+        ("ncross_s", *part_of(LATCH, "ncross", 1, dict(G="RN", S="drain_p", D="SN"))),
+        ("ncross_r", *part_of(LATCH, "ncross", 1, dict(G="SN", S="drain_n", D="RN"))),
     ], y=cursor + BELOW, level=5, mirror=True, axis=axis)
     cursor = max(part.top for part in cross) + ABOVE
     # SN and RN mirror each other about the axis, and the CK trunk between them shields each from the
@@ -548,12 +567,12 @@ def hs_latch():
 
     # PRECHARGE AND CROSS-COUPLED PMOS
     top = place_row(canvas, "pmos", [
-        ("pre_dp", 3.0, 0.13, 2, dict(G="CK", S="VDD", D="drain_p")),
-        ("pre_sn", 4.1, 0.13, 2, dict(G="CK", S="VDD", D="SN")),
-        ("pcross_s", 0.7, 0.13, 1, dict(G="RN", S="VDD", D="SN")),
-        ("pcross_r", 0.7, 0.13, 1, dict(G="SN", S="VDD", D="RN")),
-        ("pre_rn", 4.1, 0.13, 2, dict(G="CK", S="VDD", D="RN")),
-        ("pre_dn", 3.0, 0.13, 2, dict(G="CK", S="VDD", D="drain_n")),
+        ("pre_dp", *part_of(LATCH, "pre_drain", 1, dict(G="CK", S="VDD", D="drain_p"))),
+        ("pre_sn", *part_of(LATCH, "pre", 1, dict(G="CK", S="VDD", D="SN"))),
+        ("pcross_s", *part_of(LATCH, "pcross", 1, dict(G="RN", S="VDD", D="SN"))),
+        ("pcross_r", *part_of(LATCH, "pcross", 1, dict(G="SN", S="VDD", D="RN"))),
+        ("pre_rn", *part_of(LATCH, "pre", 1, dict(G="CK", S="VDD", D="RN"))),
+        ("pre_dn", *part_of(LATCH, "pre_drain", 1, dict(G="CK", S="VDD", D="drain_n"))),
     ], y=cursor + BELOW, level=3, mirror=True, axis=axis)
     cursor = max(part.top for part in top) + ABOVE
     width = max(part.x1 for part in pairs[0] + top + tail + cross)
@@ -572,6 +591,7 @@ def hs_latch():
               pin_x=start - 1.5, axis=axis)
     canvas.write()
     return canvas
+
 
 CELLS = {"hs_latch": hs_latch, "hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
