@@ -1,8 +1,8 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
-CONFIGS := hopslice hs_srlatch
-DRAWN := hs_srlatch
+CONFIGS := hopslice hs_preamp hs_latch hs_srlatch
+DRAWN := hs_preamp hs_latch hs_srlatch
 
 .PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing clean
 
@@ -36,11 +36,17 @@ latch-copy-update: latch-copy
 	cp build/benches/hs_latch_schematic.inc benches/
 
 # LAYOUT
-# One klayout.db script draws every drawn cell; GDS stays under build/.
-layout: $(DRAWN:%=build/gds/%.gds)
+# One klayout.db script draws every drawn cell; GDS stays under build/. Magic's extraction writes each
+# finger as a device of its own, and layout/merge.py puts the fingers of each device back together
+# for the benches. A failed match is left to signoff's lvs check, which reports it.
+layout: $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/gds/%.gds: layout/draw.py
 	$(KLAYOUT_PYTHON) layout/draw.py $*
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge.py spice/%.spice
+	-$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # The layout pictures under doc/ are committed, and remade only on request.
 layout-png:

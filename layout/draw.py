@@ -343,8 +343,8 @@ def well(canvas, devices, taps):
 
 # HS_SRLATCH
 SRLATCH = {                                  # w (um), l (um), ng of each schematic device
-    "set_n": (0.7, 0.13, 1), "set_p": (8.1, 0.13, 4), "setb_n": (5.4, 0.13, 3), "setb_p": (0.7, 0.13, 1),
-    "dout_up": (10.0, 0.13, 5), "dout_dn": (2.4, 0.13, 1), "keep_n": (0.3, 0.13, 1), "keep_p": (0.3, 0.13, 1),
+    "set_n": (1.5, 0.13, 1), "set_p": (4.0, 0.13, 2), "setb_n": (5.4, 0.13, 3), "setb_p": (0.7, 0.13, 1),
+    "dout_up": (10.0, 0.13, 5), "dout_dn": (3.5, 0.13, 2), "keep_n": (0.3, 0.13, 1), "keep_p": (0.3, 0.13, 1),
 }
 
 
@@ -506,8 +506,8 @@ def hs_preamp():
 
 # HS_LATCH
 LATCH = {                                    # w (um), l (um), ng of each schematic device
-    "tail": (43.7, 0.13, 22), "input": (16.0, 0.13, 8), "ncross": (4.5, 0.18, 6),
-    "pcross": (0.7, 0.13, 1), "pre": (4.1, 0.13, 2), "pre_drain": (3.0, 0.13, 2),
+    "tail": (44.0, 0.13, 22), "input": (27.2, 0.13, 16), "ncross": (3.0, 0.13, 2),
+    "pcross": (0.8, 0.13, 1), "pre": (4.0, 0.13, 2), "pre_drain": (3.0, 0.13, 2),
 }
 
 

@@ -1,30 +1,29 @@
 .subckt hs_srlatch VDD VSS SN RN DOUT DOUTB
 
 * INPUT INVERTERS
-* The wide PMOS puts the trip point just under the common-mode dip of SN and RN, so the set and reset paths start before the StrongARM has fully regenerated.
-* The NMOS must not be made weaker. A slow fall of set or reset after the precharge couples back into SN or RN and leaves a residue that follows the last decision.
-Xset_inv_n set SN VSS VSS sg13_lv_nmos w=1u l=0.13u
-Xset_inv_p set SN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
-Xreset_inv_n reset RN VSS VSS sg13_lv_nmos w=1u l=0.13u
-Xreset_inv_p reset RN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2
+* Skewed for the falling SN or RN of a decision: set rises through a wide PMOS.
+Xset_n set SN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+Xset_p set SN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+Xreset_n reset RN VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+Xreset_p reset RN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* DRIVERS
-* SN and RN pull q and qb up directly, and the inverted opposite input pulls them down. SN and RN each see one pull-up gate and one inverter.
-Xq_up q SN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-Xq_down q reset VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-Xqb_up qb RN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-Xqb_down qb set VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+* SECOND INVERTERS
+Xsetb_n setb set VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=3
+Xsetb_p setb set VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+Xresetb_n resetb reset VSS VSS sg13_lv_nmos w=5.4u l=0.13u ng=3
+Xresetb_p resetb reset VDD VDD sg13_lv_pmos w=0.7u l=0.13u
+
+* OUTPUT DRIVERS
+* DOUT rises two gates after SN falls and falls one gate after RN falls.
+Xdout_up DOUT setb VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5 ; 20 fF load
+Xdout_dn DOUT reset VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
+Xdoutb_up DOUTB resetb VDD VDD sg13_lv_pmos w=10u l=0.13u ng=5
+Xdoutb_dn DOUTB set VSS VSS sg13_lv_nmos w=3.5u l=0.13u ng=2
 
 * KEEPER
-* Held at minimum length so that q and qb recover quickly from the kick of the precharge edge through the pull-up gates. A weaker keeper returns that kick to SN and RN as decision memory.
-Xkeep_qn q qb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-Xkeep_qp q qb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-Xkeep_qbn qb q VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-Xkeep_qbp qb q VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-
-* OUTPUT BUFFERS
-Xout_n DOUT qb VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-Xout_p DOUT qb VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4 ; 20 fF load
-Xoutb_n DOUTB q VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
-Xoutb_p DOUTB q VDD VDD sg13_lv_pmos w=4u l=0.13u ng=4
+* Minimum size, so the drivers overcome it at once and it only holds DOUT while SN and RN precharge.
+Xkeep_n DOUT DOUTB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xkeep_p DOUT DOUTB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+Xkeepb_n DOUTB DOUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xkeepb_p DOUTB DOUT VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends hs_srlatch
