@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from . import preamp as pa
+from .extracted import wiring
 from .preamp import CORNERS, Preamp, finger_count
 
 DOC = Path(__file__).resolve().parent.parent / "doc"
@@ -32,6 +33,24 @@ def plot_contours(design, path):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted" / "hs_preamp_merged.spice"
+
+
+def extracted_corners(design):
+    """The corner figures again with the X and Y wiring of the drawn preamplifier added, for comparison
+    with the ac bench on the extracted cell."""
+    x_wire = wiring(EXTRACTED, "XP", "XN")
+    y_wire = wiring(EXTRACTED, "OUTP", "OUTN")
+    amplifier = Preamp(wiring=(x_wire, y_wire))
+    print(f"EXTRACTED WIRING ({EXTRACTED.name}): X {x_wire * 1e15:.1f} fF, Y {y_wire * 1e15:.1f} fF, "
+          "coupling to the other side counted twice")
+    print(f"  {'corner':10s} {'gain dB':>8s} {'f3dB GHz':>9s} {'C1 fF':>6s} {'CL fF':>6s}")
+    for corner in CORNERS:
+        result = amplifier.evaluate(corner, design)
+        print(f"  {corner:10s} {result['gain_db']:8.2f} {result['bandwidth'] / 1e9:9.2f} "
+              f"{result['c1'] * 1e15:6.1f} {result['cl'] * 1e15:6.1f}")
 
 
 def main():
@@ -88,6 +107,8 @@ def main():
     DOC.mkdir(exist_ok=True)
     plot_contours(design, DOC / "gain_bandwidth_contours.png")
     print(f"wrote {DOC / 'gain_bandwidth_contours.png'}")
+    if "--extracted" in sys.argv[1:]:
+        extracted_corners(design)
     return 0
 
 

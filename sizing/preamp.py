@@ -183,9 +183,10 @@ class Design:
 
 
 class Preamp:
-    def __init__(self, table=None, mismatch=None):
+    def __init__(self, table=None, mismatch=None, wiring=(0.0, 0.0)):
         self.table = table or DeviceTable()
         self.mismatch = mismatch or MismatchTable()
+        self.wiring = wiring            # extracted wiring at X and Y inside the drawn cell, in F
 
     def device(self, corner, width, current, length=FIRST_LENGTH):
         return self.table.figures(CORNERS[corner][0], length, width, current * UNIT_SCALE[corner])
@@ -217,9 +218,9 @@ class Preamp:
         m2 = self.second(corner, width2)
         mf = self.feedback(corner, width_f)
         c1 = (m1["cdd"] + m2["cgs"] + mf["cdd"] + rppd_capacitance(r1_length, FIRST_RESISTOR_WIDTH)
-              + C_X_WIRE + bleeder_capacitance(FIRST_BLEED))
+              + C_X_WIRE + bleeder_capacitance(FIRST_BLEED) + self.wiring[0])
         cl = (m2["cdd"] - m2["cgd"] + mf["cgg"] + rppd_capacitance(r2_length, SECOND_RESISTOR_WIDTH)
-              + C_Y_LOAD + bleeder_capacitance(SECOND_BLEED))
+              + C_Y_LOAD + bleeder_capacitance(SECOND_BLEED) + self.wiring[1])
         return m1, m2, mf, c1, cl
 
     # FORWARD STAGES
