@@ -38,15 +38,17 @@ latch-copy-update: latch-copy
 # LAYOUT
 # One klayout.db script draws every drawn cell; GDS stays under build/. Magic's extraction writes each
 # finger as a device of its own, and layout/merge.py puts the fingers of each device back together
-# for the benches. A failed match is left to signoff's lvs check, which reports it.
+# for the benches. A layout that does not match its schematic gets no netlist, so signoff's lvs and
+# pex checks fail on it.
 layout: $(DRAWN:%=build/extracted/%_merged.spice)
 
 build/gds/%.gds: layout/draw.py
 	$(KLAYOUT_PYTHON) layout/draw.py $*
 
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge.py spice/%.spice
-	-$(SIGNOFF) extract layout/extract.toml $*
-	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+	rm -f $@ build/extracted/$*.spice
+	if $(SIGNOFF) extract layout/extract.toml $*; then $(PYTHON) layout/merge.py build/extracted/$*.spice $@; \
+	else echo "$*: the layout does not match its schematic, so no extracted netlist is written" >&2; fi
 
 # The layout pictures under doc/ are committed, and remade only on request.
 layout-png:

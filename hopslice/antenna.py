@@ -50,7 +50,7 @@ def drawn_cells(netlist):
 def check(cell, folder):
     run = folder / cell
     with open(folder / f"{cell}.log", "w") as log:
-        done = subprocess.run([sys.executable, str(kit_runner()), f"--path={GDS / cell}.gds", f"--topcell={cell}",
+        done = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), str(kit_runner()), f"--path={GDS / cell}.gds", f"--topcell={cell}",
                                f"--run_dir={run}", "--antenna_only", "--mp=1"],
                               cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     reports = sorted(run.glob("*_antenna.lyrdb"))

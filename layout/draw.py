@@ -1,12 +1,19 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 # KIT PCELLS
-# The IHP PCell library imports pya, which the klayout module provides as klayout.db.
+# The IHP PCell library imports pya, which the klayout module provides as klayout.db. It writes its
+# preprocessed sources into the temporary folder under fixed names, so every run takes a folder of its
+# own, to avoid one run reading a file that another is rewriting.
 sys.modules["pya"] = db
+tempfile.tempdir = tempfile.mkdtemp(prefix="hopslice-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
