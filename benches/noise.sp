@@ -43,9 +43,9 @@ let drain_threshold = v(vdd) - 0.45
 set kelvin_value = "$&kelvin"
 set half_value = "$&half_supply"
 set drain_value = "$&drain_threshold"
-save v(xlatch_time.ck_tail) v(xlatch_time.drain_p) @n.xlatch_time.xinp.nsg13_lv_nmos[gm]
+save v(pulse_ck) v(xlatch_time.drain_p) @n.xlatch_time.xinp.nsg13_lv_nmos[gm]
 tran 1p 400p
-meas tran clock_start when v(xlatch_time.ck_tail)=$half_value rise=1
+meas tran clock_start when v(pulse_ck)=$half_value rise=1
 meas tran integrated when v(xlatch_time.drain_p)=$drain_value fall=1
 meas tran pair_gm avg @n.xlatch_time.xinp.nsg13_lv_nmos[gm] from=$&clock_start to=$&integrated
 set gm_value = "$&pair_gm"

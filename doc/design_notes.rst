@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building Hopslice, with its cause and the fix. Figures name the bench
-and corner that gave them, and all of them are from the schematic with estimated wire loads. Records of
-the design attempts on rows that were not met at first are in ``doc/attempts/``.
+and corner that gave them, and say whether they come from the schematic with estimated wire loads or
+from the extracted layout. Records of the design attempts on rows that were not met at first are in
+``doc/attempts/``.
 
 Preamplifier bandwidth
 ----------------------
@@ -48,8 +49,16 @@ recorded in ``doc/attempts/delay-*.rst``.
 - Attempt 4 removed the clock buffer and drove the tail and precharge from the CK pin: 287 ps at
   slow_cold and 306 ps at slow_hot. It was not kept, because its decisions alternate near the trip point
   and the slow ramp found no crossing.
-- Attempt 5, kept: attempt 3 with the kickback neutralization below, 342 ps at slow_cold and 345 ps at
-  slow_hot, 211 ps at tt. The row stays in the pending list with these figures.
+- Attempt 5: attempt 3 with the kickback neutralization below, 342 ps at slow_cold and 345 ps at
+  slow_hot, 211 ps at tt.
+- Attempt 6, kept, a change of design (``doc/attempts/delay-6.rst``). The tail and the precharge gates
+  of the StrongARM are driven from the CK pin with no buffer, the neutralization pair is gone, and the
+  input pair is 27.2 um in 16 fingers. The SR latch now reaches DOUT in two gates on both edges: skewed
+  input inverters give set and reset, a second inverter gives setb and resetb, and DOUT is pulled up by
+  a PMOS on setb and down by an NMOS on reset, with a minimum keeper. The sizes came from a coordinate
+  search on the delay at slow_cold, slow_hot and fast_hot, with the decision glitch at fast_hot held
+  in check. With all three cells extracted the delay is 229 ps at slow_cold and 235 ps at slow_hot
+  (``delay`` bench, run R5).
 
 Decision memory
 ---------------
@@ -75,6 +84,12 @@ point the decisions alternated.
 - The ramp spans +/-0.5 mV at 0.05 mV a decision, reads the centre of any mixed region and reports its
   width (``trim.mixed_mv``). A ramp that does not start at 0 and end at 1 gives no figure, so its rows
   fail as not measured.
+- Third cause, found by the reworked trim bench on the attempt-5 chain: just before each edge the
+  preamplifier outputs, SN - RN and the StrongARM drains agree within 2 uV whatever the last decision
+  was, and only the SR latch's stored state differs. The mixed region was 0.60 to 0.75 mV wide on four
+  samples at tt, and as wide with CK at 250 MHz as at 1.25 GHz, so waiting for TCLK did not remove it.
+  Fix: the attempt-6 SR latch, whose input inverters see the same load whatever DOUT holds. The own row
+  ``decision_memory`` (at most 0.5 mV) reads 0 mV on the extracted circuit (run R5).
 
 SR latch hysteresis
 -------------------
@@ -110,3 +125,83 @@ Phase margin unwrapping
 The phase-margin code started its unwrapped phase at zero instead of at the first point's own phase,
 which moved the margin of a two-pole test loop by 0.6 degrees. The test with the analytic answer found
 it, and the unwrap now starts from the first point.
+
+Preamplifier bandwidth before drawing
+-------------------------------------
+
+The plan keeps 3.6 GHz at every corner on the schematic so that 2.5 GHz survives extraction. The
+attempt-3 preamplifier had 3.14 GHz at slow_hot. Attempts 4 to 6 are in ``doc/attempts/bandwidth-*.rst``.
+
+- M1 at L = 0.3 um capped slow_hot near 3.5 GHz through its gate capacitance and its Vgs at slow_cold.
+  Fix: M1 at L = 0.2 um with wider tail units (6 um at L = 1 um), which leave M1 room above its tail.
+  This is a change of the plan's 0.3 to 0.5 um and has not been reviewed yet (see the design review).
+- 4 um tail units with the 0.2 um M1 missed tt (4.38 GHz) and left 47.6 degrees of phase margin. Fix:
+  6 um units.
+- The first 6 um design reached 3.90 GHz at slow_hot but only 46.4 degrees at slow_cold. The search is
+  now held to 50 degrees.
+- The sizing missed the latch input and the bleeders' conductance near triode. Both are calibrated,
+  and the sizing predicts the schematic bench within 1.5 % on bandwidth and 0.3 dB on gain.
+- The single-floor mismatch fit under-predicted L = 0.2 um devices (1.78 mV against 2.14 mV measured
+  at 60 um). The fit is now an area term plus a 1/L term.
+- The device table generator could not load the kit's models for want of a start-up file. It now
+  writes one in its work folder.
+- Raising Y to 0.80 V costs 0.2 dB at fast_hot, because the Y bleeders move towards triode.
+
+Cascode mirrors
+---------------
+
+- The reference is a low-voltage cascode, and the DAC unit is mirrored from a copy of the first tail
+  (VBD), so the unit keeps its ratio to the tail within +4/-3 % over the corners (it moved -15/+25 %).
+- No tail can hold a cascode at slow_cold. S1, S2 and SF sit at 186, 184 and 181 mV against a Vdsat of
+  117 mV, and a cascoded tail needs about 0.33 V (``ac`` bench levels, schematic).
+- At tt and the fast corners VBN is 0.24 to 0.32 V while the tail drains sit at 0.36 to 0.54 V, so the
+  reference cascode runs in triode there and the tails carry 4.6 % more at tt and 13 to 17 % more at the
+  fast corners.
+- A cascode at the pair's current density left the reference drain 35 to 60 mV below the tail drains at
+  the slow corners, because VCM sits 25 mV below the input level there. The cascode is twice as wide.
+- With the ratio held, the DAC reach at slow_cold fell to 21.8 mV. The unit was raised to 3.2 uA
+  nominal (22.8 mV, ``range`` bench).
+- Holding the ratio costs drift: Iu/gm1 relative to 27 C is 0.90 at -40 C and 1.16 at 105 C at tt
+  (0.96 and 1.10 before), still inside the plan's +20/-18 %.
+
+Layout and extraction
+---------------------
+
+- The first preamplifier floorplan spread the pairs, bleeders and loads over about 100 um, and X
+  carried 70 fF of wiring, a third of it coupling between XP and XN. The bandwidth fell from 3.86 to
+  2.26 GHz at tt. Fix: a compact core (cross-quad pairs, bleeders in two rows above them, loads beside),
+  the trunks of each signal phase grouped with the two phases 1.5 um apart, and drain bars over the
+  fingers instead of below them. The extracted bandwidth is 2.86 GHz at slow_hot (run R5).
+- The first drawn latch never toggled at slow_hot. The CK trunk ran beside RN only, and its edges
+  kicked RN by about 180 mV through 2.7 fF. Fix: rows centred on one axis with mirrored stub columns,
+  and the CK trunk between SN and RN, so both see the same kick.
+- Magic extracts every finger as a device of its own, with the diffusion of a single finger. The
+  extracted preamplifier had 612 devices, a delay run took 4.5 minutes against 45 s, and the bandwidth
+  read 2.64 GHz against 3.11 GHz with the fingers merged, because each finger is taken as an isolated
+  device. Fix: ``layout/merge.py`` joins the fingers of each device again (summed width, areas and
+  perimeters, ng fingers) and the configurations simulate that netlist, which signoff checks against
+  the schematic and Magic's capacitance.
+- Via pads at the minimum width broke the 0.144 um2 minimum area of Metal2 to Metal5, two pads of one
+  stub close together left notches, and odd finger widths put vias off the 5 nm grid. Fix: long pads
+  along their wire, trunks as wide as the pads, and every centre snapped to the grid.
+- Concurrent runs of the layout script shared the kit's preprocessed PCell sources in the temporary
+  folder, and one run read a file that another was rewriting. Fix: a temporary folder per run.
+
+Trim bench
+----------
+
+- A stop condition from an earlier transient fired again in the next one. Fix: clear all stops before
+  each new stop, and check the stop time at every read.
+- ngspice prints ``min`` results as ``name = value at= time``, which the first parser rejected. Fix:
+  accept the trailing ``at=``.
+- Near the trip point at 1.25 GHz the StrongARM can still be resolving when the next precharge starts,
+  and DOUT may sit between the rails when it is read. Fix: such a read is taken at half supply and
+  counted (``trim.unsettled_reads``); a clear SN/RN split that contradicts DOUT still fails the run.
+- The staircase depends on the maximum time step: 20 ps gave a 0.5 mV region where 5 ps gives 0.6 mV,
+  and 2.5 ps agrees with 5 ps. The staircases stay at 5 ps, and the 250 MHz bisections, which gave the
+  same decisions from 5 to 400 ps, use 400 ps.
+- A plain bisection can end anywhere inside the mixed region, and a staircase centred on it needed
+  retries. Fix: the bisection clears any 1 before each trial, so it finds the lower edge, and the first
+  staircase starts 5 steps below it.
+- A single 0 at the bottom proved nothing, because 0101... passed the start-at-0, end-at-1 test. Fix:
+  two equal decisions at each end.

@@ -68,14 +68,13 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - stability row vacuous
      - Both gate wires broken, balanced differential double injection, and the sign of T(0) checked first.
      - Covered: loop bench at every corner; tests of the margin code with a two-pole loop, a positive
-       loop and a loop below unity gain. Not yet: the planted fault with the feedback crossed the wrong way.
+       loop and a loop below unity gain; the planted fault ``feedback_crossed`` fails the stability row.
    * - DR-8
      - The delay budget added up to 300 ps while claiming 240, with nothing for extraction.
      - blocks delay after extraction
      - 245 ps at slow_cold on the schematic, 260 ps extracted, Y at 0.78 V or more at slow_cold.
-     - Covered on the schematic: delay row at every corner, which misses at slow_cold (342 ps) and
-       slow_hot (345 ps) after five recorded attempts and stands in the pending list. Not yet: the
-       extracted latch and SR latch.
+     - Covered: delay row at every corner on the extracted latch and SR latch (229 ps at slow_cold and
+       235 ps at slow_hot, run R5).
    * - DR-9
      - Running the transistor search at the logic's timing cost about 18,000 decisions in CI.
      - misses the 30 minute aim
@@ -90,7 +89,8 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - A latch fault cannot fail the model's agreement row, because the model is fitted to the same latch.
      - fault misses its row
      - The latch fault fails delay, and a second entry with the same patch fails the model's own check.
-     - Not yet: the faults and the model are not built.
+     - Covered in part: the latch fault ``latch_cross_pair_quarter`` fails the delay row of
+       ``signoff/hs_latch.toml``. Not yet: the model and its entry with the same patch.
    * - DR-12
      - The simulator's integrated input noise reads about twice the true value, because the gain falls
        above the bandwidth.
@@ -112,7 +112,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - Once drawn, hs_preamp, hs_latch and hs_srlatch enter every bench as extracted netlists through their
        layout key, and each gets a configuration of kind analog for DRC and LVS. Until then every binding
        row stays in the pending list.
-     - Not yet: the layout is not drawn. Listed in ``signoff/pending``.
+     - Covered: the three cells are drawn by ``layout/draw.py`` and every bench of
+       ``signoff/hopslice.toml`` simulates their extraction; ``signoff/hs_preamp.toml``,
+       ``signoff/hs_latch.toml`` and ``signoff/hs_srlatch.toml`` run DRC, LVS and their rows.
    * - C-1
      - The slow-corner X and Y levels were worked out with the old 63 uA a side of DAC current. With the
        3 uA unit (94.5 uA a side) and wcs resistors, Y came to about 0.771 V at slow_cold, under the
@@ -128,3 +130,41 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - blocks the plan's headroom rule
      - R1 lowered with the C-1 fix, so X rises and the M2 tail drain with it.
      - Covered: ``ac.headroom_mv`` is 51 mV at slow_cold.
+   * - R3-1
+     - The ac bench read 13 device parameters by instance name and the noise bench the latch pair's gm.
+       Extraction renumbers devices, so the runs on drawn cells would be void.
+     - blocks gain, bandwidth and noise once drawn
+     - Benches probe nets only. The ac bench prints the levels of S1, S2, SF, X and Y and a post script
+       takes the headroom against Vdsat figures of a schematic run (``benches/vdsat.csv`` with its
+       generator). The noise bench takes the latch term from a generated, renamed schematic copy of the
+       latch (``benches/hs_latch_schematic.inc``), and its figure is named ``latch_schematic_mv``.
+     - Covered: ac and noise benches on the extracted preamplifier and latch in ``signoff/hopslice.toml``;
+       the rebuilt check compares the copy with the latch schematic.
+   * - R3-2
+     - The circuit faults patched only the schematics, while the benches simulate the extracted layout.
+     - faults uncaught
+     - Each circuit fault patches ``spice/`` and ``layout/draw.py`` alike, with build ``make layout``.
+     - Covered: ``tests/faults/feedback_crossed.patch`` (stability) and
+       ``tests/faults/latch_cross_pair_quarter.patch`` (delay in ``signoff/hs_latch.toml``). The model's
+       entry with the same patch is not built yet (pending).
+   * - R3-3
+     - Decision memory biases a majority vote taken at the product's clock rate.
+     - signs off falsely
+     - The trim bench runs the search with CK at the TCLK rate (4 ns) and the slow staircases at
+       1.25 GHz, and the own row ``decision_memory`` bounds the mixed width at 0.5 mV.
+     - Covered: trim bench on 20 samples. The bench found that the memory is held in the SR latch's
+       stored state and does not decay at 4 ns, so the row is open (see the design notes).
+   * - R3-4
+     - CI grows past the 30 minute aim with extraction, the analog configurations and the faults.
+     - misses the CI aim
+     - One ngspice session a trim sample driven step by step, continuous transients for the bisections
+       and the search, retries that keep 21 points, and the four configurations run concurrently.
+     - Covered: the README records the CI wall and CPU time.
+   * - R3-5
+     - 255 ps on the schematic left 17.6 % for extraction, and the wire loads between cells would have
+       vanished from every netlist once the cells were drawn.
+     - blocks delay after extraction
+     - The chain is redesigned for 235 ps or less on the schematic at every corner, and the nets between
+       separately drawn cells keep their estimated loads in ``hs_wires``.
+     - Covered: delay row on the extracted latch and SR latch at every corner, in ``signoff/hopslice.toml``,
+       ``signoff/hs_latch.toml`` and ``signoff/hs_srlatch.toml``.

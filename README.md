@@ -10,52 +10,61 @@ MOS devices, rppd resistors and cap_cmim capacitors.
 ```
                 TRIM_EN                                     CK
                    |                                         |
-INP/INN --> hs_tgate (series gates open, --> hs_preamp ==Y==> hs_latch (clock buffer, StrongARM) --> hs_srlatch --> DOUT/DOUTB
+INP/INN --> hs_tgate (series gates open, --> hs_preamp ==Y==> hs_latch (StrongARM, clocked from CK) --> hs_srlatch --> DOUT/DOUTB
             preamp side shorted to VCM)      X ^
                                                | current injection
                                             hs_dac <-- D5..D0, TRIM_EN (half step)
-IREF --> hs_bias (mirrors: preamp tails and bleeders, DAC unit, VCM)
+IREF --> hs_bias (cascode mirrors: preamp tails and bleeders, DAC unit reference VBD, VCM)
 ```
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (kind "models" in sign-off terms): no block
-is drawn yet, so none comes from an extracted layout or from the model. They were made by
-`signoff run signoff/hopslice.toml` on 2026-12-19 on the circuits and benches of commit 5a9aa4e (run R1),
-and CI on commit 29ace6f (run R2) gave the same figures.
-Mismatch rows are 20 fixed-seed samples at tt; "worst" is the worst corner or sample.
+hs_preamp, hs_latch and hs_srlatch are drawn, and every bench simulates their extraction (capacitance
+only, fingers merged) with hs_bias, hs_tgate and hs_dac as schematics with estimated route loads, which
+signoff calls "met on the schematic" for the whole circuit. Run R5 is `make check` on the work tree of
+commit f154726 (2026-12-20, 28 min 41 s wall, 151 min CPU on 8 cores, with other runs beside it); its
+configurations hs_preamp and hs_latch stopped on a fault build that later commits mend, and their faults
+were run again with `signoff run ... --only faults`; the noise row there gave no
+figure because of a stale probe, and its figure is from `signoff sim signoff/hopslice.toml noise` at tt
+after the fix (run R6). The clean-clone CI of the final commit is recorded under Run time. Mismatch
+rows are 20 fixed-seed samples at tt.
 
-| row | limit | tt | worst | met | run |
+| row | limit | range over the corners or samples | worst | met | run |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 13.49 dB | 12.16 dB (fast_hot) | yes | R1, ac |
-| bandwidth | >= 2.5 GHz | 3.86 GHz | 3.14 GHz (slow_hot) | yes, on the schematic | R1, ac |
-| bandwidth_stretch | >= 3.5 GHz (printed only) | 3.86 GHz | 3.14 GHz (slow_hot) | no | R1, ac |
-| stability | >= 45 deg | 76.0 deg | 65.0 deg (slow_cold) | yes | R1, loop |
-| noise | <= 0.6 mV rms | 0.335 mV | 0.404 mV (fast_hot) | yes, an estimate from .noise | R1, noise |
-| function_typical | 0 errors | 0 | | yes | R1, prbs |
-| errors | 0 errors | 0 | 0 | yes | R1, prbs |
-| bits | >= 100 | 127 | 127 | yes | R1, prbs |
-| errors_2g_stretch | 0 (printed only) | 0 | 0 | yes | R1, prbs2g |
-| bits_2g_stretch | >= 100 (printed only) | 127 | 127 | yes | R1, prbs2g |
-| delay | <= 300 ps | 211 ps | 345 ps (slow_hot), 342 ps (slow_cold) | no, pending | R1, delay |
-| power | <= 8 mW at tt | 3.55 mW | | yes | R1, power |
-| offset_before | <= 20 mV | | 7.64 mV (sample 14) | yes | R1, trim |
-| residual | <= 1.0 mV | | 0.43 mV (sample 7) | yes | R1, trim |
-| drift | <= 3.0 mV | | 1.28 mV over 19 samples, sample 3 gave no figure | no, pending | R1, trim |
+| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R5 |
+| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R5 |
+| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R5 |
+| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R5 |
+| noise | <= 0.6 mV rms | 0.31 mV at tt | | yes, an estimate from .noise at tt | R6 |
+| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R5 |
+| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R5 |
+| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R5 |
+| power | <= 8 mW at tt | 3.82 mW | | yes | R5 |
+| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R5 |
+| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R5 |
+| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R5 |
 | model_delay | <= 15 % | | | not built, pending | |
 | logic_failures, logic_cases | 0, >= 100 | | | not built, pending | |
 | reset_unknown, reset_outputs | 0, >= 13 | | | not built, pending | |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | | | not built, pending | |
-| trim_range (own) | >= 20 mV | 26.8 mV | 23.7 mV (fast_cold) | yes | R1, range |
-| trim_isolation (own) | 0 LSB | | 0 LSB | yes | R1, trim |
+| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone | | yes | R5 |
+| hs_latch: delay | <= 300 ps | extracted latch alone, 225 ps at slow_hot | | yes | R5 |
+| hs_srlatch: delay | <= 300 ps | extracted SR latch alone | | yes | R5 |
+| trim_range (own) | >= 20 mV | | | no figure at slow_cold, pending | R5 |
+| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R5 |
+| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R5 |
+| antenna (own) | 0 | 0 on the three cells | 0 | yes | R5 |
 
-The delay row misses at the slow corners after five recorded attempts (`doc/attempts/`). The drift row
-lost one sample to the decision memory that is still left near the trip point at 105 C, which the slow
-ramp shows as a mixed region of 0.5 to 0.7 mV (`trim.mixed_mv`). Both stand in `signoff/pending` with
-the parts that are not built yet: the real-number model, the trim logic hs_trim with its bench, reset
-test and flow, the layout of hs_preamp, hs_latch and hs_srlatch with their extracted netlists in every
-bench, the datasheet and the planted faults. Until the layout exists, every binding row is held on the
-schematic only, while the specification binds it on extracted transistors.
+DRC and LVS are clean on the three drawn cells, and the feedback and layout faults are caught (R5). The
+latch fault is not caught: with the cross pair at a quarter of its width the delay rises to 380 ps at
+slow_cold, but at slow_hot DOUT misses edges, the delay bench gives no figure there, and signoff does not
+count a row with missing figures as a catch. It stands in `signoff/pending`. The trim_range row lost its
+slow_cold figure to the range bench's own check, which stopped on a read where DOUT disagreed with the
+deeper of the StrongARM's two output dips; that is not analysed yet and is pending too.
+
+The sizing, given the X and Y wiring of the extracted preamplifier (63 fF and 39 fF, coupling to the
+other side counted twice), predicts 2.73 GHz at slow_hot and 3.28 GHz at tt (`python3 -m sizing
+--extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R5), so the prediction is 5 % low there.
 
 ## Preamplifier sizing
 
@@ -86,44 +95,93 @@ bandwidth at the five corners.
 
 | cell | file | function |
 |---|---|---|
-| hs_bias | `spice/hs_bias.spice` | VBN for the preamplifier tails and the DAC units from IREF, VBP for the preamplifier's bleeders, VCM = VDD - 0.3 V |
+| hs_bias | `spice/hs_bias.spice` | low-voltage cascode reference from IREF giving VBN for the preamplifier tails, VBD for the DAC units from a copy of the first tail, VBP for the bleeders from a PMOS low-voltage cascode, and VCM = VDD - 0.3 V |
 | hs_tgate | `spice/hs_tgate.spice` | PMOS series gates from the pins, open in trim mode, and shunt gates to VCM |
-| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback, PMOS bleeders at X and Y; FBP and FBN are the feedback gates, tied to the outputs at the top level |
+| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback, PMOS bleeders at X and Y; FBP and FBN are the feedback gates, tied to the outputs at the top level; drawn |
 | hs_dac | `spice/hs_dac.spice` | 63 binary-weighted unit cells steered to XP or XN, half-step cell for trim mode |
-| hs_latch | `spice/hs_latch.spice` | clock buffer and StrongARM latch |
-| hs_srlatch | `spice/hs_srlatch.spice` | SR latch and CMOS output buffers |
-| hopslice | `spice/hopslice.spice` | top level and estimated wire loads |
+| hs_latch | `spice/hs_latch.spice` | StrongARM latch, tail and precharge driven from CK; drawn |
+| hs_srlatch | `spice/hs_srlatch.spice` | SR latch with two gates to DOUT on both edges and a minimum keeper; drawn |
+| hopslice | `spice/hopslice.spice` | top level and estimated loads of the routes between cells |
+
+## Layout
+
+`layout/draw.py` draws hs_preamp, hs_latch and hs_srlatch with the kit's PCells and straight wires, run
+by `make layout` in the Python that carries the klayout module ($PYTHON_EXE). The GDS stays under
+`build/gds/`. Devices sit in rows, each terminal is taken by a straight stub to a Metal4 trunk in the
+channel between rows, and the two rows around a channel take their stubs on Metal3 and Metal5.
+
+- The preamplifier's M1, M2 and Mf pairs are cross-quads of halves, with a dummy finger at each end of
+  the M1 rows. The bleeders are cross-quads in two PMOS rows above them, and R1 and R2 of both sides
+  interleave between two dummy bars. The trunks of each signal phase lie together, 1.5 um from those of
+  the other phase.
+- The StrongARM's input pair is drawn as quarters in ABBA and BAAB rows with a dummy finger at each
+  end. The latch and the SR latch are mirrored about one axis, and CK runs between SN and RN.
+- Every port is a labelled Metal1 pin in the top cell. Gate-connected metal on the input pairs is one
+  stub and one trunk (section 7.6 of the BASIC dissertation), and the kit's antenna deck runs on all
+  three cells (`antenna` bench).
+
+Magic writes every finger as a device of its own, with the diffusion of a single finger.
+`layout/merge.py` joins the fingers of each device again and the benches simulate that netlist, which
+signoff checks against the schematic and Magic's capacitance (capacitance only). The DAC, bias and gates
+stay schematic, and the routes between cells keep their estimated loads (`hs_wires`).
+
+| hs_preamp | hs_latch | hs_srlatch |
+|---|---|---|
+| ![hs_preamp](doc/layout_hs_preamp.png) | ![hs_latch](doc/layout_hs_latch.png) | ![hs_srlatch](doc/layout_hs_srlatch.png) |
+
+The pictures are written by `make layout-png`.
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, and the trim and range benches are command benches
-in `hopslice/trim.py`. Every row of the specification, and two rows of our own, is held by `signoff`, the
-project's sign-off command, in `signoff/hopslice.toml`, which includes the locked limits
-`signoff/hopslice.limits.toml`. `signoff` is a tool this project needs on the machine (it is not in the
+The benches are plain ngspice decks in `benches/`, and the trim, range and antenna benches are command
+benches in `hopslice/`. Every row of the specification, and the rows of our own, is held by `signoff`,
+the project's sign-off command. It is a tool this project needs on the machine (it is not in the
 repository). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, with its reason.
 
+| configuration | kind | what it holds |
+|---|---|---|
+| `signoff/hopslice.toml` | models | every locked row of the whole circuit, with the three drawn cells extracted, the own rows, and the feedback fault |
+| `signoff/hs_preamp.toml` | analog | DRC, LVS, and gain and bandwidth on the extracted preamplifier with the other blocks as schematics; the layout fault |
+| `signoff/hs_latch.toml` | analog | DRC, LVS, and the delay on the extracted latch; the latch fault |
+| `signoff/hs_srlatch.toml` | analog | DRC, LVS, and the delay on the extracted SR latch |
+
 | bench | rows | what it does |
 |---|---|---|
-| ac | gain, bandwidth | from the pins through the series gates, latch in reset as load; prints the smallest Vds - Vdsat in the preamplifier |
+| ac | gain, bandwidth | from the pins through the series gates, latch in reset as load; prints the levels of S1, S2, SF, X and Y, and `hopslice/headroom.py` takes the smallest Vds - Vdsat against `benches/vdsat.csv` (schematic Vdsat figures with their generator) |
 | loop | stability | both feedback gate wires broken, balanced double injection, sign of T(0) first |
-| noise | noise | preamplifier output noise to 20 GHz over the DC gain, plus the latch pair's noise at its evaluation bias over the preamplifier gain; an estimate, because ngspice devices are silent in transient |
+| noise | noise | preamplifier output noise to 20 GHz over the DC gain, plus the latch pair's noise at its evaluation bias over the preamplifier gain, from a generated schematic copy of the latch (`benches/hs_latch_schematic.inc`); an estimate, because ngspice devices are silent in transient |
 | prbs, prbs2g | function_typical, errors, bits and the 2 Gb/s stretch rows | whole circuit, 10-bit lead-in and 127 bits of PRBS7 at 8 mV, compared bit by bit |
 | delay | delay | CK to DOUT with 8 mV held and flipped every bit, the worse edge |
 | power | power | PRBS7 at tt, DAC at full scale |
-| trim | offset_before, residual, drift, trim_isolation | one mismatch sample a run: offset by bisection, the SAR search in trim mode (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow ramp in normal mode at 27, -40 and 105 C |
+| trim | offset_before, residual, drift, decision_memory, trim_isolation | one ngspice session a mismatch sample, driven step by step: the offset by bisection, the SAR search in trim mode with CK at 250 MHz (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow staircase in normal mode at 1.25 GHz at 27, -40 and 105 C; a staircase that does not start at two 0s and end at two 1s doubles its step and runs again, at most three times |
 | range | trim_range | trip points at DAC codes 0 and 63 at every corner |
+| antenna | antenna | the kit's antenna deck on the three drawn cells |
+
+The planted faults are patches under `tests/faults/`, applied by signoff to a copy, whose build remakes
+the layout:
+
+| fault | configuration | must fail |
+|---|---|---|
+| `feedback_crossed.patch`: the feedback pair crossed the wrong way, in the schematic and the layout | hopslice | stability |
+| `latch_cross_pair_quarter.patch`: the StrongARM's cross-coupled NMOS pair at a quarter of its width, in the schematic and the layout | hs_latch | delay |
+| `layout_gate_swap.patch`: the gate connections of the input pair swapped in the layout | hs_preamp | lvs |
 
 Every bias is mirrored from IREF, so there is no self-biased block and no start-up row. The preamplifier's
 feedback loop is the only feedback amplifier, and the loop bench shows its margin at every corner.
+The crossings of process, supply, temperature and passives that the locked corners leave out are in
+`benches/crossed.toml` and run outside CI by `make crossed`; their results are in the design notes.
 
 ## Use
 
-On a fresh machine with ngspice, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`:
+On a fresh machine with ngspice, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python
+module in `$PYTHON_EXE` and `signoff`:
 
 ```
 make setup slice     # PRBS7 slice at tt: prints the errors and the clock to output delay
-make setup check     # unit tests, then signoff run on the whole configuration
+make setup check     # unit tests, then signoff run on every configuration, concurrently
+make crossed         # the crossed corners, outside CI
+python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted X and Y wiring
 ```
 
 `bash .ci/run` is what CI runs: it installs the system and Python packages and then runs `make check`.
