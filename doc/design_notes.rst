@@ -205,3 +205,72 @@ Trim bench
   staircase starts 5 steps below it.
 - A single 0 at the bottom proved nothing, because 0101... passed the start-at-0, end-at-1 test. Fix:
   two equal decisions at each end.
+
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, outside CI, at the crossings of ``benches/crossed.toml`` by
+``make crossed`` (run R7, all three drawn cells extracted, on the circuits of run R5): ac for the
+preamplifier, gates and bias, loop for the feedback, delay for the latch and SR latch, and range for
+the DAC. The ac bench's headroom post has no Vdsat figures at the crossings, so gain, bandwidth and
+peaking were read from its log.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain (dB)
+     - bandwidth (GHz)
+     - peaking (dB)
+     - phase margin (deg)
+     - delay (ps)
+     - DAC reach (mV)
+   * - ff, 1.08 V, 105 C, bcs
+     - 12.32
+     - 3.02
+     - 0.95
+     - 77.1
+     - 162.6
+     - 27.0
+   * - ss, 1.32 V, -40 C, wcs
+     - 14.05
+     - 3.85
+     - 3.28
+     - 46.5
+     - 152.9
+     - 21.1
+   * - ss, 1.08 V, -40 C, bcs
+     - 13.34
+     - 3.55
+     - 1.91
+     - 57.8
+     - 229.0
+     - no figure
+   * - ss, 1.08 V, 105 C, bcs
+     - 12.10
+     - 2.79
+     - 0.75
+     - 81.1
+     - 252.4
+     - 27.0
+   * - ff, 1.32 V, -40 C, wcs
+     - 14.11
+     - 4.08
+     - 3.34
+     - 46.0
+     - 106.7
+     - 22.0
+   * - ff, 1.32 V, 105 C, wcs
+     - 13.25
+     - 3.25
+     - 1.80
+     - 62.3
+     - 112.3
+     - 27.8
+
+- Every row is met at the crossings except the DAC reach at ss with bcs passives at -40 C, where the
+  range bench stopped on the same read check as at slow_cold (DOUT against the deeper StrongARM dip).
+  It is listed in ``signoff/pending`` with the trim_range row.
+- Thin at the crossings: the gain at ss with bcs passives at 105 C (12.10 dB), and the phase margin
+  with wcs passives at -40 C and high supply (46.0 and 46.5 degrees, with 3.3 dB of peaking). These are
+  not rows of our configuration yet, because they are met.

@@ -25,9 +25,10 @@ signoff calls "met on the schematic" for the whole circuit. Run R5 is `make chec
 commit f154726 (2026-12-20, 28 min 41 s wall, 151 min CPU on 8 cores, with other runs beside it); its
 configurations hs_preamp and hs_latch stopped on a fault build that later commits mend, and their faults
 were run again with `signoff run ... --only faults`; the noise row there gave no
-figure because of a stale probe, and its figure is from `signoff sim signoff/hopslice.toml noise` at tt
-after the fix (run R6). The clean-clone CI of the final commit is recorded under Run time. Mismatch
-rows are 20 fixed-seed samples at tt.
+figure because of a stale probe. Run R8 is `bash .ci/run` on a clean clone of commit 0813f4d with an
+empty HOME, which mends both; it gave every figure of R5 again and the noise row, and ended SIGNOFF OPEN
+(hopslice, hs_latch) and SIGNOFF PASS (hs_preamp, hs_srlatch). Mismatch rows are 20 fixed-seed samples
+at tt.
 
 | row | limit | range over the corners or samples | worst | met | run |
 |---|---|---|---|---|---|
@@ -35,7 +36,7 @@ rows are 20 fixed-seed samples at tt.
 | bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R5 |
 | bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R5 |
 | stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R5 |
-| noise | <= 0.6 mV rms | 0.31 mV at tt | | yes, an estimate from .noise at tt | R6 |
+| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R8 |
 | function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R5 |
 | errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R5 |
 | delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R5 |
@@ -47,15 +48,15 @@ rows are 20 fixed-seed samples at tt.
 | logic_failures, logic_cases | 0, >= 100 | | | not built, pending | |
 | reset_unknown, reset_outputs | 0, >= 13 | | | not built, pending | |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | | | not built, pending | |
-| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone | | yes | R5 |
+| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone | | yes, SIGNOFF PASS | R8 |
 | hs_latch: delay | <= 300 ps | extracted latch alone, 225 ps at slow_hot | | yes | R5 |
-| hs_srlatch: delay | <= 300 ps | extracted SR latch alone | | yes | R5 |
+| hs_srlatch: delay | <= 300 ps | extracted SR latch alone | | yes, SIGNOFF PASS | R8 |
 | trim_range (own) | >= 20 mV | | | no figure at slow_cold, pending | R5 |
 | decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R5 |
 | trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R5 |
 | antenna (own) | 0 | 0 on the three cells | 0 | yes | R5 |
 
-DRC and LVS are clean on the three drawn cells, and the feedback and layout faults are caught (R5). The
+DRC and LVS are clean on the three drawn cells, and the feedback and layout faults are caught (R8). The
 latch fault is not caught: with the cross pair at a quarter of its width the delay rises to 380 ps at
 slow_cold, but at slow_hot DOUT misses edges, the delay bench gives no figure there, and signoff does not
 count a row with missing figures as a catch. It stands in `signoff/pending`. The trim_range row lost its
@@ -188,11 +189,11 @@ python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted 
 
 ## Run time
 
-One decision of the whole circuit (a clock cycle of every block as transistors) costs about 1.1 s of CPU
-time: the prbs deck at tt, 141 clock cycles, took 160.6 s in one ngspice thread on this machine. The
-trim bench spends about 117 decisions a sample (bisections, two searches and three 21-point ramps). Run
-R1 took 16 min 7 s of wall time and 121 min of CPU time on 8 cores, most of it in the 20 trim samples.
-`bash .ci/run` on a clean clone with an empty HOME (commit 29ace6f, run R2) took 17 min 21 s of wall
-time and 127 min of CPU time, ended with SIGNOFF OPEN, and gave every figure of R1 again. The same on
-commit cab84c5 (run R3) took 17 min 15 s and 126 min of CPU time, and on commit ab345f2 (run R4) 18 min
-10 s and 129 min, each with the same verdict and figures.
+With the drawn cells extracted and their fingers merged, a decision costs about what it did on the
+schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spends 131 to 260 decisions
+a sample, retries included, about 4 to 7 minutes of CPU a sample, and is the longest part of CI. Run R5
+took 28 min 41 s of wall time and 151 min of CPU time on 8 cores with other runs beside it. `bash .ci/run`
+on a clean clone with an empty HOME (commit 0813f4d, run R8) took 26 min 16 s of wall time and 158 min
+of CPU time on 8 cores, also with another designer's simulations running beside it, and ended with
+SIGNOFF OPEN. Earlier runs on the first circuit (R1 to R4, commits 5a9aa4e to ab345f2) took 16 to 18
+minutes and 121 to 129 min of CPU time.
