@@ -194,6 +194,6 @@ schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spen
 a sample, retries included, about 4 to 7 minutes of CPU a sample, and is the longest part of CI. Run R5
 took 28 min 41 s of wall time and 151 min of CPU time on 8 cores with other runs beside it. `bash .ci/run`
 on a clean clone with an empty HOME (commit 0813f4d, run R8) took 26 min 16 s of wall time and 158 min
-of CPU time on 8 cores, also with another designer's simulations running beside it, and ended with
+of CPU time on 8 cores, also with other simulations running beside it, and ended with
 SIGNOFF OPEN. Earlier runs on the first circuit (R1 to R4, commits 5a9aa4e to ab345f2) took 16 to 18
 minutes and 121 to 129 min of CPU time.
