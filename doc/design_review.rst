@@ -89,8 +89,8 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - A latch fault cannot fail the model's agreement row, because the model is fitted to the same latch.
      - fault misses its row
      - The latch fault fails delay, and a second entry with the same patch fails the model's own check.
-     - Covered in part: the latch fault ``latch_cross_pair_quarter`` fails the delay row of
-       ``signoff/hs_latch.toml``. Not yet: the model and its entry with the same patch.
+     - Not yet: the latch fault ``latch_cross_pair_quarter`` is planted in ``signoff/hs_latch.toml`` but
+       not caught (pending), and the model and its entry with the same patch are not built.
    * - DR-12
      - The simulator's integrated input noise reads about twice the true value, because the gain falls
        above the bandwidth.
@@ -144,16 +144,18 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - The circuit faults patched only the schematics, while the benches simulate the extracted layout.
      - faults uncaught
      - Each circuit fault patches ``spice/`` and ``layout/draw.py`` alike, with build ``make layout``.
-     - Covered: ``tests/faults/feedback_crossed.patch`` (stability) and
-       ``tests/faults/latch_cross_pair_quarter.patch`` (delay in ``signoff/hs_latch.toml``). The model's
-       entry with the same patch is not built yet (pending).
+     - Covered in part: ``tests/faults/feedback_crossed.patch`` fails stability (run R8).
+       ``tests/faults/latch_cross_pair_quarter.patch`` is not caught: its delay is 380 ps at slow_cold, but
+       at slow_hot the delay bench gives no figure, which is no catch (pending). The model's entry with
+       the same patch is not built yet (pending).
    * - R3-3
      - Decision memory biases a majority vote taken at the product's clock rate.
      - signs off falsely
      - The trim bench runs the search with CK at the TCLK rate (4 ns) and the slow staircases at
        1.25 GHz, and the own row ``decision_memory`` bounds the mixed width at 0.5 mV.
-     - Covered: trim bench on 20 samples. The bench found that the memory is held in the SR latch's
-       stored state and does not decay at 4 ns, so the row is open (see the design notes).
+     - Covered: trim bench on 20 samples. The bench found that the memory of the earlier chain was held
+       in the SR latch's stored state and did not decay at 4 ns; with the new SR latch the mixed width is
+       0 mV on every sample (run R8, see the design notes).
    * - R3-4
      - CI grows past the 30 minute aim with extraction, the analog configurations and the faults.
      - misses the CI aim
