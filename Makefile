@@ -42,6 +42,9 @@ latch-copy-update: latch-copy
 # pex checks fail on it.
 layout: $(DRAWN:%=build/extracted/%_merged.spice)
 
+# The GDS files are kept: signoff's drc and lvs checks read them after make has ended.
+.SECONDARY: $(DRAWN:%=build/gds/%.gds)
+
 build/gds/%.gds: layout/draw.py
 	$(KLAYOUT_PYTHON) layout/draw.py $*
 

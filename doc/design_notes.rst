@@ -205,6 +205,28 @@ Trim bench
   staircase starts 5 steps below it.
 - A single 0 at the bottom proved nothing, because 0101... passed the start-at-0, end-at-1 test. Fix:
   two equal decisions at each end.
+- The range bench stopped at slow_cold, and at ss with bcs passives at -40 C, on its own read check:
+  DOUT disagreed with the deeper StrongARM dip. Cause, read from the run's log: a bisection trial within
+  0.07 mV of code 0's trip point left the StrongARM unresolved at the TCLK read 1 ns after the edge (SN
+  0.52 V and RN 0.51 V at 1.08 V, still falling), and DOUT held the 1 of the decision before; the check
+  took a 16 mV difference between two half-way dips for a decision. Fix: the StrongARM counts as decided
+  only once its deeper dip reaches a quarter of the supply; an undecided read is a tie, taken as DOUT
+  reads and counted as unsettled, and a decided StrongARM that DOUT contradicts still fails. The range
+  bench then gives 21.76 mV at slow_cold (run R9) and 21.76 mV at ss with bcs passives at -40 C (run
+  R10). The test of the read check holds the slow_cold values.
+
+Delay bench
+-----------
+
+- With the latch's cross pair at a quarter of its width (the planted latch fault), DOUT made no edge
+  at all at slow_hot: the StrongARM no longer pulls SN or RN past the SR latch's threshold within the
+  evaluation phase, and DOUT stays below half the supply. The delay bench gave no figure there, and
+  signoff does not count a row with a missing figure as a catch. Fix: the bench flips the input at every
+  bit, so every CK edge is due a DOUT edge; a CK edge that gets none before the next one shows a
+  decision later than one period or none, and the bench reports the period (800 ps) as a lower bound
+  of the worst delay, with the count of such edges (``delay.missed_edges``). Two DOUT edges in one
+  period still stop the bench. The latch fault is then caught: 263.5 ps to 800 ps over the corners, four
+  of five over the limit (run R11).
 
 Crossed corners
 ---------------
@@ -245,7 +267,7 @@ peaking were read from its log.
      - 1.91
      - 57.8
      - 229.0
-     - no figure
+     - 21.8 (run R10)
    * - ss, 1.08 V, 105 C, bcs
      - 12.10
      - 2.79
@@ -268,9 +290,9 @@ peaking were read from its log.
      - 112.3
      - 27.8
 
-- Every row is met at the crossings except the DAC reach at ss with bcs passives at -40 C, where the
-  range bench stopped on the same read check as at slow_cold (DOUT against the deeper StrongARM dip).
-  It is listed in ``signoff/pending`` with the trim_range row.
+- Every row is met at the crossings. In run R7 the range bench stopped at ss with bcs passives at -40 C
+  on the same read check as at slow_cold (DOUT against the deeper StrongARM dip); after that check was
+  mended (Trim bench, above), run R10 gives 21.8 mV there.
 - Thin at the crossings: the gain at ss with bcs passives at 105 C (12.10 dB), and the phase margin
   with wcs passives at -40 C and high supply (46.0 and 46.5 degrees, with 3.3 dB of peaking). These are
   not rows of our configuration yet, because they are met.

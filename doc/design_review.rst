@@ -6,8 +6,12 @@ cases through it by hand and with small scripts, and ran no circuit simulation. 
 the plan first. A second reading of the plan and the specification added the cases R2-1 and R2-2, which
 were also found without simulation. The changes made to the plan during design (PMOS bleeders in the
 preamplifier, M2 and Mf at L = 0.2 um, a new SR latch, a 3 uA DAC unit) were reviewed in the same way by
-a reviewer who had no part in them, by hand calculation and small scripts, which gave C-1 and C-2. The
-kickback neutralization pair in the latch was added after that review and has not been reviewed. The table keeps the failing case, how bad it was, the fix, and the
+a reviewer who had no part in them, by hand calculation and small scripts, which gave C-1 and C-2.
+The changes made after that review have not been reviewed by anyone outside their design: M1 at
+L = 0.2 um against the plan's 0.3 to 0.5 um, the StrongARM clocked directly from CK (its kickback
+neutralization pair, added after the review, is gone again), the SR latch with two gates to DOUT, the
+DAC reference VBD copied from the first tail, and the merging of extracted fingers
+(``layout/merge.py``). The design notes give the reasons for each. The table keeps the failing case, how bad it was, the fix, and the
 test or run that now covers it. "Covered" means that test or run exists and runs in CI now, "not yet"
 names what is missing, and the missing part stands in ``signoff/pending``.
 
@@ -89,8 +93,8 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - A latch fault cannot fail the model's agreement row, because the model is fitted to the same latch.
      - fault misses its row
      - The latch fault fails delay, and a second entry with the same patch fails the model's own check.
-     - Not yet: the latch fault ``latch_cross_pair_quarter`` is planted in ``signoff/hs_latch.toml`` but
-       not caught (pending), and the model and its entry with the same patch are not built.
+     - Covered in part: the latch fault ``latch_cross_pair_quarter`` in ``signoff/hs_latch.toml`` fails
+       delay (run R11). Not yet: the model and its entry with the same patch are not built.
    * - DR-12
      - The simulator's integrated input noise reads about twice the true value, because the gain falls
        above the bandwidth.
@@ -144,10 +148,10 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - The circuit faults patched only the schematics, while the benches simulate the extracted layout.
      - faults uncaught
      - Each circuit fault patches ``spice/`` and ``layout/draw.py`` alike, with build ``make layout``.
-     - Covered in part: ``tests/faults/feedback_crossed.patch`` fails stability (run R8).
-       ``tests/faults/latch_cross_pair_quarter.patch`` is not caught: its delay is 380 ps at slow_cold, but
-       at slow_hot the delay bench gives no figure, which is no catch (pending). The model's entry with
-       the same patch is not built yet (pending).
+     - Covered in part: ``tests/faults/feedback_crossed.patch`` fails stability (run R8), and
+       ``tests/faults/latch_cross_pair_quarter.patch`` fails delay (run R11): DOUT makes no edge at
+       slow_hot, which the delay bench now reports as one period, a lower bound, and 380 ps at slow_cold.
+       The model's entry with the same patch is not built yet (pending).
    * - R3-3
      - Decision memory biases a majority vote taken at the product's clock rate.
      - signs off falsely

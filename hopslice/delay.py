@@ -6,23 +6,28 @@ from .waves import MeasureError, crossings, post, read_table, run_folder
 
 
 def edge_delays(table, vdd, settle):
-    """{'rise': [s], 'fall': [s]}: from each rising CK edge after settle to the DOUT edge that follows it."""
+    """Delays from each rising CK edge after settle to the DOUT edge that follows it within the clock period.
+
+    Returns {'rise': [s], 'fall': [s], 'missed': [s]}. The input flips at every bit, so every CK edge is due
+    a DOUT edge. Where one gets none before the next CK edge, its period stands in 'missed': a decision
+    came later than one period or not at all, so the worst delay is at least that period.
+    """
     times = table["time"]
     clocks = [edge for edge in crossings(times, table["ck"], vdd / 2) if edge >= settle]
     outputs = sorted([(time, "rise") for time in crossings(times, table["dout"], vdd / 2)]
                      + [(time, "fall") for time in crossings(times, table["dout"], vdd / 2, rising=False)])
     if len(clocks) < 3:
         raise MeasureError(f"only {len(clocks)} CK edges after {settle:.3g} s")
-    delays = {"rise": [], "fall": []}
+    delays = {"rise": [], "fall": [], "missed": []}
     for clock, following in zip(clocks, clocks[1:]):
         answers = [(time, kind) for time, kind in outputs if clock < time <= following]
-        if len(answers) != 1:
+        if len(answers) > 1:
             raise MeasureError(f"{len(answers)} DOUT edges follow the CK edge at {clock:.4g} s, where one is expected")
-        time, kind = answers[0]
-        delays[kind].append(time - clock)
-    for kind, found in delays.items():
-        if not found:
-            raise MeasureError(f"DOUT never made a {kind} edge")
+        if answers:
+            time, kind = answers[0]
+            delays[kind].append(time - clock)
+        else:
+            delays["missed"].append(following - clock)
     return delays
 
 
@@ -35,9 +40,14 @@ def main(argv=None):
     def measure():
         table = read_table(run_folder() / args.table, ["time", "ck", "dout"])
         delays = edge_delays(table, float(os.environ["SIGNOFF_VDD"]), args.settle)
-        rise, fall = max(delays["rise"]), max(delays["fall"])
-        return {"clk_to_q_rise_ps": f"{rise * 1e12:.2f}", "clk_to_q_fall_ps": f"{fall * 1e12:.2f}",
-                "clk_to_q_ps": f"{max(rise, fall) * 1e12:.2f}"}
+        figures = {f"clk_to_q_{kind}_ps": f"{max(delays[kind]) * 1e12:.2f}" for kind in ("rise", "fall") if delays[kind]}
+        worst = max(delays["rise"] + delays["fall"] + delays["missed"])
+        if delays["missed"]:
+            print(f"note: {len(delays['missed'])} CK edges got no DOUT edge within the clock period; "
+                  "the worst delay is then at least one period, and that lower bound is reported", file=sys.stderr)
+        figures["missed_edges"] = str(len(delays["missed"]))
+        figures["clk_to_q_ps"] = f"{worst * 1e12:.2f}"
+        return figures
 
     return post(measure)
 

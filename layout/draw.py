@@ -419,10 +419,10 @@ PREAMP = {                                   # w (um), l (um), ng of each schema
 TAIL_FINGERS = {"T1": 20, "T2": 14, "TF": 12}  # fingers a tail piece
 
 
-def half(name, nets):
-    """One half of a cross-quad pair device."""
-    w, l, ng = PREAMP[name]
-    return (w / 2, l, ng // 2, nets)
+def part_of(table, name, share, nets):
+    """A piece of a schematic device holding `share` of its fingers."""
+    w, l, ng = table[name]
+    return (w * share, l, int(round(ng * share)), nets)
 
 
 def hs_preamp():
@@ -453,9 +453,9 @@ def hs_preamp():
     # INPUT, SECOND AND FEEDBACK PAIRS
     # Each pair is a cross-quad of halves, and M1 has a dummy finger at each end of both rows.
     device = {
-        "M1P": half("M1", dict(G="INP", S="S1", D="XP")), "M1N": half("M1", dict(G="INN", S="S1", D="XN")),
-        "M2P": half("M2", dict(G="XP", S="S2", D="OUTP")), "M2N": half("M2", dict(G="XN", S="S2", D="OUTN")),
-        "MFP": half("MF", dict(G="FBP", S="SF", D="XN")), "MFN": half("MF", dict(G="FBN", S="SF", D="XP")),
+        "M1P": part_of(PREAMP, "M1", 0.5, dict(G="INP", S="S1", D="XP")), "M1N": part_of(PREAMP, "M1", 0.5, dict(G="INN", S="S1", D="XN")),
+        "M2P": part_of(PREAMP, "M2", 0.5, dict(G="XP", S="S2", D="OUTP")), "M2N": part_of(PREAMP, "M2", 0.5, dict(G="XN", S="S2", D="OUTN")),
+        "MFP": part_of(PREAMP, "MF", 0.5, dict(G="FBP", S="SF", D="XN")), "MFN": part_of(PREAMP, "MF", 0.5, dict(G="FBN", S="SF", D="XP")),
         "D1": (PREAMP["M1"][0] / PREAMP["M1"][2], PREAMP["M1"][1], 1, dict(G="VSS", S="VSS", D="VSS")),
     }
     pairs = []
@@ -478,10 +478,10 @@ def hs_preamp():
     bleed = []
     for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
         bleed += place_row(canvas, "pmos", [
-            (f"BX{first}_{index}", *half("BX", dict(G="VBP", S="VDD", D=f"X{first}"))),
-            (f"BX{second}_{index}", *half("BX", dict(G="VBP", S="VDD", D=f"X{second}"))),
-            (f"BY{first}_{index}", *half("BY", dict(G="VBP", S="VDD", D=f"OUT{first}"))),
-            (f"BY{second}_{index}", *half("BY", dict(G="VBP", S="VDD", D=f"OUT{second}"))),
+            (f"BX{first}_{index}", *part_of(PREAMP, "BX", 0.5, dict(G="VBP", S="VDD", D=f"X{first}"))),
+            (f"BX{second}_{index}", *part_of(PREAMP, "BX", 0.5, dict(G="VBP", S="VDD", D=f"X{second}"))),
+            (f"BY{first}_{index}", *part_of(PREAMP, "BY", 0.5, dict(G="VBP", S="VDD", D=f"OUT{first}"))),
+            (f"BY{second}_{index}", *part_of(PREAMP, "BY", 0.5, dict(G="VBP", S="VDD", D=f"OUT{second}"))),
         ], y=cursor + BELOW, level=3, grid=grid, phase=0.5 * index)
         cursor = max(part.top for part in bleed) + ABOVE
     wells = [Tap(canvas, "ntap1", left, cursor, "VDD", 3, length=max(part.x1 for part in bleed) - left)]
@@ -516,12 +516,6 @@ LATCH = {                                    # w (um), l (um), ng of each schema
     "tail": (44.0, 0.13, 22), "input": (27.2, 0.13, 16), "ncross": (3.0, 0.13, 2),
     "pcross": (0.8, 0.13, 1), "pre": (4.0, 0.13, 2), "pre_drain": (3.0, 0.13, 2),
 }
-
-
-def part_of(table, name, share, nets):
-    """A piece of a schematic device holding `share` of its fingers."""
-    w, l, ng = table[name]
-    return (w * share, l, int(round(ng * share)), nets)
 
 
 def hs_latch():

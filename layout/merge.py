@@ -49,7 +49,9 @@ def merge(lines):
         devices.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u l={length} "
                        f"ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
                        f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u pre_layout=0")
-    ends = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    ends = next((index for index, line in enumerate(kept) if line.lower().startswith(".ends")), None)
+    if ends is None:
+        raise ValueError("the extracted netlist has no .ends line")
     return kept[:ends] + devices + kept[ends:]
 
 

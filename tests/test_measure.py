@@ -142,9 +142,32 @@ def test_delay_reports_each_edge_and_the_worse():
         assert max(found["fall"]) == pytest.approx(fall, abs=2e-12)
 
 
-def test_delay_rejects_missing_output_edge():
+def test_delay_counts_a_stuck_output_as_one_period_a_bit():
     table = toggling_run(180e-12, 230e-12)
     table["dout"] = [0.0] * len(table["dout"])
+    found = delay.edge_delays(table, VDD, 1e-9)
+    assert found["rise"] == [] and found["fall"] == []
+    assert len(found["missed"]) >= 3
+    assert min(found["missed"]) == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_delay_counts_a_decision_lost_past_the_next_edge():
+    table = toggling_run(180e-12, 230e-12)
+    # DOUT is high before the CK edge at 2.4 ns and should fall; it holds high instead, so the fall is
+    # lost and the rise due after 3.2 ns has nothing to do: two CK edges with no DOUT edge
+    for index, time in enumerate(table["time"]):
+        if 2.4e-9 < time <= 4.0e-9:
+            table["dout"][index] = VDD
+    found = delay.edge_delays(table, VDD, 1e-9)
+    assert len(found["missed"]) == 2
+    assert max(found["fall"]) == pytest.approx(230e-12, abs=2e-12)
+
+
+def test_delay_rejects_two_output_edges_in_one_period():
+    table = toggling_run(180e-12, 230e-12)
+    glitch = [index for index, time in enumerate(table["time"]) if 2.0e-9 < time <= 2.05e-9]
+    for index in glitch:
+        table["dout"][index] = VDD - table["dout"][index]
     with pytest.raises(MeasureError):
         delay.edge_delays(table, VDD, 1e-9)
 
@@ -596,6 +619,9 @@ def test_judge_reads_the_decision_of_the_edge():
     assert trim.judge(read_values(dout_read=0.0, sn_low=0.66, rn_low=0.01), VDD, 1.15e-9) == (0, True)
     # A tie that the SR latch had not settled by the read is taken at half the supply.
     assert trim.judge(read_values(dout_read=0.7, sn_low=0.493, rn_low=0.494), VDD, 1.15e-9) == (1, False)
+    # The range bench at slow_cold near code 0's trip point: at the TCLK read both outputs still sit near
+    # half the supply, RN a little lower, and DOUT holds the 1 of the decision before. A tie, not a fault.
+    assert trim.judge(read_values(dout_read=1.087, sn_low=0.5214, rn_low=0.5055), VDD, 1.15e-9) == (1, False)
 
 
 @pytest.mark.parametrize("changes", [
