@@ -186,6 +186,13 @@ Layout and extraction
   along their wire, trunks as wide as the pads, and every centre snapped to the grid.
 - Concurrent runs of the layout script shared the kit's preprocessed PCell sources in the temporary
   folder, and one run read a file that another was rewriting. Fix: a temporary folder per run.
+- ``make layout`` deleted the GDS files as intermediate once it ended, so a bench run after it found
+  no layout. Fix: the GDS files are kept (``.SECONDARY``).
+- A tidy-up of the layout script (one helper for a device's share of fingers) changed the lines that
+  the preamplifier's fault patches touch, and a clean-clone run of commit a89a0e6 stopped with
+  SIGNOFF FAIL for hs_preamp and hopslice because the patches no longer applied. Fix: both patches
+  rewritten against the script (commit 6e5a48a), and ``git apply --check`` on every patch after any
+  change to the files they touch.
 
 Trim bench
 ----------

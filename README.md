@@ -21,51 +21,57 @@ IREF --> hs_bias (cascode mirrors: preamp tails and bleeders, DAC unit reference
 
 hs_preamp, hs_latch and hs_srlatch are drawn, and every bench simulates their extraction (capacitance
 only, fingers merged) with hs_bias, hs_tgate and hs_dac as schematics with estimated route loads, which
-signoff calls "met on the schematic" for the whole circuit. Run R5 is `make check` on the work tree of
-commit f154726 (2026-12-20, 28 min 41 s wall, 151 min CPU on 8 cores, with other runs beside it); its
-configurations hs_preamp and hs_latch stopped on a fault build that later commits mend, and their faults
-were run again with `signoff run ... --only faults`; the noise row there gave no
-figure because of a stale probe. Run R8 is `bash .ci/run` on a clean clone of commit 0813f4d with an
-empty HOME, which mends both; it gave every figure of R5 again and the noise row, and ended SIGNOFF OPEN
-(hopslice, hs_latch) and SIGNOFF PASS (hs_preamp, hs_srlatch). Mismatch rows are 20 fixed-seed samples
-at tt.
+signoff calls "met on the schematic" for the whole circuit. Mismatch rows are 20 fixed-seed samples at
+tt. The runs named here:
+
+- R5: `make check` on the work tree of commit f154726 (2026-12-20).
+- R8: `bash .ci/run` on a clean clone of commit 0813f4d with an empty HOME.
+- R9: `signoff sim signoff/hopslice.toml range --corner slow_cold` on the work tree that became commit
+  a89a0e6, after the range bench's read check was mended.
+- R10: `signoff sim benches/crossed.toml range --corner ss_bcs_cold` on the same tree.
+- R11: `signoff run signoff/hs_latch.toml --only faults` on commit b646b26 with the delay bench of
+  a89a0e6.
+- R12: `bash .ci/run` on a clean clone of commit 6e5a48a with an empty HOME (2026-12-20). It ended
+  SIGNOFF PASS for hs_preamp, hs_latch and hs_srlatch and SIGNOFF OPEN for hopslice, where only the
+  rows of the parts not built yet failed. Every figure in the table below is from R12.
 
 | row | limit | range over the corners or samples | worst | met | run |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R5 |
-| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R5 |
-| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R5 |
-| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R5 |
-| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R8 |
-| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R5 |
-| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R5 |
-| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R5 |
-| power | <= 8 mW at tt | 3.82 mW | | yes | R5 |
-| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R5 |
-| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R5 |
-| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R5 |
+| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R12 |
+| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R12 |
+| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R12 |
+| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R12 |
+| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R12 |
+| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R12 |
+| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R12 |
+| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R12 |
+| power | <= 8 mW at tt | 3.82 mW | | yes | R12 |
+| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R12 |
+| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R12 |
+| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R12 |
 | model_delay | <= 15 % | | | not built, pending | |
 | logic_failures, logic_cases | 0, >= 100 | | | not built, pending | |
 | reset_unknown, reset_outputs | 0, >= 13 | | | not built, pending | |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | | | not built, pending | |
-| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone | | yes, SIGNOFF PASS | R8 |
-| hs_latch: delay | <= 300 ps | extracted latch alone, 225 ps at slow_hot | | yes | R5 |
-| hs_srlatch: delay | <= 300 ps | extracted SR latch alone | | yes, SIGNOFF PASS | R8 |
-| trim_range (own) | >= 20 mV | | | no figure at slow_cold, pending | R5 |
-| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R5 |
-| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R5 |
-| antenna (own) | 0 | 0 on the three cells | 0 | yes | R5 |
+| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone: 12.57 to 14.02 dB, 2.94 to 4.18 GHz | 2.94 GHz (slow_hot) | yes, SIGNOFF PASS | R12 |
+| hs_latch: delay | <= 300 ps | extracted latch alone: 103 to 225 ps | 225 ps (slow_hot) | yes, SIGNOFF PASS | R12 |
+| hs_srlatch: delay | <= 300 ps | extracted SR latch alone: 98 to 233 ps | 233 ps (slow_cold) | yes, SIGNOFF PASS | R12 |
+| trim_range (own) | >= 20 mV | 21.76 to 27.54 mV | 21.76 mV (slow_cold) | yes | R12 |
+| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R12 |
+| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R12 |
+| antenna (own) | 0 | 0 on the three cells | 0 | yes | R12 |
 
-DRC and LVS are clean on the three drawn cells, and the feedback and layout faults are caught (R8). The
-latch fault is not caught: with the cross pair at a quarter of its width the delay rises to 380 ps at
-slow_cold, but at slow_hot DOUT misses edges, the delay bench gives no figure there, and signoff does not
-count a row with missing figures as a catch. It stands in `signoff/pending`. The trim_range row lost its
-slow_cold figure to the range bench's own check, which stopped on a read where DOUT disagreed with the
-deeper of the StrongARM's two output dips; that is not analysed yet and is pending too.
+DRC and LVS are clean on the three drawn cells, and the three planted faults are caught (R12): the
+feedback pair crossed fails stability (0 degrees), the input pair's gates swapped in the layout fail
+lvs, and the latch's cross pair at a quarter of its width fails delay (264 ps to 800 ps over the
+corners, four of five over the limit). At slow_hot that latch makes no DOUT edge at all, and the delay
+bench reports such a CK edge as one clock period, a lower bound of its delay (design notes, Delay bench).
+The trim_range row at slow_cold was mended in the range bench's read check, which had taken an
+unresolved StrongARM for a decided one (design notes, Trim bench).
 
 The sizing, given the X and Y wiring of the extracted preamplifier (63 fF and 39 fF, coupling to the
 other side counted twice), predicts 2.73 GHz at slow_hot and 3.28 GHz at tt (`python3 -m sizing
---extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R5), so the prediction is 5 % low there.
+--extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R12), so the prediction is 5 % low there.
 
 ## Preamplifier sizing
 
@@ -153,7 +159,7 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | loop | stability | both feedback gate wires broken, balanced double injection, sign of T(0) first |
 | noise | noise | preamplifier output noise to 20 GHz over the DC gain, plus the latch pair's noise at its evaluation bias over the preamplifier gain, from a generated schematic copy of the latch (`benches/hs_latch_schematic.inc`); an estimate, because ngspice devices are silent in transient |
 | prbs, prbs2g | function_typical, errors, bits and the 2 Gb/s stretch rows | whole circuit, 10-bit lead-in and 127 bits of PRBS7 at 8 mV, compared bit by bit |
-| delay | delay | CK to DOUT with 8 mV held and flipped every bit, the worse edge |
+| delay | delay | CK to DOUT with 8 mV held and flipped every bit, the worse edge; a CK edge that gets no DOUT edge before the next one counts as one period, a lower bound, and is counted in `delay.missed_edges` |
 | power | power | PRBS7 at tt, DAC at full scale |
 | trim | offset_before, residual, drift, decision_memory, trim_isolation | one ngspice session a mismatch sample, driven step by step: the offset by bisection, the SAR search in trim mode with CK at 250 MHz (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow staircase in normal mode at 1.25 GHz at 27, -40 and 105 C; a staircase that does not start at two 0s and end at two 1s doubles its step and runs again, at most three times |
 | range | trim_range | trip points at DAC codes 0 and 63 at every corner |
@@ -191,9 +197,9 @@ python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted 
 
 With the drawn cells extracted and their fingers merged, a decision costs about what it did on the
 schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spends 131 to 260 decisions
-a sample, retries included, about 4 to 7 minutes of CPU a sample, and is the longest part of CI. Run R5
-took 28 min 41 s of wall time and 151 min of CPU time on 8 cores with other runs beside it. `bash .ci/run`
-on a clean clone with an empty HOME (commit 0813f4d, run R8) took 26 min 16 s of wall time and 158 min
-of CPU time on 8 cores, also with other simulations running beside it, and ended with
-SIGNOFF OPEN. Earlier runs on the first circuit (R1 to R4, commits 5a9aa4e to ab345f2) took 16 to 18
-minutes and 121 to 129 min of CPU time.
+a sample, retries included, about 4 to 7 minutes of CPU a sample, and is the longest part of CI.
+`bash .ci/run` on a clean clone with an empty HOME (commit 6e5a48a, run R12) took 19 min 29 s of wall
+time and 141 min of CPU time on 8 cores, with nothing else running, and ended with SIGNOFF OPEN (exit 0).
+Run R8 took 26 min 16 s and 158 min with other simulations beside it, and R5 28 min 41 s and 151 min.
+Earlier runs on the first circuit (R1 to R4, commits 5a9aa4e to ab345f2) took 16 to 18 minutes and 121
+to 129 min of CPU time.
