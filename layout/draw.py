@@ -363,28 +363,28 @@ def hs_srlatch():
     heights, cursor = channel(0.0, ["VSS"])
     trunks = dict(heights)
     nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, devices=[
-        ("set_n", *SRLATCH["set_n"][:3], dict(G="SN", S="VSS", D="set")),
-        ("setb_n", *SRLATCH["setb_n"][:3], dict(G="set", S="VSS", D="setb")),
-        ("doutb_dn", *SRLATCH["dout_dn"][:3], dict(G="set", S="VSS", D="DOUTB")),
-        ("keep_n", *SRLATCH["keep_n"][:3], dict(G="DOUTB", S="VSS", D="DOUT")),
-        ("keepb_n", *SRLATCH["keep_n"][:3], dict(G="DOUT", S="VSS", D="DOUTB")),
-        ("dout_dn", *SRLATCH["dout_dn"][:3], dict(G="reset", S="VSS", D="DOUT")),
-        ("resetb_n", *SRLATCH["setb_n"][:3], dict(G="reset", S="VSS", D="resetb")),
-        ("reset_n", *SRLATCH["set_n"][:3], dict(G="RN", S="VSS", D="reset")),
+        ("set_n", *part_of(SRLATCH, "set_n", 1, dict(G="SN", S="VSS", D="set")),
+        ("setb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="set", S="VSS", D="setb")),
+        ("doutb_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="set", S="VSS", D="DOUTB")),
+        ("keep_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUTB", S="VSS", D="DOUT")),
+        ("keepb_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUT", S="VSS", D="DOUTB")),
+        ("dout_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="reset", S="VSS", D="DOUT")),
+        ("resetb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="reset", S="VSS", D="resetb")),
+        ("reset_n", *part_of(SRLATCH, "set_n", 1, dict(G="RN", S="VSS", D="reset")),
     ])
     cursor = max(part.top for part in nmos) + ABOVE
     heights, cursor = channel(cursor, ["DOUT", "SN", "set", "setb", "DOUTB"])
     trunks.update(heights)
     trunks["RN"], trunks["reset"], trunks["resetb"] = trunks["SN"], trunks["set"], trunks["setb"]
     pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, devices=[
-        ("set_p", *SRLATCH["set_p"][:3], dict(G="SN", S="VDD", D="set")),
-        ("setb_p", *SRLATCH["setb_p"][:3], dict(G="set", S="VDD", D="setb")),
-        ("dout_up", *SRLATCH["dout_up"][:3], dict(G="setb", S="VDD", D="DOUT")),
-        ("keep_p", *SRLATCH["keep_p"][:3], dict(G="DOUTB", S="VDD", D="DOUT")),
-        ("keepb_p", *SRLATCH["keep_p"][:3], dict(G="DOUT", S="VDD", D="DOUTB")),
-        ("doutb_up", *SRLATCH["dout_up"][:3], dict(G="resetb", S="VDD", D="DOUTB")),
-        ("resetb_p", *SRLATCH["setb_p"][:3], dict(G="reset", S="VDD", D="resetb")),
-        ("reset_p", *SRLATCH["set_p"][:3], dict(G="RN", S="VDD", D="reset")),
+        ("set_p", *part_of(SRLATCH, "set_p", 1, dict(G="SN", S="VDD", D="set")),
+        ("setb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="set", S="VDD", D="setb")),
+        ("dout_up", *part_of(SRLATCH, "dout_up", 1, dict(G="setb", S="VDD", D="DOUT")),
+        ("keep_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUTB", S="VDD", D="DOUT")),
+        ("keepb_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUT", S="VDD", D="DOUTB")),
+        ("doutb_up", *part_of(SRLATCH, "dout_up", 1, dict(G="resetb", S="VDD", D="DOUTB")),
+        ("resetb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="reset", S="VDD", D="resetb")),
+        ("reset_p", *part_of(SRLATCH, "set_p", 1, dict(G="RN", S="VDD", D="reset")),
     ])
     cursor = max(part.top for part in pmos) + ABOVE
     width = max(part.x1 for part in nmos + pmos)
@@ -425,6 +425,12 @@ def part_of(table, name, share, nets):
     return (w * share, l, int(round(ng * share)), nets)
 
 
+def dummy_of(table, name):
+    """A dummy finger of a schematic device, tied to VSS."""
+    w, l, ng = table[name]
+    return (w / ng, l, 1, dict(G="VSS", S="VSS", D="VSS"))
+
+
 def hs_preamp():
     canvas = Canvas("hs_preamp")
     grid, left = 1.0, -3.0
@@ -456,7 +462,7 @@ def hs_preamp():
         "M1P": part_of(PREAMP, "M1", 0.5, dict(G="INP", S="S1", D="XP")), "M1N": part_of(PREAMP, "M1", 0.5, dict(G="INN", S="S1", D="XN")),
         "M2P": part_of(PREAMP, "M2", 0.5, dict(G="XP", S="S2", D="OUTP")), "M2N": part_of(PREAMP, "M2", 0.5, dict(G="XN", S="S2", D="OUTN")),
         "MFP": part_of(PREAMP, "MF", 0.5, dict(G="FBP", S="SF", D="XN")), "MFN": part_of(PREAMP, "MF", 0.5, dict(G="FBN", S="SF", D="XP")),
-        "D1": (PREAMP["M1"][0] / PREAMP["M1"][2], PREAMP["M1"][1], 1, dict(G="VSS", S="VSS", D="VSS")),
+        "D1": dummy_of(PREAMP, "M1"),
     }
     pairs = []
     for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
@@ -538,10 +544,9 @@ def hs_latch():
     # INPUT PAIR
     # Quarters of each device in ABBA and BAAB rows with a dummy finger at each end, so both devices
     # share one centroid, and the two rows take their stubs on different metals.
-    w, l, ng = LATCH["input"]
     piece = {"A": part_of(LATCH, "input", 0.25, dict(G="INP", S="tail", D="drain_p")),
              "B": part_of(LATCH, "input", 0.25, dict(G="INN", S="tail", D="drain_n")),
-             "D": (w / ng, l, 1, dict(G="VSS", S="VSS", D="VSS"))}
+             "D": dummy_of(LATCH, "input")}
     pairs = []
     for index, (order, level) in enumerate((("DABBAD", 5), ("DBAABD", 3))):
         entries = [(f"in_{index}{position}", *piece[kind]) for position, kind in enumerate(order)]
