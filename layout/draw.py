@@ -363,28 +363,28 @@ def hs_srlatch():
     heights, cursor = channel(0.0, ["VSS"])
     trunks = dict(heights)
     nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, devices=[
-        ("set_n", *part_of(SRLATCH, "set_n", 1, dict(G="SN", S="VSS", D="set")),
-        ("setb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="set", S="VSS", D="setb")),
-        ("doutb_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="set", S="VSS", D="DOUTB")),
-        ("keep_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUTB", S="VSS", D="DOUT")),
-        ("keepb_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUT", S="VSS", D="DOUTB")),
-        ("dout_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="reset", S="VSS", D="DOUT")),
-        ("resetb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="reset", S="VSS", D="resetb")),
-        ("reset_n", *part_of(SRLATCH, "set_n", 1, dict(G="RN", S="VSS", D="reset")),
+        ("set_n", *part_of(SRLATCH, "set_n", 1, dict(G="SN", S="VSS", D="set"))),
+        ("setb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="set", S="VSS", D="setb"))),
+        ("doutb_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="set", S="VSS", D="DOUTB"))),
+        ("keep_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUTB", S="VSS", D="DOUT"))),
+        ("keepb_n", *part_of(SRLATCH, "keep_n", 1, dict(G="DOUT", S="VSS", D="DOUTB"))),
+        ("dout_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="reset", S="VSS", D="DOUT"))),
+        ("resetb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="reset", S="VSS", D="resetb"))),
+        ("reset_n", *part_of(SRLATCH, "set_n", 1, dict(G="RN", S="VSS", D="reset"))),
     ])
     cursor = max(part.top for part in nmos) + ABOVE
     heights, cursor = channel(cursor, ["DOUT", "SN", "set", "setb", "DOUTB"])
     trunks.update(heights)
     trunks["RN"], trunks["reset"], trunks["resetb"] = trunks["SN"], trunks["set"], trunks["setb"]
     pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, devices=[
-        ("set_p", *part_of(SRLATCH, "set_p", 1, dict(G="SN", S="VDD", D="set")),
-        ("setb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="set", S="VDD", D="setb")),
-        ("dout_up", *part_of(SRLATCH, "dout_up", 1, dict(G="setb", S="VDD", D="DOUT")),
-        ("keep_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUTB", S="VDD", D="DOUT")),
-        ("keepb_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUT", S="VDD", D="DOUTB")),
-        ("doutb_up", *part_of(SRLATCH, "dout_up", 1, dict(G="resetb", S="VDD", D="DOUTB")),
-        ("resetb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="reset", S="VDD", D="resetb")),
-        ("reset_p", *part_of(SRLATCH, "set_p", 1, dict(G="RN", S="VDD", D="reset")),
+        ("set_p", *part_of(SRLATCH, "set_p", 1, dict(G="SN", S="VDD", D="set"))),
+        ("setb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="set", S="VDD", D="setb"))),
+        ("dout_up", *part_of(SRLATCH, "dout_up", 1, dict(G="setb", S="VDD", D="DOUT"))),
+        ("keep_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUTB", S="VDD", D="DOUT"))),
+        ("keepb_p", *part_of(SRLATCH, "keep_p", 1, dict(G="DOUT", S="VDD", D="DOUTB"))),
+        ("doutb_up", *part_of(SRLATCH, "dout_up", 1, dict(G="resetb", S="VDD", D="DOUTB"))),
+        ("resetb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="reset", S="VDD", D="resetb"))),
+        ("reset_p", *part_of(SRLATCH, "set_p", 1, dict(G="RN", S="VDD", D="reset"))),
     ])
     cursor = max(part.top for part in pmos) + ABOVE
     width = max(part.x1 for part in nmos + pmos)
