@@ -193,6 +193,11 @@ Layout and extraction
   SIGNOFF FAIL for hs_preamp and hopslice because the patches no longer applied. Fix: both patches
   rewritten against the script (commit 6e5a48a), and ``git apply --check`` on every patch after any
   change to the files they touch.
+- A later tidy-up (commit be95389) left the SR latch rows with unbalanced parentheses. The script was
+  run with its output discarded, so the GDS comparison read the files of the run before, and the
+  clean-clone run stopped in ``make layout``. Fix: the parentheses closed (commit 838687f), the GDS
+  files removed before redrawing, and each draw's exit status read; the three cells then compared
+  identical with the drawings before the tidy-up, and run R13 passed.
 
 Trim bench
 ----------

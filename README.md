@@ -31,37 +31,39 @@ tt. The runs named here:
 - R10: `signoff sim benches/crossed.toml range --corner ss_bcs_cold` on the same tree.
 - R11: `signoff run signoff/hs_latch.toml --only faults` on commit b646b26 with the delay bench of
   a89a0e6.
-- R12: `bash .ci/run` on a clean clone of commit 6e5a48a with an empty HOME (2026-12-20). It ended
-  SIGNOFF PASS for hs_preamp, hs_latch and hs_srlatch and SIGNOFF OPEN for hopslice, where only the
-  rows of the parts not built yet failed. Every figure in the table below is from R12.
+- R12: `bash .ci/run` on a clean clone of commit 6e5a48a with an empty HOME (2026-12-20).
+- R13: `bash .ci/run` on a clean clone of commit 838687f with an empty HOME (2026-12-20), after a
+  tidy-up of the layout script that leaves the GDS unchanged. It ended SIGNOFF PASS for hs_preamp,
+  hs_latch and hs_srlatch and SIGNOFF OPEN for hopslice, where only the rows of the parts not built yet
+  failed, and gave every figure of R12 again. Every figure in the table below is from R13.
 
 | row | limit | range over the corners or samples | worst | met | run |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R12 |
-| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R12 |
-| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R12 |
-| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R12 |
-| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R12 |
-| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R12 |
-| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R12 |
-| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R12 |
-| power | <= 8 mW at tt | 3.82 mW | | yes | R12 |
-| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R12 |
-| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R12 |
-| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R12 |
+| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R13 |
+| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R13 |
+| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R13 |
+| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R13 |
+| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R13 |
+| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R13 |
+| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R13 |
+| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R13 |
+| power | <= 8 mW at tt | 3.82 mW | | yes | R13 |
+| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R13 |
+| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R13 |
+| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R13 |
 | model_delay | <= 15 % | | | not built, pending | |
 | logic_failures, logic_cases | 0, >= 100 | | | not built, pending | |
 | reset_unknown, reset_outputs | 0, >= 13 | | | not built, pending | |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | | | not built, pending | |
-| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone: 12.57 to 14.02 dB, 2.94 to 4.18 GHz | 2.94 GHz (slow_hot) | yes, SIGNOFF PASS | R12 |
-| hs_latch: delay | <= 300 ps | extracted latch alone: 103 to 225 ps | 225 ps (slow_hot) | yes, SIGNOFF PASS | R12 |
-| hs_srlatch: delay | <= 300 ps | extracted SR latch alone: 98 to 233 ps | 233 ps (slow_cold) | yes, SIGNOFF PASS | R12 |
-| trim_range (own) | >= 20 mV | 21.76 to 27.54 mV | 21.76 mV (slow_cold) | yes | R12 |
-| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R12 |
-| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R12 |
-| antenna (own) | 0 | 0 on the three cells | 0 | yes | R12 |
+| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone: 12.57 to 14.02 dB, 2.94 to 4.18 GHz | 2.94 GHz (slow_hot) | yes, SIGNOFF PASS | R13 |
+| hs_latch: delay | <= 300 ps | extracted latch alone: 103 to 225 ps | 225 ps (slow_hot) | yes, SIGNOFF PASS | R13 |
+| hs_srlatch: delay | <= 300 ps | extracted SR latch alone: 98 to 233 ps | 233 ps (slow_cold) | yes, SIGNOFF PASS | R13 |
+| trim_range (own) | >= 20 mV | 21.76 to 27.54 mV | 21.76 mV (slow_cold) | yes | R13 |
+| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R13 |
+| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R13 |
+| antenna (own) | 0 | 0 on the three cells | 0 | yes | R13 |
 
-DRC and LVS are clean on the three drawn cells, and the three planted faults are caught (R12): the
+DRC and LVS are clean on the three drawn cells, and the three planted faults are caught (R13): the
 feedback pair crossed fails stability (0 degrees), the input pair's gates swapped in the layout fail
 lvs, and the latch's cross pair at a quarter of its width fails delay (264 ps to 800 ps over the
 corners, four of five over the limit). At slow_hot that latch makes no DOUT edge at all, and the delay
@@ -71,7 +73,7 @@ unresolved StrongARM for a decided one (design notes, Trim bench).
 
 The sizing, given the X and Y wiring of the extracted preamplifier (63 fF and 39 fF, coupling to the
 other side counted twice), predicts 2.73 GHz at slow_hot and 3.28 GHz at tt (`python3 -m sizing
---extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R12), so the prediction is 5 % low there.
+--extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R13), so the prediction is 5 % low there.
 
 ## Preamplifier sizing
 
@@ -198,8 +200,9 @@ python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted 
 With the drawn cells extracted and their fingers merged, a decision costs about what it did on the
 schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spends 131 to 260 decisions
 a sample, retries included, about 4 to 7 minutes of CPU a sample, and is the longest part of CI.
-`bash .ci/run` on a clean clone with an empty HOME (commit 6e5a48a, run R12) took 19 min 29 s of wall
-time and 141 min of CPU time on 8 cores, with nothing else running, and ended with SIGNOFF OPEN (exit 0).
-Run R8 took 26 min 16 s and 158 min with other simulations beside it, and R5 28 min 41 s and 151 min.
+`bash .ci/run` on a clean clone with an empty HOME (commit 838687f, run R13) took 16 min 6 s of wall
+time and 115 min of CPU time on 8 cores, with nothing else running, and ended with SIGNOFF OPEN (exit 0).
+Run R12 (commit 6e5a48a) took 19 min 29 s and 141 min, R8 26 min 16 s and 158 min with other
+simulations beside it, and R5 28 min 41 s and 151 min.
 Earlier runs on the first circuit (R1 to R4, commits 5a9aa4e to ab345f2) took 16 to 18 minutes and 121
 to 129 min of CPU time.
