@@ -19,7 +19,10 @@ vcode3 d3 0 {code3*vdd}
 vcode4 d4 0 {code4*vdd}
 vcode5 d5 0 {code5*vdd}
 
+* HALF STEP AS THE TRIM LOGIC DRIVES IT, ON IN TRIM MODE
+vhalf half trim_en 0
+
 * MACRO AND OUTPUT LOADS
-xdut vdd 0 inp inn ck iref trim_en d0 d1 d2 d3 d4 d5 dout doutb hopslice
+xdut vdd 0 inp inn ck iref trim_en half d0 d1 d2 d3 d4 d5 dout doutb hopslice
 cdout dout 0 20f
 cdoutb doutb 0 20f

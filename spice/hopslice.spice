@@ -1,4 +1,4 @@
-.subckt hopslice VDD VSS INP INN CK IREF TRIM_EN D0 D1 D2 D3 D4 D5 DOUT DOUTB
+.subckt hopslice VDD VSS INP INN CK IREF TRIM_EN HALF D0 D1 D2 D3 D4 D5 DOUT DOUTB
 
 * BIAS
 xbias VDD VSS IREF VBN VBP VCM VBD hs_bias
@@ -9,8 +9,8 @@ xgate VDD VSS INP INN TRIM_EN VCM GP GN hs_tgate
 * PREAMPLIFIER, FEEDBACK CLOSED HERE
 xpre VDD VSS GP GN VBN VBP XP XN YP YN YP YN hs_preamp
 
-* OFFSET DAC, HALF STEP IN TRIM MODE
-xdac VDD VSS VBD XP XN D0 D1 D2 D3 D4 D5 TRIM_EN hs_dac
+* OFFSET DAC, CODE AND HALF STEP FROM THE TRIM LOGIC
+xdac VDD VSS VBD XP XN D0 D1 D2 D3 D4 D5 HALF hs_dac
 
 * DECISION
 xlatch VDD VSS CK YP YN SN RN hs_latch
