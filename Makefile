@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := hopslice hs_preamp hs_latch hs_srlatch
 DRAWN := hs_preamp hs_latch hs_srlatch
 
-.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing clean
+.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing clean gain-plot
 
 all: stimulus latch-copy layout
 
@@ -97,3 +97,11 @@ sizing:
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# Outside CI: the ac bench at the five corners, then the gain plot under doc/.
+PLOT_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+gain-plot: all
+	for corner in $(PLOT_CORNERS); do $(SIGNOFF) sim signoff/hopslice.toml ac --corner $$corner --out build/plots/ac_$$corner || exit 1; done
+	$(PYTHON) -m hopslice.plots gain build/plots doc/gain_frequency.png --run "make gain-plot"

@@ -38,5 +38,10 @@ meas ac peak_db max output
 let bw_ghz = bw / 1e9
 let peaking_db = peak_db - gain_db
 print bw_ghz peaking_db
+
+* response for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata gain.txt output
 .endc
 .end
