@@ -1,0 +1,390 @@
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from .delay import edge_delays
+from .trim import errors_in, measured, rewire
+from .waves import MeasureError, crossings, post, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+MID_CODE = 0b100000
+BIT = 0.8e-9
+SETTLE = 2e-9  # as the delay bench: the first two CK edges are left out
+HELD = 8e-3
+SWEEP = (2e-3, 4e-3, 8e-3, 16e-3, 32e-3)  # each for one bit of either sign
+FIT_WINDOW = (4e-3, 16e-3)  # amplitudes of the t0 and tau fit, where the regeneration is logarithmic
+LEAD_IN = 2  # bits at the held amplitude before the sweep, under the settle time
+SIMULATOR_BITS = 12
+STOP_AFTER_LAST_BIT = 0.35e-9  # before the CK edge after the last bit
+
+
+@dataclass(frozen=True)
+class Preamplifier:
+    gain: float  # V/V
+    bandwidth: float  # Hz
+    offset: float  # input-referred, V
+    dac_step: float  # input-referred, V
+    half_step: float  # input-referred, V
+
+    def sample(self, level, code=MID_CODE):
+        """Differential level at Y for a held input level, V."""
+        return self.gain * (level + self.offset + (2 * code - 63) * self.dac_step / 2)
+
+
+@dataclass(frozen=True)
+class Latch:
+    t0: float  # s
+    tau: float  # s
+    level: float  # V
+    sr_rise: float  # s
+    sr_fall: float  # s
+
+
+# DECKS
+def replace_line(text, start, new):
+    """The text with its one line that begins with start replaced by new."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith(start)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} lines begin with '{start}', where one is expected")
+    lines[found[0]] = new
+    return "\n".join(lines) + "\n"
+
+
+def blocks_deck(header, netlist, vdd, states):
+    """Operating points of Y at the given (name, code, half) states, then the preamplifier's ac response at mid-scale."""
+    fixture = rewire((ROOT / "benches" / "fixture.inc").read_text(), "vhalf half trim_en 0", "vhalf half 0 0")
+    body = [
+        "* Hopslice model bench, preamplifier gain, bandwidth, offset and DAC",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'hopslice.spice'}",
+        fixture,
+        ".param rate=1.25g edge=40p clock_delay=375p vcm={vdd-0.3}",
+        ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1",
+        "",
+        "* CK stays low, so the StrongARM sits in reset as the preamplifier's load",
+        "vdatap datap_open 0 dc {vcm} ac 0.5",
+        "vdatan datan_open 0 dc {vcm} ac 0.5 180",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for name, code, half in states:
+        body += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+        body += [f"alter vhalf dc = {vdd if half else 0}", "op", f"let {name}_y_mv = (v(xdut.yp) - v(xdut.yn)) * 1e3",
+                 f"print {name}_y_mv"]
+    body += [
+        "ac dec 40 1meg 40g",
+        "let output = db(v(xdut.yp) - v(xdut.yn))",
+        "meas ac gain_db find output at=1meg",
+        "let corner_level = gain_db - 3",
+        "meas ac bw when output=corner_level fall=1",
+        "let bandwidth_ghz = bw / 1e9",
+        "print gain_db bandwidth_ghz",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(body) + "\n"
+
+
+STATES = [("high", 63, False), ("low", 0, False), ("half", MID_CODE, True), ("middle", MID_CODE, False)]
+
+
+def sweep_levels():
+    """Input level of every bit of the sweep: the lead-in, then each amplitude positive and negative."""
+    levels = [HELD if index % 2 else -HELD for index in range(LEAD_IN)]
+    for amplitude in SWEEP:
+        levels += [-amplitude, amplitude]
+    return levels
+
+
+def chain_deck(header, netlist, table, levels=None):
+    """The delay bench's deck on the given cells, saving the StrongARM outputs too; with levels, one input level a bit."""
+    text = (ROOT / "benches" / "delay.sp").read_text()
+    text = rewire(text, ".include ../spice/hopslice.spice\n",
+                  f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'hopslice.spice'}\n")
+    text = rewire(text, ".include blocks.inc\n", "")
+    text = rewire(text, ".include fixture.inc\n", f".include {ROOT / 'benches' / 'fixture.inc'}\n")
+    text = rewire(text, ".param vdd=1.2\n", "")
+    text = rewire(text, ".save v(ck) v(dout)\n", ".save v(ck) v(dout) v(xdut.sn) v(xdut.rn)\n")
+    text = rewire(text, ".control\n", ".control\nset num_threads=1\n")
+    text = rewire(text, "wrdata edges.txt ck dout", f"let sn = v(xdut.sn)\nlet rn = v(xdut.rn)\nwrdata {table} ck dout sn rn")
+    if levels is not None:
+        text = "* Hopslice model bench, clock to output delay against input amplitude\n" + text.split("\n", 1)[1]
+        text = replace_line(text, "vdatap ", f"vdatap datap_open 0 PWL({pwl(levels, 0.5)})")
+        text = replace_line(text, "vdatan ", f"vdatan datan_open 0 PWL({pwl(levels, -0.5)})")
+        text = replace_line(text, ".tran ", f".tran 1p {len(levels) * BIT + STOP_AFTER_LAST_BIT:.4g}")
+    return text
+
+
+def pwl(levels, share, edge=40e-12):
+    """PWL points of one data pin: vcm plus share of each bit's level, 40 ps edges centred on the bit boundaries."""
+    points = [f"0 {{vcm+{share * levels[0]:.6g}}}"]
+    for index in range(1, len(levels)):
+        boundary = index * BIT
+        points.append(f"{boundary - edge / 2:.6g} {{vcm+{share * levels[index - 1]:.6g}}}")
+        points.append(f"{boundary + edge / 2:.6g} {{vcm+{share * levels[index]:.6g}}}")
+    return " ".join(points)
+
+
+def ngspice(folder, name, text):
+    """Runs a deck in batch mode and returns its output lines; an ngspice error fails."""
+    (folder / name).write_text(text)
+    log = folder / (Path(name).stem + ".log")
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    lines = (result.stdout + result.stderr).splitlines()
+    failures = errors_in(lines)
+    if result.returncode or failures:
+        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode}): {failures[:2]}; see {log}")
+    return lines
+
+
+# FITS
+def fit_preamplifier(values):
+    """Gain, bandwidth, offset and DAC steps from the printed levels of Y (mV), gain (dB) and bandwidth (GHz)."""
+    for name in ("high_y_mv", "low_y_mv", "half_y_mv", "middle_y_mv", "gain_db", "bandwidth_ghz"):
+        if name not in values:
+            raise MeasureError(f"the preamplifier run printed no {name}")
+    gain = 10 ** (values["gain_db"] / 20)
+    step = (values["high_y_mv"] - values["low_y_mv"]) * 1e-3 / (63 * gain)
+    half_step = (values["middle_y_mv"] - values["half_y_mv"]) * 1e-3 / gain
+    if step <= 0:
+        raise MeasureError("Y falls from DAC code 0 to 63, where the model has the input-referred shift rising with the code")
+    if half_step <= 0:
+        raise MeasureError("the half-step cell raises Y, where the model has it shifting the comparison down")
+    if values["bandwidth_ghz"] <= 0:
+        raise MeasureError("the preamplifier has no -3 dB frequency")
+    offset = values["middle_y_mv"] * 1e-3 / gain - step / 2
+    return Preamplifier(gain, values["bandwidth_ghz"] * 1e9, offset, step, half_step)
+
+
+@dataclass(frozen=True)
+class Decision:
+    clock: float
+    level: float  # input level of the bit, V
+    split: float = None  # StrongARM outputs apart by the latch level, s
+    winner: int = None  # 1 when SN fell (INP won)
+    output: float = None  # DOUT edge, s
+    kind: str = None  # 'rise' or 'fall'
+
+
+def decisions(table, vdd, levels, settle=SETTLE):
+    """Each CK edge after settle with the StrongARM split and the DOUT edge that follow it before the next edge.
+
+    The split is the first time that RN - SN passes +vdd/2 (SN falls, INP won) or -vdd/2. Near its trip point
+    the chain may decide against a small input, which the offset fit explains; a DOUT edge against the
+    StrongARM's decision, or a second DOUT edge in one period, fails.
+    """
+    times = table["time"]
+    clocks = [edge for edge in crossings(times, table["ck"], vdd / 2) if edge >= settle and edge < len(levels) * BIT]
+    if len(clocks) < 3:
+        raise MeasureError(f"only {len(clocks)} CK edges after {settle:.3g} s")
+    apart = [rn - sn for sn, rn in zip(table["sn"], table["rn"])]
+    splits = sorted([(time, 1) for time in crossings(times, apart, vdd / 2)]
+                    + [(time, 0) for time in crossings(times, apart, -vdd / 2, rising=False)])
+    outputs = sorted([(time, "rise") for time in crossings(times, table["dout"], vdd / 2)]
+                     + [(time, "fall") for time in crossings(times, table["dout"], vdd / 2, rising=False)])
+    found = []
+    for clock, following in zip(clocks, clocks[1:] + [times[-1]]):
+        split = next(((time, winner) for time, winner in splits if clock < time <= following), (None, None))
+        answers = [(time, kind) for time, kind in outputs if clock < time <= following]
+        if len(answers) > 1:
+            raise MeasureError(f"{len(answers)} DOUT edges follow the CK edge at {clock:.4g} s, where one is expected")
+        answer = answers[0] if answers else (None, None)
+        if split[0] is not None and answer[0] is not None and answer[1] != ("rise" if split[1] else "fall"):
+            raise MeasureError(f"DOUT moved against the StrongARM's decision after the CK edge at {clock:.4g} s")
+        found.append(Decision(clock, levels[int(clock // BIT)], *split, *answer))
+    return found
+
+
+def regression(points):
+    """(intercept, slope, sum of squared residuals) of a straight line through (x, y) points."""
+    count = len(points)
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    intercept = mean_y - slope * mean_x
+    return intercept, slope, sum((y - intercept - slope * x) ** 2 for x, y in points)
+
+
+OFFSET_GRID = 400
+OFFSET_REFINE = 60
+
+
+def fit_latch(decided, preamplifier, level, window=FIT_WINDOW):
+    """The chain's input-referred offset, t0 and tau of split - clock = t0 + tau ln(level / |Y|), and the SR latch delays.
+
+    Y is the preamplifier's gain times the input, the DAC's mid-scale shift and the offset. The StrongARM's own
+    offset does not show in the operating point of Y, so the offset is fitted too: it must put every decided
+    edge on the side that won, and of those offsets the one whose straight line through the edges with input
+    amplitudes in the window fits best is taken.
+    """
+    sides = [(decision.level + preamplifier.dac_step / 2, decision.winner)
+             for decision in decided if decision.split is not None]
+    points = [(decision.level + preamplifier.dac_step / 2, decision.split - decision.clock) for decision in decided
+              if decision.split is not None and window[0] <= abs(decision.level) <= window[1]]
+    if len(points) < 3 or len({round(abs(shifted), 9) for shifted, _ in points}) < 2:
+        raise MeasureError(f"{len(points)} decided StrongARM edges at too few input levels to fit t0 and tau")
+    won, lost = [-shifted for shifted, winner in sides if winner == 1], [-shifted for shifted, winner in sides if winner == 0]
+    if not won or not lost or max(won) >= min(lost):
+        raise MeasureError("the StrongARM's decisions fit no single input offset; both must be seen, each on its own side")
+    lowest, highest = max(won), min(lost)
+
+    def line(offset):
+        return regression([(math.log(level / (preamplifier.gain * abs(shifted + offset))), delay)
+                           for shifted, delay in points])
+
+    span = highest - lowest
+    candidates = [lowest + span * (index + 0.5) / OFFSET_GRID for index in range(OFFSET_GRID)]
+    best = min(candidates, key=lambda offset: line(offset)[2])
+    low, high = max(lowest, best - span / OFFSET_GRID), min(highest, best + span / OFFSET_GRID)
+    for _ in range(OFFSET_REFINE):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if line(first)[2] < line(second)[2]:
+            high = second
+        else:
+            low = first
+    offset = (low + high) / 2
+    t0, tau, _ = line(offset)
+    if tau <= 0:
+        raise MeasureError(f"the StrongARM does not slow as its input falls (tau {tau * 1e12:.3g} ps)")
+
+    def mean_delay(kind):
+        delays = [decision.output - decision.split for decision in decided
+                  if decision.kind == kind and decision.split is not None]
+        if not delays:
+            raise MeasureError(f"no DOUT {kind} follows a StrongARM split, so the SR latch delay is unknown")
+        return sum(delays) / len(delays)
+
+    return offset, Latch(t0, tau, level, mean_delay("rise"), mean_delay("fall"))
+
+
+def worst_delay(delays):
+    """The worse of both edges, a missed edge counting as its period, as the delay bench reports it."""
+    every = delays["rise"] + delays["fall"] + delays["missed"]
+    if not every:
+        raise MeasureError("no CK edge to judge")
+    return max(every)
+
+
+def error_pct(model, chain):
+    if chain <= 0 or model <= 0:
+        raise MeasureError(f"delays must be positive (model {model:.4g} s, transistors {chain:.4g} s)")
+    return abs(model - chain) / chain * 100
+
+
+# MODEL IN ICARUS
+def corner_file(preamplifier, latch, corner):
+    values = [
+        ("GAIN", preamplifier.gain), ("BANDWIDTH", preamplifier.bandwidth), ("OFFSET", preamplifier.offset),
+        ("DAC_STEP", preamplifier.dac_step), ("HALF_STEP", preamplifier.half_step), ("T0", latch.t0),
+        ("TAU", latch.tau), ("LATCH_LEVEL", latch.level), ("SR_RISE", latch.sr_rise), ("SR_FALL", latch.sr_fall),
+    ]
+    lines = [f"// Generated by python3 -m hopslice.model, the model bench, at {corner}; do not edit"]
+    lines += [f"  .{name}({value:.6g})," for name, value in values]
+    lines[-1] = lines[-1].rstrip(",")
+    return "\n".join(lines) + "\n"
+
+
+def compile_model(folder, corner):
+    command = ["iverilog", "-g2012", "-o", "model.vvp", "-I", str(folder), f'-DCORNER_FILE="{corner}.svh"',
+               str(ROOT / "model" / "hs_model.sv"), str(ROOT / "model" / "delay_tb.sv")]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()[:300]}")
+
+
+def model_delays(folder, amplitude, vdd):
+    """Delays of the compiled model with the input held at amplitude and flipped every bit."""
+    table = f"model_edges_{amplitude * 1e3:g}mv.txt"
+    result = subprocess.run(["vvp", "-n", "model.vvp", f"+amplitude={amplitude:.6g}", f"+vdd={vdd:.6g}",
+                             f"+bits={SIMULATOR_BITS}", f"+table={table}"], cwd=folder, capture_output=True, text=True)
+    (folder / "vvp.log").open("a").write(result.stdout + result.stderr)
+    if result.returncode:
+        raise MeasureError(f"the model's simulation failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return edge_delays(read_table(folder / table, ["time", "ck", "dout"]), vdd, SETTLE)
+
+
+def cpu_time():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="Fits the real-number model at one corner and compares its delay with the transistors.").parse_args(argv)
+
+    def measure():
+        try:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner = os.environ["SIGNOFF_CORNER"]
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"the model bench runs under signoff, which sets {error}") from None
+        start = cpu_time()
+
+        # BLOCK RUNS
+        values = measured(ngspice(folder, "blocks.sp", blocks_deck(header, netlist, vdd, STATES)))
+        preamplifier = fit_preamplifier(values)
+        levels = sweep_levels()
+        ngspice(folder, "sweep.sp", chain_deck(header, netlist, "sweep.txt", levels))
+        sweep = decisions(read_table(folder / "sweep.txt", ["time", "ck", "dout", "sn", "rn"]), vdd, levels, LEAD_IN * BIT)
+        offset, latch = fit_latch(sweep, preamplifier, vdd / 2)
+        operating_offset = preamplifier.offset
+        preamplifier = replace(preamplifier, offset=offset)
+
+        # TRANSISTOR CHAIN AS THE DELAY BENCH RUNS IT
+        ngspice(folder, "chain.sp", chain_deck(header, netlist, "chain.txt"))
+        chain = edge_delays(read_table(folder / "chain.txt", ["time", "ck", "dout"]), vdd, SETTLE)
+
+        # MODEL
+        (folder / f"{corner}.svh").write_text(corner_file(preamplifier, latch, corner))
+        compile_model(folder, corner)
+        model = model_delays(folder, HELD, vdd)
+
+        # DELAY AGAINST AMPLITUDE
+        rows = ["amplitude_mv,transistor_ps,model_ps"]
+        for amplitude in SWEEP:
+            transistor = [decision.output - decision.clock for decision in sweep
+                          if abs(decision.level) == amplitude and decision.output is not None]
+            predicted = worst_delay(model_delays(folder, amplitude, vdd))
+            rows.append(f"{amplitude * 1e3:g},{max(transistor) * 1e12:.2f}," if transistor else f"{amplitude * 1e3:g},,")
+            rows[-1] += f"{predicted * 1e12:.2f}"
+        (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+
+        chain_ps, model_ps = worst_delay(chain) * 1e12, worst_delay(model) * 1e12
+        return {
+            "gain_db": f"{20 * math.log10(preamplifier.gain):.3f}",
+            "bandwidth_ghz": f"{preamplifier.bandwidth / 1e9:.3f}",
+            "offset_mv": f"{preamplifier.offset * 1e3:.4f}",
+            "preamplifier_offset_mv": f"{operating_offset * 1e3:.4f}",
+            "dac_step_mv": f"{preamplifier.dac_step * 1e3:.4f}",
+            "half_step_mv": f"{preamplifier.half_step * 1e3:.4f}",
+            "t0_ps": f"{latch.t0 * 1e12:.2f}",
+            "tau_ps": f"{latch.tau * 1e12:.2f}",
+            "sr_rise_ps": f"{latch.sr_rise * 1e12:.2f}",
+            "sr_fall_ps": f"{latch.sr_fall * 1e12:.2f}",
+            "fit_points": str(sum(decision.split is not None for decision in sweep)),
+            "transistor_delay_ps": f"{chain_ps:.2f}",
+            "transistor_missed_edges": str(len(chain["missed"])),
+            "model_missed_edges": str(len(model["missed"])),
+            "delay_ps": f"{model_ps:.2f}",
+            "delay_error_pct": f"{error_pct(model_ps, chain_ps):.2f}",
+            "cpu_s": f"{cpu_time() - start:.1f}",
+        }
+
+    return post(measure)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
