@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := hopslice hs_preamp hs_latch hs_srlatch
 DRAWN := hs_preamp hs_latch hs_srlatch
 
-.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing clean
+.PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing model-corners model-record model-plot clean
 
 all: stimulus latch-copy layout
 
@@ -94,6 +94,36 @@ crossed: all
 
 sizing:
 	$(PYTHON) -m sizing
+
+# REAL-NUMBER MODEL
+# Outside CI. model-corners runs the model bench at every corner and keeps the parameter sets that it
+# fits under model/corners, with the run that made them. model-record runs hs_trim around the model at
+# tt through 10,000 trims with the noise row's worst figure (0.36 mV rms, run R13, slow_hot) and part
+# offsets uniform over +/-20 mV; its summary and histogram are committed under doc/.
+MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+MODEL_RUN = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')
+
+model-corners: all
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/hopslice.toml model --corner $$corner --out build/model/$$corner || exit 1; \
+	  fitted=build/model/$$corner/spec/model/$$corner/$$corner.svh; \
+	  { sed -n 1p $$fitted; echo "// Run: make model-corners, signoff sim signoff/hopslice.toml model --corner $$corner on $(MODEL_RUN)"; \
+	    sed 1d $$fitted; } > model/corners/$$corner.svh; done
+
+model-record:
+	mkdir -p build/model/record
+	TMPDIR=/tmp iverilog -g2012 -I model/corners -DCORNER_FILE='"tt.svh"' -o build/model/record/record.vvp \
+	  model/hs_model.sv rtl/hs_trim.sv model/record_tb.sv
+	cd build/model/record && vvp -n record.vvp +trims=10000 +seed=1 +noise=0.36e-3 +table=record.csv
+	$(PYTHON) -m hopslice.record build/model/record/record.csv --summary doc/model_record.csv \
+	  --histogram doc/model_record.png \
+	  --run "make model-record on $(MODEL_RUN): model/corners/tt.svh, 10000 trims, noise 0.36 mV rms, offsets uniform over +/-20 mV, seed 1"
+
+model-plot: all
+	$(SIGNOFF) sim signoff/hopslice.toml model --corner tt --out build/model/plot
+	$(PYTHON) -m hopslice.delay_plot build/model/plot/spec/model/tt/sweep.csv --output doc/model_delay.png \
+	  --title "CK to DOUT against input amplitude at tt (make model-plot)"
 
 clean:
 	rm -rf build

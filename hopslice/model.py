@@ -18,7 +18,7 @@ BIT = 0.8e-9
 SETTLE = 2e-9  # as the delay bench: the first two CK edges are left out
 HELD = 8e-3
 SWEEP = (2e-3, 4e-3, 8e-3, 16e-3, 32e-3)  # each for one bit of either sign
-FIT_WINDOW = (4e-3, 16e-3)  # amplitudes of the t0 and tau fit, where the regeneration is logarithmic
+SPLIT_SHARE = 0.2  # of the supply, between SN and RN, where the StrongARM counts as decided
 LEAD_IN = 2  # bits at the held amplitude before the sweep, under the settle time
 SIMULATOR_BITS = 12
 STOP_AFTER_LAST_BIT = 0.35e-9  # before the CK edge after the last bit
@@ -39,11 +39,15 @@ class Preamplifier:
 
 @dataclass(frozen=True)
 class Latch:
-    t0: float  # s
-    tau: float  # s
-    level: float  # V
-    sr_rise: float  # s
-    sr_fall: float  # s
+    t0: float  # delay for a large Y sample, s
+    tau: float  # regeneration time constant, s
+    saturation: float  # Y sample at which the input pair saturates, V
+    sr_rise: float  # StrongARM split to DOUT rising, s
+    sr_fall: float  # StrongARM split to DOUT falling, s
+
+    def delay(self, sample):
+        """StrongARM delay from CK to the split for a Y sample, s."""
+        return self.t0 - self.tau * math.log(math.tanh(abs(sample) / self.saturation))
 
 
 # DECKS
@@ -170,7 +174,7 @@ def fit_preamplifier(values):
 class Decision:
     clock: float
     level: float  # input level of the bit, V
-    split: float = None  # StrongARM outputs apart by the latch level, s
+    split: float = None  # SN and RN apart by SPLIT_SHARE of the supply, s
     winner: int = None  # 1 when SN fell (INP won)
     output: float = None  # DOUT edge, s
     kind: str = None  # 'rise' or 'fall'
@@ -179,7 +183,9 @@ class Decision:
 def decisions(table, vdd, levels, settle=SETTLE):
     """Each CK edge after settle with the StrongARM split and the DOUT edge that follow it before the next edge.
 
-    The split is the first time that RN - SN passes +vdd/2 (SN falls, INP won) or -vdd/2. Near its trip point
+    The split is the first time that RN - SN passes +SPLIT_SHARE of the supply (SN falls, INP won) or the same
+    below zero. Later than that the SR latch starts to switch on the level of the falling side alone, so the
+    split at half the supply comes after DOUT for small inputs. Near its trip point
     the chain may decide against a small input, which the offset fit explains; a DOUT edge against the
     StrongARM's decision, or a second DOUT edge in one period, fails.
     """
@@ -188,8 +194,9 @@ def decisions(table, vdd, levels, settle=SETTLE):
     if len(clocks) < 3:
         raise MeasureError(f"only {len(clocks)} CK edges after {settle:.3g} s")
     apart = [rn - sn for sn, rn in zip(table["sn"], table["rn"])]
-    splits = sorted([(time, 1) for time in crossings(times, apart, vdd / 2)]
-                    + [(time, 0) for time in crossings(times, apart, -vdd / 2, rising=False)])
+    threshold = SPLIT_SHARE * vdd
+    splits = sorted([(time, 1) for time in crossings(times, apart, threshold)]
+                    + [(time, 0) for time in crossings(times, apart, -threshold, rising=False)])
     outputs = sorted([(time, "rise") for time in crossings(times, table["dout"], vdd / 2)]
                      + [(time, "fall") for time in crossings(times, table["dout"], vdd / 2, rising=False)])
     found = []
@@ -216,45 +223,49 @@ def regression(points):
     return intercept, slope, sum((y - intercept - slope * x) ** 2 for x, y in points)
 
 
-OFFSET_GRID = 400
-OFFSET_REFINE = 60
+OFFSET_GRID = 100
+SATURATION_GRID = [0.005 * 10 ** (index / 20) for index in range(55)]  # 5 mV to 2.8 V
+REFINE_ROUNDS = 6
+REFINE_POINTS = 11
 
 
-def fit_latch(decided, preamplifier, level, window=FIT_WINDOW):
-    """The chain's input-referred offset, t0 and tau of split - clock = t0 + tau ln(level / |Y|), and the SR latch delays.
+def fit_latch(decided, preamplifier):
+    """The chain's input-referred offset, the StrongARM's t0, tau and saturation, and the SR latch delays.
 
-    Y is the preamplifier's gain times the input, the DAC's mid-scale shift and the offset. The StrongARM's own
-    offset does not show in the operating point of Y, so the offset is fitted too: it must put every decided
-    edge on the side that won, and of those offsets the one whose straight line through the edges with input
-    amplitudes in the window fits best is taken.
+    The split follows split - clock = t0 - tau ln tanh(|Y| / saturation), where Y is the preamplifier's gain
+    times the input, the DAC's mid-scale shift and the offset. The StrongARM's own offset does not show in
+    the operating point of Y, so the offset is fitted too. It must put every decided edge on the side that
+    won, and of such offsets and saturations the pair whose straight line in the logarithm fits best is taken.
     """
-    sides = [(decision.level + preamplifier.dac_step / 2, decision.winner)
-             for decision in decided if decision.split is not None]
-    points = [(decision.level + preamplifier.dac_step / 2, decision.split - decision.clock) for decision in decided
-              if decision.split is not None and window[0] <= abs(decision.level) <= window[1]]
-    if len(points) < 3 or len({round(abs(shifted), 9) for shifted, _ in points}) < 2:
-        raise MeasureError(f"{len(points)} decided StrongARM edges at too few input levels to fit t0 and tau")
-    won, lost = [-shifted for shifted, winner in sides if winner == 1], [-shifted for shifted, winner in sides if winner == 0]
+    points = [(decision.level + preamplifier.dac_step / 2, decision.winner, decision.split - decision.clock)
+              for decision in decided if decision.split is not None]
+    if len(points) < 5 or len({round(abs(level), 9) for level, _, _ in points}) < 3:
+        raise MeasureError(f"{len(points)} decided StrongARM edges at too few input levels to fit the latch")
+    won = [-level for level, winner, _ in points if winner == 1]
+    lost = [-level for level, winner, _ in points if winner == 0]
     if not won or not lost or max(won) >= min(lost):
         raise MeasureError("the StrongARM's decisions fit no single input offset; both must be seen, each on its own side")
     lowest, highest = max(won), min(lost)
 
-    def line(offset):
-        return regression([(math.log(level / (preamplifier.gain * abs(shifted + offset))), delay)
-                           for shifted, delay in points])
+    def line(offset, saturation):
+        return regression([(-math.log(math.tanh(preamplifier.gain * abs(level + offset) / saturation)), delay)
+                           for level, _, delay in points])
 
-    span = highest - lowest
-    candidates = [lowest + span * (index + 0.5) / OFFSET_GRID for index in range(OFFSET_GRID)]
-    best = min(candidates, key=lambda offset: line(offset)[2])
-    low, high = max(lowest, best - span / OFFSET_GRID), min(highest, best + span / OFFSET_GRID)
-    for _ in range(OFFSET_REFINE):
-        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
-        if line(first)[2] < line(second)[2]:
-            high = second
-        else:
-            low = first
-    offset = (low + high) / 2
-    t0, tau, _ = line(offset)
+    offset_step = (highest - lowest) / OFFSET_GRID
+    offsets = [lowest + offset_step * (index + 0.5) for index in range(OFFSET_GRID)]
+    _, offset, saturation = min((line(offset, saturation)[2], offset, saturation)
+                                for offset in offsets for saturation in SATURATION_GRID)
+    ratio = SATURATION_GRID[1] / SATURATION_GRID[0]
+    for _ in range(REFINE_ROUNDS):
+        candidates = []
+        for index in range(REFINE_POINTS):
+            trial = offset + offset_step * (2 * index / (REFINE_POINTS - 1) - 1)
+            if lowest < trial < highest:
+                candidates += [(trial, saturation * ratio ** (2 * other / (REFINE_POINTS - 1) - 1))
+                               for other in range(REFINE_POINTS)]
+        _, offset, saturation = min((line(*pair)[2], *pair) for pair in candidates)
+        offset_step, ratio = offset_step / (REFINE_POINTS // 2), ratio ** (1 / (REFINE_POINTS // 2))
+    t0, tau, _ = line(offset, saturation)
     if tau <= 0:
         raise MeasureError(f"the StrongARM does not slow as its input falls (tau {tau * 1e12:.3g} ps)")
 
@@ -265,7 +276,7 @@ def fit_latch(decided, preamplifier, level, window=FIT_WINDOW):
             raise MeasureError(f"no DOUT {kind} follows a StrongARM split, so the SR latch delay is unknown")
         return sum(delays) / len(delays)
 
-    return offset, Latch(t0, tau, level, mean_delay("rise"), mean_delay("fall"))
+    return offset, Latch(t0, tau, saturation, mean_delay("rise"), mean_delay("fall"))
 
 
 def worst_delay(delays):
@@ -287,7 +298,7 @@ def corner_file(preamplifier, latch, corner):
     values = [
         ("GAIN", preamplifier.gain), ("BANDWIDTH", preamplifier.bandwidth), ("OFFSET", preamplifier.offset),
         ("DAC_STEP", preamplifier.dac_step), ("HALF_STEP", preamplifier.half_step), ("T0", latch.t0),
-        ("TAU", latch.tau), ("LATCH_LEVEL", latch.level), ("SR_RISE", latch.sr_rise), ("SR_FALL", latch.sr_fall),
+        ("TAU", latch.tau), ("SATURATION", latch.saturation), ("SR_RISE", latch.sr_rise), ("SR_FALL", latch.sr_fall),
     ]
     lines = [f"// Generated by python3 -m hopslice.model, the model bench, at {corner}; do not edit"]
     lines += [f"  .{name}({value:.6g})," for name, value in values]
@@ -304,15 +315,52 @@ def compile_model(folder, corner):
         raise MeasureError(f"iverilog failed: {result.stderr.strip()[:300]}")
 
 
+def simulate_model(folder, vdd, name, amplitude=HELD, levels=None):
+    """Runs the compiled model, held at amplitude and flipped every bit, or at one level a bit; its edge table."""
+    table = f"model_{name}.txt"
+    arguments = [f"+vdd={vdd:.6g}", f"+table={table}"]
+    if levels is None:
+        arguments += [f"+amplitude={amplitude:.6g}", f"+bits={SIMULATOR_BITS}"]
+    else:
+        (folder / f"levels_{name}.txt").write_text("".join(f"{level:.6g}\n" for level in levels))
+        arguments.append(f"+levels=levels_{name}.txt")
+    result = subprocess.run(["vvp", "-n", "model.vvp", *arguments], cwd=folder, capture_output=True, text=True)
+    with (folder / "vvp.log").open("a") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode or "error" in result.stdout:
+        raise MeasureError(f"the model's simulation failed: {(result.stdout + result.stderr).strip()[-300:]}")
+    return read_table(folder / table, ["time", "ck", "dout"])
+
+
 def model_delays(folder, amplitude, vdd):
     """Delays of the compiled model with the input held at amplitude and flipped every bit."""
-    table = f"model_edges_{amplitude * 1e3:g}mv.txt"
-    result = subprocess.run(["vvp", "-n", "model.vvp", f"+amplitude={amplitude:.6g}", f"+vdd={vdd:.6g}",
-                             f"+bits={SIMULATOR_BITS}", f"+table={table}"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").open("a").write(result.stdout + result.stderr)
-    if result.returncode:
-        raise MeasureError(f"the model's simulation failed: {(result.stdout + result.stderr).strip()[-300:]}")
-    return edge_delays(read_table(folder / table, ["time", "ck", "dout"]), vdd, SETTLE)
+    return edge_delays(simulate_model(folder, vdd, f"{amplitude * 1e3:g}mv", amplitude), vdd, SETTLE)
+
+
+def bit_delays(table, vdd, levels, settle):
+    """{bit level: [DOUT delays]} over the CK edges after settle that got a DOUT edge within their period."""
+    times = table["time"]
+    clocks = [edge for edge in crossings(times, table["ck"], vdd / 2) if settle <= edge < len(levels) * BIT]
+    outputs = crossings(times, table["dout"], vdd / 2) + crossings(times, table["dout"], vdd / 2, rising=False)
+    if len(clocks) < 2:
+        raise MeasureError(f"only {len(clocks)} CK edges after {settle:.3g} s")
+    found = {}
+    for clock in clocks:
+        answers = [time for time in outputs if clock < time <= clock + BIT]
+        if len(answers) > 1:
+            raise MeasureError(f"{len(answers)} DOUT edges follow the CK edge at {clock:.4g} s, where one is expected")
+        found.setdefault(levels[int(clock // BIT)], []).extend(time - clock for time in answers)
+    return found
+
+
+def sweep_rows(transistor, model):
+    """CSV rows of the worse decided delay at each amplitude, in ps; blank where no edge got a DOUT edge."""
+    def worst(delays, amplitude):
+        every = delays.get(amplitude, []) + delays.get(-amplitude, [])
+        return f"{max(every) * 1e12:.2f}" if every else ""
+
+    return ["amplitude_mv,transistor_ps,model_ps"] + [
+        f"{amplitude * 1e3:g},{worst(transistor, amplitude)},{worst(model, amplitude)}" for amplitude in SWEEP]
 
 
 def cpu_time():
@@ -339,7 +387,7 @@ def main(argv=None):
         levels = sweep_levels()
         ngspice(folder, "sweep.sp", chain_deck(header, netlist, "sweep.txt", levels))
         sweep = decisions(read_table(folder / "sweep.txt", ["time", "ck", "dout", "sn", "rn"]), vdd, levels, LEAD_IN * BIT)
-        offset, latch = fit_latch(sweep, preamplifier, vdd / 2)
+        offset, latch = fit_latch(sweep, preamplifier)
         operating_offset = preamplifier.offset
         preamplifier = replace(preamplifier, offset=offset)
 
@@ -353,14 +401,9 @@ def main(argv=None):
         model = model_delays(folder, HELD, vdd)
 
         # DELAY AGAINST AMPLITUDE
-        rows = ["amplitude_mv,transistor_ps,model_ps"]
-        for amplitude in SWEEP:
-            transistor = [decision.output - decision.clock for decision in sweep
-                          if abs(decision.level) == amplitude and decision.output is not None]
-            predicted = worst_delay(model_delays(folder, amplitude, vdd))
-            rows.append(f"{amplitude * 1e3:g},{max(transistor) * 1e12:.2f}," if transistor else f"{amplitude * 1e3:g},,")
-            rows[-1] += f"{predicted * 1e12:.2f}"
-        (folder / "sweep.csv").write_text("\n".join(rows) + "\n")
+        transistor_sweep = bit_delays(read_table(folder / "sweep.txt", ["time", "ck", "dout"]), vdd, levels, LEAD_IN * BIT)
+        model_sweep = bit_delays(simulate_model(folder, vdd, "sweep", levels=levels), vdd, levels, LEAD_IN * BIT)
+        (folder / "sweep.csv").write_text("\n".join(sweep_rows(transistor_sweep, model_sweep)) + "\n")
 
         chain_ps, model_ps = worst_delay(chain) * 1e12, worst_delay(model) * 1e12
         return {
@@ -372,6 +415,7 @@ def main(argv=None):
             "half_step_mv": f"{preamplifier.half_step * 1e3:.4f}",
             "t0_ps": f"{latch.t0 * 1e12:.2f}",
             "tau_ps": f"{latch.tau * 1e12:.2f}",
+            "saturation_mv": f"{latch.saturation * 1e3:.2f}",
             "sr_rise_ps": f"{latch.sr_rise * 1e12:.2f}",
             "sr_fall_ps": f"{latch.sr_fall * 1e12:.2f}",
             "fit_points": str(sum(decision.split is not None for decision in sweep)),

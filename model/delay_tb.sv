@@ -14,6 +14,8 @@ module hs_model_delay_tb;
   real    vdd = 1.2;
   integer bits = 12;
   string  file_name = "model_edges.txt";
+  string  levels_name;
+  real    levels[$];  // input level of each bit, V, from +levels in place of the flipped amplitude
   integer rows;  // file handle of the edge table
 
   real  vin = 0.0;
@@ -27,11 +29,30 @@ module hs_model_delay_tb;
   );
 
   // STIMULUS
-  // The input starts at -amplitude and flips at every bit boundary, so DOUT toggles on every CK edge.
+  // By default the input starts at -amplitude and flips at every bit boundary, so DOUT toggles on every
+  // CK edge, as in the delay bench.
+  task automatic read_levels();
+    integer handle;
+    real    level;
+    handle = $fopen(levels_name, "r");
+    if (handle == 0) begin
+      $display("error: cannot read %s", levels_name);
+      $fatal(1);
+    end
+    while ($fscanf(handle, "%f\n", level) == 1)
+      levels.push_back(level);
+    if (!$feof(handle) || levels.size() == 0) begin
+      $display("error: %s holds something other than one level a line", levels_name);
+      $fatal(1);
+    end
+    $fclose(handle);
+  endtask
+
   initial begin
-    if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("vdd=%f", vdd)
-        || !$value$plusargs("bits=%d", bits) || !$value$plusargs("table=%s", file_name)) begin
-      $display("error: amplitude, vdd, bits and table must all be given as plusargs");
+    if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("table=%s", file_name)
+        || !($value$plusargs("levels=%s", levels_name)
+             || $value$plusargs("amplitude=%f", amplitude) && $value$plusargs("bits=%d", bits))) begin
+      $display("error: vdd, table, and levels or amplitude and bits must be given as plusargs");
       $fatal(1);
     end
     rows = $fopen(file_name, "w");
@@ -40,11 +61,15 @@ module hs_model_delay_tb;
       $fatal(1);
     end
     $fdisplay(rows, "time ck dout");
-    vin = -amplitude;
-    for (int index = 1; index <= bits; index++) begin
-      #(BIT) vin = (index % 2) ? amplitude : -amplitude;
+    if (levels_name.len() > 0)
+      read_levels();
+    else
+      for (int index = 0; index < bits; index++)
+        levels.push_back((index % 2) ? amplitude : -amplitude);
+    foreach (levels[index]) begin
+      vin = levels[index];
+      #(BIT);
     end
-    #(BIT);
     $fclose(rows);
     $finish;
   end

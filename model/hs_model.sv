@@ -7,9 +7,9 @@ module hs_model #(
   parameter real    OFFSET = 0.0,     // input-referred offset, V
   parameter real    DAC_STEP,         // input-referred shift of one DAC code, V
   parameter real    HALF_STEP,        // input-referred shift of the half-step cell, V
-  parameter real    T0,               // StrongARM delay at a Y sample of LATCH_LEVEL, s
+  parameter real    T0,               // StrongARM delay for a large Y sample, s
   parameter real    TAU,              // StrongARM regeneration time constant, s
-  parameter real    LATCH_LEVEL,      // StrongARM output split that sets the SR latch, V
+  parameter real    SATURATION,       // Y sample at which the StrongARM input pair saturates, V
   parameter real    SR_RISE,          // StrongARM decision to DOUT rising, s
   parameter real    SR_FALL,          // StrongARM decision to DOUT falling, s
   parameter real    NOISE = 0.0,      // input-referred rms noise a decision, V
@@ -80,12 +80,13 @@ module hs_model #(
   // A decision the precharge overtakes (CK low first) is lost, and the SR latch keeps the last one.
   integer edges = 0;
 
+  // The input pair turns the Y sample into an imbalance that saturates, which then regenerates with TAU.
   function automatic real regeneration(input real sample);
     real size;
     size = sample < 0.0 ? -sample : sample;
     if (size < SMALLEST)
       size = SMALLEST;
-    return T0 + TAU * $ln(LATCH_LEVEL / size);
+    return T0 - TAU * $ln($tanh(size / SATURATION));
   endfunction
 
   always @(posedge ck) begin

@@ -47,65 +47,80 @@ def test_preamplifier_fit_needs_every_value():
 
 # STRONGARM AND SR LATCH FIT
 FLAT = Preamplifier(gain=5.0, bandwidth=3e9, offset=0.0, dac_step=0.0, half_step=0.0)
+AMPLITUDES = (2e-3, 2e-3, 4e-3, 4e-3, 8e-3, 8e-3, 16e-3, 16e-3, 32e-3, 32e-3)
 
 
-def known_decisions(t0, tau, level, rise, fall, offset=0.0):
+def known_decisions(latch, offset=0.0, preamplifier=FLAT):
     found = []
-    for index, amplitude in enumerate((2e-3, 2e-3, 4e-3, 4e-3, 8e-3, 8e-3, 32e-3, 32e-3)):
+    for index, amplitude in enumerate(AMPLITUDES):
         signed = amplitude if index % 2 else -amplitude
         clock = (index + 2) * BIT + 0.395e-9
-        winner = int(signed + offset > 0)
-        split = clock + t0 + tau * math.log(level / (FLAT.gain * abs(signed + offset)))
-        found.append(Decision(clock, signed, split, winner, split + (rise if winner else fall), "rise" if winner else "fall"))
+        sample = preamplifier.sample(signed + offset)
+        winner = int(sample > 0)
+        split = clock + latch.delay(sample)
+        output = split + (latch.sr_rise if winner else latch.sr_fall)
+        found.append(Decision(clock, signed, split, winner, output, "rise" if winner else "fall"))
     return found
 
 
-def test_latch_fit_recovers_t0_and_tau():
-    offset, fit = model.fit_latch(known_decisions(60e-12, 20e-12, 0.6, 50e-12, 35e-12), FLAT, 0.6)
-    assert offset == pytest.approx(0.0, abs=1e-6)
-    assert fit.t0 == pytest.approx(60e-12, rel=1e-3)
-    assert fit.tau == pytest.approx(20e-12, rel=1e-3)
+def test_latch_delay_is_logarithmic_for_small_samples_and_floors_at_t0():
+    latch = Latch(t0=40e-12, tau=20e-12, saturation=0.1, sr_rise=50e-12, sr_fall=35e-12)
+    assert latch.delay(1e-3) - latch.delay(2e-3) == pytest.approx(20e-12 * math.log(2), rel=1e-3)
+    assert latch.delay(-1e-3) == latch.delay(1e-3)
+    assert latch.delay(1.0) == pytest.approx(40e-12)
+
+
+def test_latch_fit_recovers_its_parameters():
+    truth = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12)
+    offset, fit = model.fit_latch(known_decisions(truth), FLAT)
+    assert offset == pytest.approx(0.0, abs=2e-6)
+    assert fit.t0 == pytest.approx(40e-12, rel=1e-2)
+    assert fit.tau == pytest.approx(20e-12, rel=1e-2)
+    assert fit.saturation == pytest.approx(0.08, rel=2e-2)
     assert fit.sr_rise == pytest.approx(50e-12)
     assert fit.sr_fall == pytest.approx(35e-12)
 
 
 def test_latch_fit_sees_a_slower_regeneration():
-    _, fit = model.fit_latch(known_decisions(60e-12, 40e-12, 0.6, 50e-12, 35e-12), FLAT, 0.6)
-    assert fit.tau == pytest.approx(40e-12, rel=1e-3)
+    truth = Latch(t0=40e-12, tau=40e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12)
+    _, fit = model.fit_latch(known_decisions(truth), FLAT)
+    assert fit.tau == pytest.approx(40e-12, rel=1e-2)
 
 
 @pytest.mark.parametrize("offset", [-1.5e-3, 1.5e-3, -2.5e-3])
 def test_latch_fit_recovers_the_offset_of_either_sign(offset):
-    decided = known_decisions(60e-12, 20e-12, 0.6, 50e-12, 35e-12, offset)
-    found, fit = model.fit_latch(decided, FLAT, 0.6)
-    assert found == pytest.approx(offset, abs=2e-6)
-    assert fit.tau == pytest.approx(20e-12, rel=1e-2)
+    truth = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12)
+    found, fit = model.fit_latch(known_decisions(truth, offset), FLAT)
+    assert found == pytest.approx(offset, abs=5e-6)
+    assert fit.tau == pytest.approx(20e-12, rel=2e-2)
 
 
 def test_latch_fit_takes_the_mid_scale_shift_into_account():
+    truth = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12)
     shifted = Preamplifier(gain=5.0, bandwidth=3e9, offset=0.0, dac_step=0.8e-3, half_step=0.4e-3)
-    found, _ = model.fit_latch(known_decisions(60e-12, 20e-12, 0.6, 50e-12, 35e-12, 1e-3), shifted, 0.6)
-    assert found == pytest.approx(0.6e-3, abs=2e-6)
+    found, _ = model.fit_latch(known_decisions(truth, 1e-3, shifted), shifted)
+    assert found == pytest.approx(1e-3, abs=5e-6)
 
 
 def test_latch_fit_fails_on_decisions_no_offset_explains():
-    decided = known_decisions(60e-12, 20e-12, 0.6, 50e-12, 35e-12)
+    decided = known_decisions(Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12))
     decided[1] = Decision(decided[1].clock, decided[1].level, decided[1].split, 0)  # +2 mV lost
     decided[2] = Decision(decided[2].clock, decided[2].level, decided[2].split, 1)  # -4 mV won
     with pytest.raises(MeasureError, match="no single input offset"):
-        model.fit_latch(decided, FLAT, 0.6)
+        model.fit_latch(decided, FLAT)
 
 
 def test_latch_fit_fails_with_too_few_decided_edges():
-    decided = known_decisions(60e-12, 20e-12, 0.6, 50e-12, 35e-12)
-    undecided = [Decision(decision.clock, decision.level) for decision in decided[2:]]
+    decided = known_decisions(Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12))
+    undecided = [Decision(decision.clock, decision.level) for decision in decided[4:]]
     with pytest.raises(MeasureError, match="too few"):
-        model.fit_latch(decided[:2] + undecided, FLAT, 0.6)
+        model.fit_latch(decided[:4] + undecided, FLAT)
 
 
 def test_latch_fit_rejects_a_latch_that_speeds_up_as_its_input_falls():
+    decided = known_decisions(Latch(t0=200e-12, tau=-20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12))
     with pytest.raises(MeasureError, match="does not slow"):
-        model.fit_latch(known_decisions(200e-12, -20e-12, 0.6, 50e-12, 35e-12), FLAT, 0.6)
+        model.fit_latch(decided, FLAT)
 
 
 # DECISIONS FROM A WAVEFORM TABLE
@@ -148,8 +163,8 @@ def test_decisions_read_split_and_output_of_each_edge():
     found = model.decisions(table, VDD, levels, settle=1.5e-9)
     assert [decision.level for decision in found] == levels[2:]
     for decision in found:
-        assert decision.split - decision.clock == pytest.approx(100.5e-12, abs=0.6e-12)
-        assert decision.output - decision.clock == pytest.approx(150.5e-12, abs=0.6e-12)
+        assert decision.split - decision.clock == pytest.approx(99.7e-12, abs=0.1e-12)  # a fifth of the 1 ps edge
+        assert decision.output - decision.clock == pytest.approx(150e-12, abs=0.1e-12)
     assert [decision.kind for decision in found] == ["fall", "rise", "fall", "rise"]
     assert [decision.winner for decision in found] == [0, 1, 0, 1]
 
@@ -231,11 +246,11 @@ def test_rewired_line_must_exist_once():
 
 # THE MODEL IN ICARUS
 CORNER = Preamplifier(gain=5.0, bandwidth=3e9, offset=0.0, dac_step=0.7e-3, half_step=0.35e-3)
-LATCH = Latch(t0=60e-12, tau=20e-12, level=0.6, sr_rise=50e-12, sr_fall=40e-12)
+LATCH = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=40e-12)
 
 
 def expected_delay(level):
-    return LATCH.t0 + LATCH.tau * math.log(LATCH.level / abs(CORNER.sample(level)))
+    return LATCH.delay(CORNER.sample(level))
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
@@ -251,11 +266,42 @@ def test_model_delay_follows_its_equations(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_misses_a_decision_slower_than_the_clock_high_time(tmp_path):
-    slow = Latch(t0=60e-12, tau=200e-12, level=0.6, sr_rise=50e-12, sr_fall=40e-12)
+    slow = Latch(t0=40e-12, tau=600e-12, saturation=0.08, sr_rise=50e-12, sr_fall=40e-12)
     (tmp_path / "tt.svh").write_text(model.corner_file(CORNER, slow, "tt"))
     model.compile_model(tmp_path, "tt")
     delays = model.model_delays(tmp_path, 8e-3, VDD)
     assert delays["missed"] and model.worst_delay(delays) == pytest.approx(BIT, abs=1e-12)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_runs_one_level_a_bit(tmp_path):
+    (tmp_path / "tt.svh").write_text(model.corner_file(CORNER, LATCH, "tt"))
+    model.compile_model(tmp_path, "tt")
+    levels = [-8e-3, 8e-3, -2e-3, 2e-3, -16e-3, 16e-3]
+    found = model.bit_delays(model.simulate_model(tmp_path, VDD, "sweep", levels=levels), VDD, levels, 2 * BIT)
+    assert sorted(found) == sorted(levels[2:])
+    for level in levels[2:]:
+        side = LATCH.sr_rise if level > 0 else LATCH.sr_fall
+        assert found[level] == [pytest.approx(expected_delay(level) + side, abs=0.5e-12)]
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_run_fails_on_a_garbled_level_file(tmp_path):
+    (tmp_path / "tt.svh").write_text(model.corner_file(CORNER, LATCH, "tt"))
+    model.compile_model(tmp_path, "tt")
+    (tmp_path / "bad.txt").write_text("0.008\nnot a level\n")
+    result = model.subprocess.run(["vvp", "-n", "model.vvp", "+vdd=1.2", "+table=t.txt", "+levels=bad.txt"],
+                                  cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_sweep_rows_take_the_worse_decided_edge():
+    transistor = {-2e-3: [173e-12], 2e-3: [], -8e-3: [140e-12], 8e-3: [158e-12]}
+    modelled = {-2e-3: [180e-12], 2e-3: [300e-12], 8e-3: [150e-12], -8e-3: [160e-12]}
+    rows = model.sweep_rows(transistor, modelled)
+    assert rows[1] == "2,173.00,300.00"
+    assert rows[3] == "8,158.00,160.00"
+    assert rows[2] == "4,,"
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
