@@ -178,6 +178,9 @@ class Decision:
     winner: int = None  # 1 when SN fell (INP won)
     output: float = None  # DOUT edge, s
     kind: str = None  # 'rise' or 'fall'
+    glitch: bool = False  # DOUT crossed more than once
+
+
 
 
 def decisions(table, vdd, levels, settle=SETTLE):
@@ -186,8 +189,9 @@ def decisions(table, vdd, levels, settle=SETTLE):
     The split is the first time that RN - SN passes +SPLIT_SHARE of the supply (SN falls, INP won) or the same
     below zero. Later than that the SR latch starts to switch on the level of the falling side alone, so the
     split at half the supply comes after DOUT for small inputs. Near its trip point
-    the chain may decide against a small input, which the offset fit explains; a DOUT edge against the
-    StrongARM's decision, or a second DOUT edge in one period, fails.
+    the chain may decide against a small input, which the offset fit explains. While the StrongARM resolves
+    slowly, SN and RN can both sit below the SR latch's threshold and DOUT can cross and return; such a
+    decision keeps its split and gets no DOUT edge. A single DOUT edge against the StrongARM's decision fails.
     """
     times = table["time"]
     clocks = [edge for edge in crossings(times, table["ck"], vdd / 2) if edge >= settle and edge < len(levels) * BIT]
@@ -203,12 +207,10 @@ def decisions(table, vdd, levels, settle=SETTLE):
     for clock, following in zip(clocks, clocks[1:] + [times[-1]]):
         split = next(((time, winner) for time, winner in splits if clock < time <= following), (None, None))
         answers = [(time, kind) for time, kind in outputs if clock < time <= following]
-        if len(answers) > 1:
-            raise MeasureError(f"{len(answers)} DOUT edges follow the CK edge at {clock:.4g} s, where one is expected")
-        answer = answers[0] if answers else (None, None)
+        answer = answers[0] if len(answers) == 1 else (None, None)
         if split[0] is not None and answer[0] is not None and answer[1] != ("rise" if split[1] else "fall"):
             raise MeasureError(f"DOUT moved against the StrongARM's decision after the CK edge at {clock:.4g} s")
-        found.append(Decision(clock, levels[int(clock // BIT)], *split, *answer))
+        found.append(Decision(clock, levels[int(clock // BIT)], *split, *answer, glitch=len(answers) > 1))
     return found
 
 
@@ -338,7 +340,10 @@ def model_delays(folder, amplitude, vdd):
 
 
 def bit_delays(table, vdd, levels, settle):
-    """{bit level: [DOUT delays]} over the CK edges after settle that got a DOUT edge within their period."""
+    """{bit level: [DOUT delays]} over the CK edges after settle that got one DOUT edge within their period.
+
+    An edge whose DOUT crosses more than once (a slow resolution, see decisions) is left out.
+    """
     times = table["time"]
     clocks = [edge for edge in crossings(times, table["ck"], vdd / 2) if settle <= edge < len(levels) * BIT]
     outputs = crossings(times, table["dout"], vdd / 2) + crossings(times, table["dout"], vdd / 2, rising=False)
@@ -347,9 +352,7 @@ def bit_delays(table, vdd, levels, settle):
     found = {}
     for clock in clocks:
         answers = [time for time in outputs if clock < time <= clock + BIT]
-        if len(answers) > 1:
-            raise MeasureError(f"{len(answers)} DOUT edges follow the CK edge at {clock:.4g} s, where one is expected")
-        found.setdefault(levels[int(clock // BIT)], []).extend(time - clock for time in answers)
+        found.setdefault(levels[int(clock // BIT)], []).extend(time - clock for time in answers if len(answers) == 1)
     return found
 
 
@@ -419,6 +422,7 @@ def main(argv=None):
             "sr_rise_ps": f"{latch.sr_rise * 1e12:.2f}",
             "sr_fall_ps": f"{latch.sr_fall * 1e12:.2f}",
             "fit_points": str(sum(decision.split is not None for decision in sweep)),
+            "sweep_glitches": str(sum(decision.glitch for decision in sweep)),
             "transistor_delay_ps": f"{chain_ps:.2f}",
             "transistor_missed_edges": str(len(chain["missed"])),
             "model_missed_edges": str(len(model["missed"])),

@@ -193,6 +193,19 @@ def test_decisions_keep_an_edge_that_never_split():
     assert found[2].split is not None
 
 
+def test_decisions_keep_the_split_of_a_glitch_but_no_output():
+    levels = [-8e-3, 8e-3, -2e-3, 2e-3, -4e-3, 4e-3]
+    clock = 3 * BIT + 0.395e-9
+    events = chain_events(levels, 100e-12, 150e-12, wrong_at=3) + [(clock + 120e-12, "dout", VDD)]
+    events.remove((clock + 150e-12, "dout", 0.0))
+    events.append((clock + 180e-12, "dout", 0.0))
+    table = ramp_table(events, len(levels) * BIT)
+    found = model.decisions(table, VDD, levels, settle=1.5e-9)
+    assert found[1].glitch and found[1].output is None and found[1].winner == 0
+    assert not found[3].glitch and found[3].output is not None
+    assert model.bit_delays(table, VDD, levels, 1.5e-9)[2e-3] == []
+
+
 def test_decisions_need_clock_edges():
     table = ramp_table([], 4 * BIT)
     with pytest.raises(MeasureError, match="CK edges"):
