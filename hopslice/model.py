@@ -18,7 +18,7 @@ BIT = 0.8e-9
 SETTLE = 2e-9  # as the delay bench: the first two CK edges are left out
 HELD = 8e-3
 SWEEP = (2e-3, 4e-3, 8e-3, 16e-3, 32e-3)  # each for one bit of either sign
-SPLIT_SHARE = 0.2  # of the supply, between SN and RN, where the StrongARM counts as decided
+SPLIT_SHARES = [0.05 * index for index in range(1, 11)]  # of the supply, between SN and RN, tried as the decision
 LEAD_IN = 2  # bits at the held amplitude before the sweep, under the settle time
 SIMULATOR_BITS = 12
 STOP_AFTER_LAST_BIT = 0.35e-9  # before the CK edge after the last bit
@@ -174,7 +174,7 @@ def fit_preamplifier(values):
 class Decision:
     clock: float
     level: float  # input level of the bit, V
-    split: float = None  # SN and RN apart by SPLIT_SHARE of the supply, s
+    split: float = None  # SN and RN apart by the split share of the supply, s
     winner: int = None  # 1 when SN fell (INP won)
     output: float = None  # DOUT edge, s
     kind: str = None  # 'rise' or 'fall'
@@ -183,12 +183,11 @@ class Decision:
 
 
 
-def decisions(table, vdd, levels, settle=SETTLE):
+def decisions(table, vdd, levels, settle=SETTLE, share=0.2):
     """Each CK edge after settle with the StrongARM split and the DOUT edge that follow it before the next edge.
 
-    The split is the first time that RN - SN passes +SPLIT_SHARE of the supply (SN falls, INP won) or the same
-    below zero. Later than that the SR latch starts to switch on the level of the falling side alone, so the
-    split at half the supply comes after DOUT for small inputs. Near its trip point
+    The split is the first time that RN - SN passes +share of the supply (SN falls, INP won) or the same
+    below zero. Near its trip point
     the chain may decide against a small input, which the offset fit explains. While the StrongARM resolves
     slowly, SN and RN can both sit below the SR latch's threshold and DOUT can cross and return; such a
     decision keeps its split and gets no DOUT edge. A single DOUT edge against the StrongARM's decision fails.
@@ -198,7 +197,7 @@ def decisions(table, vdd, levels, settle=SETTLE):
     if len(clocks) < 3:
         raise MeasureError(f"only {len(clocks)} CK edges after {settle:.3g} s")
     apart = [rn - sn for sn, rn in zip(table["sn"], table["rn"])]
-    threshold = SPLIT_SHARE * vdd
+    threshold = share * vdd
     splits = sorted([(time, 1) for time in crossings(times, apart, threshold)]
                     + [(time, 0) for time in crossings(times, apart, -threshold, rising=False)])
     outputs = sorted([(time, "rise") for time in crossings(times, table["dout"], vdd / 2)]
@@ -279,6 +278,36 @@ def fit_latch(decided, preamplifier):
         return sum(delays) / len(delays)
 
     return offset, Latch(t0, tau, saturation, mean_delay("rise"), mean_delay("fall"))
+
+
+def sr_spread(decided, latch):
+    """Rms deviation of DOUT - split from the fitted SR latch delay of its own edge, s."""
+    deviations = [decision.output - decision.split - (latch.sr_rise if decision.kind == "rise" else latch.sr_fall)
+                  for decision in decided if decision.kind is not None and decision.split is not None]
+    if not deviations:
+        raise MeasureError("no decided edge with a DOUT edge")
+    return math.sqrt(sum(value ** 2 for value in deviations) / len(deviations))
+
+
+def fit_chain(table, vdd, levels, preamplifier, shares=SPLIT_SHARES):
+    """(share, decisions, offset, latch) at the split share whose SR latch delay is most nearly constant.
+
+    The SR latch switches on the level of the falling StrongARM output, not on the split, so where the
+    StrongARM resolves slowly SN and RN have both fallen far when they part. The model takes the
+    StrongARM as decided at the split after which the SR latch and buffer take the most constant time.
+    """
+    fits, failures = [], []
+    for share in shares:
+        decided = decisions(table, vdd, levels, LEAD_IN * BIT, share)
+        try:
+            offset, latch = fit_latch(decided, preamplifier)
+        except MeasureError as error:
+            failures.append(f"{share:.2f}: {error}")
+            continue
+        fits.append((sr_spread(decided, latch), share, decided, offset, latch))
+    if not fits:
+        raise MeasureError(f"the latch fits at no split share: {'; '.join(failures[:3])}")
+    return min(fits, key=lambda fit: fit[0])[1:]
 
 
 def worst_delay(delays):
@@ -389,8 +418,8 @@ def main(argv=None):
         preamplifier = fit_preamplifier(values)
         levels = sweep_levels()
         ngspice(folder, "sweep.sp", chain_deck(header, netlist, "sweep.txt", levels))
-        sweep = decisions(read_table(folder / "sweep.txt", ["time", "ck", "dout", "sn", "rn"]), vdd, levels, LEAD_IN * BIT)
-        offset, latch = fit_latch(sweep, preamplifier)
+        share, sweep, offset, latch = fit_chain(read_table(folder / "sweep.txt", ["time", "ck", "dout", "sn", "rn"]),
+                                                vdd, levels, preamplifier)
         operating_offset = preamplifier.offset
         preamplifier = replace(preamplifier, offset=offset)
 
@@ -421,6 +450,8 @@ def main(argv=None):
             "saturation_mv": f"{latch.saturation * 1e3:.2f}",
             "sr_rise_ps": f"{latch.sr_rise * 1e12:.2f}",
             "sr_fall_ps": f"{latch.sr_fall * 1e12:.2f}",
+            "split_share": f"{share:.2f}",
+            "sr_spread_ps": f"{sr_spread(sweep, latch) * 1e12:.2f}",
             "fit_points": str(sum(decision.split is not None for decision in sweep)),
             "sweep_glitches": str(sum(decision.glitch for decision in sweep)),
             "transistor_delay_ps": f"{chain_ps:.2f}",

@@ -123,6 +123,32 @@ def test_latch_fit_rejects_a_latch_that_speeds_up_as_its_input_falls():
         model.fit_latch(decided, FLAT)
 
 
+def test_sr_spread_is_the_rms_about_each_edge_own_delay():
+    latch = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=30e-12)
+    decided = [Decision(0.0, 8e-3, 100e-12, 1, 160e-12, "rise"), Decision(0.8e-9, -8e-3, 0.9e-9, 0, 0.92e-9, "fall"),
+               Decision(1.6e-9, 4e-3, 1.7e-9, 1)]
+    assert model.sr_spread(decided, latch) == pytest.approx(10e-12)
+    with pytest.raises(MeasureError):
+        model.sr_spread(decided[2:], latch)
+
+
+def test_chain_fit_takes_the_split_share_with_the_steadiest_sr_latch(monkeypatch):
+    truth = Latch(t0=40e-12, tau=20e-12, saturation=0.08, sr_rise=50e-12, sr_fall=35e-12)
+    steady = known_decisions(truth)
+    unsteady = [Decision(d.clock, d.level, d.split, d.winner, d.output + (5e-12 if i % 3 else -9e-12), d.kind)
+                for i, d in enumerate(steady)]
+    for order in ((0.1, 0.3), (0.3, 0.1)):
+        monkeypatch.setattr(model, "decisions", lambda table, vdd, levels, settle, share: steady if share == 0.3 else unsteady)
+        share, decided, _, _ = model.fit_chain({}, VDD, [], FLAT, order)
+        assert share == 0.3 and decided is steady
+
+
+def test_chain_fit_fails_when_no_share_fits(monkeypatch):
+    monkeypatch.setattr(model, "decisions", lambda table, vdd, levels, settle, share: [])
+    with pytest.raises(MeasureError, match="no split share"):
+        model.fit_chain({}, VDD, [], FLAT, (0.1, 0.2))
+
+
 # DECISIONS FROM A WAVEFORM TABLE
 def ramp_table(events, stop):
     """A table of ck, dout, sn and rn with 1 ps edges at the given (time, name, value) events."""
