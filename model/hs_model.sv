@@ -1,4 +1,4 @@
-// Real-number model of the Hopslice macro, one corner's parameters a instance.
+// Real-number model of the Hopslice macro, one corner's parameters an instance.
 `timescale 1ps / 1fs
 
 module hs_model #(
