@@ -103,13 +103,14 @@ sizing:
 MODEL_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_RUN = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with changes')
 
+# The run is named once, before the first parameter set is rewritten.
 model-corners: all
 	mkdir -p build/model
-	for corner in $(MODEL_CORNERS); do \
+	run="$(MODEL_RUN)"; for corner in $(MODEL_CORNERS); do \
 	  $(SIGNOFF) sim signoff/hopslice.toml model --corner $$corner --out build/model/$$corner || exit 1; \
 	  fitted=build/model/$$corner/spec/model/$$corner/$$corner.svh; \
-	  { sed -n 1p $$fitted; echo "// Run: make model-corners, signoff sim signoff/hopslice.toml model --corner $$corner on $(MODEL_RUN)"; \
-	    sed 1d $$fitted; } > model/corners/$$corner.svh; done
+	  { sed -n 1p $$fitted; echo "// Run: make model-corners, signoff sim signoff/hopslice.toml model --corner $$corner on $$run"; \
+	    sed 1d $$fitted; } > build/model/$$corner.svh && mv build/model/$$corner.svh model/corners/; done
 
 model-record:
 	mkdir -p build/model/record
