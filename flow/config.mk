@@ -1,0 +1,30 @@
+FLOW_DIR := $(realpath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME = hs_trim
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FLOW_DIR)/../rtl/hs_trim.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.05
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.65
+
+# CLOCK TREE
+# The Liberty fanout limit of 8 binds the tree's leaves as well.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# ROUTING
+export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# REPORTS
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
