@@ -28,7 +28,7 @@ module trim_tb;
   // CODE RULE
   // A noiseless search must find the ideal code exactly. With noise a neighbouring code is also
   // accepted where the level at the trial that separates the two codes lies within NEIGHBOUR_SIGMAS
-  // of the noise, because a 16-sample majority then goes wrong with a probability of about 3e-6.
+  // of the noise. Farther out a 16-sample majority goes wrong with a probability below 3e-6.
   localparam real NEIGHBOUR_SIGMAS = 1.5;
 
   // DIRECTED VOTES
