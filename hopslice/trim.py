@@ -179,14 +179,15 @@ class Session:
 
 
 # DECISIONS IN ONE TRANSIENT
-def judge(values, vdd, stop):
+def judge(values, vdd, stop, decided_below=0.25):
     """(DOUT at the read, whether the decision was settled), checked against the StrongARM outputs after the edge.
 
     Near its trip point the StrongARM can still be resolving at the end of the watch window: at the product's
     rate the next precharge starts first, and at slow_cold even the TCLK read can come first. DOUT then
     sits between the rails, or holds the decision before. Such a decision is taken as DOUT reads and counted
     as unsettled, because a tie has no wrong answer. The StrongARM has decided when the deeper of its two
-    output dips reaches a quarter of the supply; a decided StrongARM that DOUT contradicts fails.
+    output dips reaches decided_below of the supply (a quarter unless given); a decided StrongARM that DOUT
+    contradicts fails.
     """
     for name in ("stop_time", "dout_read", "sn_start", "rn_start", "sn_low", "rn_low"):
         if name not in values:
@@ -200,7 +201,7 @@ def judge(values, vdd, stop):
     dout = values["dout_read"]
     decision = int(dout > vdd / 2)
     split = values["rn_low"] - values["sn_low"]  # SN falls when INP wins, and sets DOUT
-    decided = min(values["sn_low"], values["rn_low"]) < 0.25 * vdd and abs(split) > 0.01 * vdd
+    decided = min(values["sn_low"], values["rn_low"]) < decided_below * vdd and abs(split) > 0.01 * vdd
     settled = decided and not 0.1 * vdd < dout < 0.9 * vdd
     if settled and decision != int(split > 0):
         raise MeasureError(f"DOUT at {stop:.4g} s disagrees with the StrongARM decision at the edge before it")
