@@ -21,6 +21,7 @@ START_EDGE = 5
 START_EDGES = 2
 DONE_BOUND = 248  # TCLK cycles after START that the tester waits for DONE, twice the search
 SETTLE_EDGES = 4  # after TRIM_EN falls
+SPAN = 8e-3  # of the normal-mode bisection, V
 RAMP_SETTLE_EDGES = 10  # after reset at the product rate; Y settles within 4 ns of the DAC's first code
 SAME_SAMPLE_V = 10e-6  # VBN of the two sessions at the operating point
 
@@ -251,7 +252,8 @@ def done_cycles(times, tclk, start, done, vdd):
 
 
 def search(session, vdd, temperature, folder):
-    """(fuse code, lower edge of the trip point in normal mode at that fuse code, DONE count), one transient."""
+    """CODE, the D pins at DONE and in normal mode, the lower edge of the trip point with FUSE = CODE, and
+    DONE's count, all in one transient at the TCLK rate."""
     capacity = START_EDGE + START_EDGES + DONE_BOUND + 2 + SETTLE_EDGES + 1 + 2 * (8 + 2)
     tester = Tester(session, vdd, TCLK, capacity, "trim")
     pins = Pins()
@@ -260,7 +262,7 @@ def search(session, vdd, temperature, folder):
         tester.step(pins)
     check_temperature(tester, temperature)
 
-    # Wait for DONE, then read CODE and the trial code on the D pins
+    # DONE, CODE and the D pins
     pins = replace(pins, start=False)
 
     def done(pins):
@@ -275,7 +277,8 @@ def search(session, vdd, temperature, folder):
     trial = tester.bits(pins, "d")
     session.note(f"DONE after {count} TCLK cycles, CODE {fuse:06b}, trial code {trial:06b}")
 
-    # Blow as read: FUSE = CODE with TRIM_EN low, so the logic drives FUSE XOR 100000 onto the DAC
+    # CODE blown as read
+    # With FUSE = CODE and TRIM_EN low the logic drives FUSE XOR 100000 onto the DAC.
     normal = Pins(reset=False, fuse=fuse)
     for _ in range(SETTLE_EDGES):
         tester.step(normal)
@@ -283,10 +286,10 @@ def search(session, vdd, temperature, folder):
 
     def decide(level):
         if tester.reads[-1] == 1:
-            tester.step(replace(normal, level=-8e-3))
+            tester.step(replace(normal, level=-SPAN))
         return tester.step(replace(normal, level=level))[0]
 
-    lower_edge = bisect(decide, 8e-3, 8)
+    lower_edge = bisect(decide, SPAN, 8)
     session.note(f"lower edge of the trip point {lower_edge * 1e3:.5f} mV")
     return {"fuse": fuse, "trial": trial, "code": code, "lower_edge": lower_edge, "done_cycles": count,
             "vbn": tester.value_at("xdut.vbn", 0.0)}
@@ -295,8 +298,10 @@ def search(session, vdd, temperature, folder):
 def residual(session, vdd, temperature, fuse, lower_edge):
     """Trip point, mixed width, retries and DAC code on slow staircases at the product rate, after a reset.
 
-    The part sits at the first staircase's bottom level from the operating point on, as on the trim bench,
-    so the staircase starts from decisions of 0.
+    Near its trip point at this rate the StrongARM often does not resolve before the precharge, and the SR
+    latch then keeps the decision before, so a level held there can read 1 for as long as it is held. The
+    reset and settling edges therefore sit at the bisection's bottom level, and the first staircase starts
+    from decisions of 0.
     """
     capacity = RESET_EDGES + RAMP_SETTLE_EDGES + 1 + (LEAD_IN + RAMP_POINTS + 1) * 4
     tester = Tester(session, vdd, PRODUCT, capacity, "ramp", RAMP_DECIDED_BELOW)
@@ -306,9 +311,9 @@ def residual(session, vdd, temperature, fuse, lower_edge):
     def staircase(levels):
         if not tester.reads:
             for index in range(RESET_EDGES + RAMP_SETTLE_EDGES):
-                tester.step(replace(normal, reset=index < RESET_EDGES, level=levels[0]))
+                tester.step(replace(normal, reset=index < RESET_EDGES, level=-SPAN))
             check_temperature(tester, temperature)
-            found["code"] = tester.bits(replace(normal, level=levels[0]), "d")
+            found["code"] = tester.bits(replace(normal, level=-SPAN), "d")
         decisions = [tester.step(replace(normal, level=level))[0] for level in [levels[0]] * LEAD_IN + list(levels)]
         session.note(f"staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
                      + "".join(map(str, decisions[LEAD_IN:])))
@@ -354,6 +359,8 @@ def cosim_figures(folder, header, netlist, vdd, temperature):
                               lambda session: residual(session, vdd, temperature, found["fuse"], found["lower_edge"]))
 
     same_sample(found["vbn"], ramp["vbn"])
+    if ramp["code"] != found["code"]:
+        raise MeasureError(f"the DAC got code {found['code']:06b} after the search and {ramp['code']:06b} on the staircase")
     return {
         "done_cycles": found["done_cycles"],
         "fuse_code": found["fuse"],
