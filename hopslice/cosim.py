@@ -300,10 +300,10 @@ def residual(session, vdd, temperature, fuse, lower_edge):
 
     Near its trip point at this rate the StrongARM often does not resolve before the precharge, and the SR
     latch then keeps the decision before, so a level held there can read 1 for as long as it is held. The
-    reset and settling edges therefore sit at the bisection's bottom level, and the first staircase starts
-    from decisions of 0.
+    reset and settling edges therefore sit at the bisection's bottom level, and every staircase after the
+    first is preceded by decisions there too, so each starts from decisions of 0.
     """
-    capacity = RESET_EDGES + RAMP_SETTLE_EDGES + 1 + (LEAD_IN + RAMP_POINTS + 1) * 4
+    capacity = RESET_EDGES + RAMP_SETTLE_EDGES + 1 + (2 * LEAD_IN + RAMP_POINTS + 1) * 4
     tester = Tester(session, vdd, PRODUCT, capacity, "ramp", RAMP_DECIDED_BELOW)
     normal = Pins(reset=False, fuse=fuse)
     found = {}
@@ -314,6 +314,9 @@ def residual(session, vdd, temperature, fuse, lower_edge):
                 tester.step(replace(normal, reset=index < RESET_EDGES, level=-SPAN))
             check_temperature(tester, temperature)
             found["code"] = tester.bits(replace(normal, level=-SPAN), "d")
+        else:
+            for _ in range(LEAD_IN):
+                tester.step(replace(normal, level=-SPAN))
         decisions = [tester.step(replace(normal, level=level))[0] for level in [levels[0]] * LEAD_IN + list(levels)]
         session.note(f"staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
                      + "".join(map(str, decisions[LEAD_IN:])))
