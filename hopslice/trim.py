@@ -119,7 +119,21 @@ def measured(lines):
 
 
 def errors_in(lines):
-    return [line.strip() for line in lines if ERROR_LINE.search(line)]
+    stripped = [line.strip() for line in lines]
+    return [line for index, line in enumerate(stripped)
+            if ERROR_LINE.search(line) or (line.startswith("doAnalyses:") and not paused_at_stop(stripped, index))]
+
+
+def paused_at_stop(lines, index):
+    """Whether the doAnalyses line at index is ngspice's report of a transient paused by a stop condition.
+
+    At the first stop of a transient ngspice prints the operating point's last message again (often 'Too many
+    iterations without convergence', left from a gmin step that the operating point recovered from) between
+    the stop line and 'tran simulation interrupted'. Anywhere else a doAnalyses line is an error.
+    """
+    before = [line for line in lines[:index] if line][-1:]
+    after = [line for line in lines[index + 1:] if line][:1]
+    return bool(before and after and "condition met: stop" in before[0] and after[0].endswith("simulation interrupted"))
 
 
 class Session:

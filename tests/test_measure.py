@@ -656,6 +656,16 @@ def test_ngspice_output_parsing():
         "doAnalyses: TRAN:  Timestep too small; time = 1e-9"]
 
 
+
+def test_pause_at_a_stop_is_no_error_but_other_analysis_messages_are():
+    paused = ["20: condition met: stop  when time = 1.15e-09\n", "doAnalyses: Too many iterations without convergence\n",
+              "\n", "tran simulation interrupted\n"]
+    assert trim.errors_in(paused) == []
+    assert trim.errors_in(paused[1:]) == ["doAnalyses: Too many iterations without convergence"]
+    assert trim.errors_in(paused[:2]) == ["doAnalyses: Too many iterations without convergence"]
+    assert trim.errors_in(["doAnalyses: iteration limit reached\n", "tran simulation interrupted\n"]) == [
+        "doAnalyses: iteration limit reached"]
+
 # POST SCRIPTS
 def test_post_prints_figures_or_fails(capsys, tmp_path, monkeypatch):
     from hopslice.waves import post
