@@ -308,3 +308,93 @@ peaking were read from its log.
 - Thin at the crossings: the gain at ss with bcs passives at 105 C (12.10 dB), and the phase margin
   with wcs passives at -40 C and high supply (46.0 and 46.5 degrees, with 3.3 dB of peaking). These are
   not rows of our configuration yet, because they are met.
+
+ngspice sessions
+----------------
+
+- Every session of the trim, range and cosimulation benches printed ``doAnalyses: Too many iterations
+  without convergence`` once, right after the first stop condition of a transient, between the stop
+  line and ``tran simulation interrupted``, and the session pattern did not match it. The operating
+  point before it had converged, and the decisions after it were consistent. The line is ngspice's
+  report of the paused transient, carrying the last message of the operating point's gmin stepping.
+  Fix: a ``doAnalyses`` line now fails a session unless it sits exactly there; the 78 logs of this
+  work's runs hold it only there.
+
+Real-number model
+-----------------
+
+- The extracted chain has a systematic input offset of -1.3 to -4.8 mV over the corners (-2.9 mV at tt,
+  -4.8 mV at fast_hot), favouring INN. It does not show in the operating point of Y (-0.06 mV), so it
+  comes from the StrongARM or the SR latch as drawn. The first sweep of the model bench decided 0 at
+  +2 mV. Fix: the model bench fits the offset from the side that each decided edge won. The trim
+  cancels this offset with the rest, and it uses up to 4.8 mV of the DAC's reach of at least 21.8 mV.
+  We have not traced it to a device of the layout yet.
+- A single regeneration time constant fitted badly: the slope of the delay against the logarithm of the
+  input fell from about 73 ps to about 22 ps between 2 and 32 mV, and t0 came out at -60 ps, because the
+  StrongARM's input pair saturates. Fix: the latch delay is t0 - tau ln tanh(|y|/saturation), which fits
+  the sweep within about 2 ps.
+- The SR latch delay taken from the StrongARM split at half the supply went negative (-23 ps at 4 mV,
+  tt), because SN and RN fall together first in a slow resolution and the SR latch switches on the level
+  of the falling node. A fixed split of a fifth of the supply left 19 % of error at fast_hot. Fix: the
+  split level is fitted at each corner (0.05 to 0.5 of the supply), taking the one after which the SR
+  latch delay is steadiest.
+- At fast_hot, on the +4 mV bit of the sweep (about 0.7 mV at the latch after the systematic offset),
+  SN and RN sat near 0.59 V for about 100 ps and DOUT rose to 0.92 V and fell back. That is the SR latch
+  held near its forbidden state by an unresolved StrongARM. It is not seen at 8 mV, where the delay row
+  is held. The bench keeps that decision's split for the offset fit, leaves it out of the delays and
+  counts it in ``model.sweep_glitches``.
+- Bench slips mended while it was built: the sweep's transient ran past its last bit, the settling time
+  skipped the first bit, and ``table``, a Verilog keyword, named a testbench variable.
+
+Trim logic and flow
+-------------------
+
+- With the platform's own routing tracks, global and detailed routing of the 216 cells took 73 s and
+  119 s (417 s of CPU in all). The track pitches of 0.48 um in x and 0.42 um in y and a layer adjustment
+  of 0.3 brought that to 17 s and 49 s, about 175 s of CPU for the whole flow.
+- This OpenROAD has no ``report_worst_slack -corner`` (STA-0562). The slack of each corner is taken with
+  ``report_checks -corner ... -format slack_only`` in the final-report hook (``flow/corner_slack.tcl``).
+- The platform reads the clock period for synthesis from an SDC line ``set clk_period``. An SDC that
+  names the variable otherwise gives synthesis a period of 0, so ``flow/constraint.sdc`` uses that name.
+- In Icarus an asynchronous reset asserted at time 0 can go unseen with TCLK stopped. The reset test
+  takes RST_N from X to 0 at 1 ns.
+- The worst slack at both corners is hold (0.28 ns at slow, 0.12 ns at fast), with setup slack of 1.43
+  and 2.01 ns at 4 ns.
+- In the logic bench the noise is about half a DAC step, so a neighbouring code is accepted on most
+  noisy searches where the level at the separating trial lies within 1.5 sigma. The noisy cases catch
+  gross errors and codes two or more away; the directed cases with exactly 8 and 9 ones catch the
+  majority threshold. With the planted 8-of-16 majority the six exactly-8 cases fail.
+
+Cosimulation
+------------
+
+- Icarus inside d_cosim cannot be started again: a second transient in the same ngspice prints "This
+  VVP simulation has already run and can not be reused" and the logic comes back with no ports. Fix: the
+  bench runs two sessions. The first runs the search at the TCLK rate, reads CODE, sets FUSE = CODE with
+  TRIM_EN low and runs the TCLK bisection. The second loads the logic again with FUSE = CODE and runs the
+  staircase at the product rate. Both sessions must give the same VBN at the operating point (within
+  10 uV, which proves the same mismatch sample) and the same normal-mode DAC code, or the run fails.
+- d_cosim outputs are not evaluated at the operating point, so the D pins start at 0 V and take the code
+  about 0.25 ns later. Fix: settling edges before the staircase (Y settles within 4 ns).
+- The first staircase at tt read all 1s. The part had sat at 0 mV, above its trip point, for 20 edges,
+  and near the trip point at 1.25 GHz the StrongARM often does not resolve before the precharge, so the
+  SR latch keeps the 1. The trim bench's rising staircases start from 0s and never met this. Fix: the
+  settling edges and the edges before each retry sit at -8 mV.
+- At slow_cold the precharge ended an evaluation with SN at 0.258 V, below a quarter of 1.08 V, and DOUT
+  stayed 0, which the read check took for a contradiction. Fix: at the product rate a read counts as
+  decided only when the deeper dip reaches a tenth of the supply; otherwise it is a tie, counted as
+  unsettled. The trim and range benches keep a quarter.
+- The product-rate trip point is not the TCLK-rate one. It sits 0.1 to 0.5 mV from the lower edge found
+  by the TCLK bisection (tt -0.22 against -0.09 mV, slow_cold +0.62 against +0.09 mV with 27 unsettled
+  reads). Most of the 0.62 mV at slow_cold is the unresolved window at 1.25 GHz, not trim error.
+- An error handler closed a session twice, so every failure read "I/O operation on closed file" and
+  hid its cause. Each session is now closed once.
+- XSPICE devices cut trtol from 7 to 1. The deck sets ``.option xtrtol=7`` as the trim bench runs; at tt
+  the decisions of the search, the bisection and every staircase were the same at 1 and at 7.
+
+Macro pins
+----------
+
+- The half-step cell's control was tied to TRIM_EN inside the analog top. It is now a pin (HALF) driven
+  by hs_trim (RST_N and TRIM_EN), so the logic that runs the search also sets the half step. The bench
+  fixture ties HALF to TRIM_EN, as the logic does, and the cosimulation drives it from the logic.

@@ -11,7 +11,9 @@ The changes made after that review have not been reviewed by anyone outside thei
 L = 0.2 um against the plan's 0.3 to 0.5 um, the StrongARM clocked directly from CK (its kickback
 neutralization pair, added after the review, is gone again), the SR latch with two gates to DOUT, the
 DAC reference VBD copied from the first tail, and the merging of extracted fingers
-(``layout/merge.py``). The design notes give the reasons for each. The table keeps the failing case, how bad it was, the fix, and the
+(``layout/merge.py``). The design notes give the reasons for each. The trim logic, its pins and the tester procedure
+were read in the same way, with small Icarus scripts around the model, by a reviewer who had no part in
+them, which gave T-1 to T-7. The table keeps the failing case, how bad it was, the fix, and the
 test or run that now covers it. "Covered" means that test or run exists and runs in CI now, "not yet"
 names what is missing, and the missing part stands in ``signoff/pending``.
 
@@ -38,8 +40,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - blocks residual
      - Half-step cell on in trim mode, so the residual is within half a step. Every DAC unit is its own
        instance.
-     - Covered on transistors: residual row, 20 samples. Not yet: the logic bench cases at exactly 8 and 9
-       ones and the model record of 10,000 trims (hs_trim and the model are not built).
+     - Covered: residual row, 20 samples on transistors; the logic bench's cases at exactly 8 and 9 ones on
+       every bit; the model record of 10,000 trims with 0.36 mV rms noise (``make model-record``, outside
+       CI, worst residual 0.87 mV, none over 1.0 mV); the cosimulation rows.
    * - DR-3
      - Shunt gates alone fought the 50 ohm driver and passed a quarter of any upstream differential into
        the trim.
@@ -51,8 +54,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - A code blown as read did not restore the trial code (100111 gave 000111 and -25 mV).
      - blocks production trim
      - CODE = trial XOR 100000, and the DAC gets FUSE XOR 100000 in normal mode.
-     - Covered in part: the trim bench ramps in normal mode with the DAC at FUSE XOR 100000 for FUSE =
-       CODE. Not yet: the logic bench assertion on every case (hs_trim is not built).
+     - Covered: the trim bench ramps in normal mode with the DAC at FUSE XOR 100000 for FUSE = CODE; the
+       logic bench checks the normal-mode DAC code with FUSE = CODE on every search; the cosimulation reads
+       the residual with hs_trim itself driving the DAC from FUSE = CODE.
    * - DR-5
      - gm*R falls to about 0.6 of its tt value at fast_hot, so 14 dB at tt left 11.4 dB.
      - blocks gain
@@ -88,13 +92,15 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - A noiseless model gives 0 or 16 ones, so an "8 of 16" majority fault looks like "9 of 16".
      - logic fault invisible
      - Seeded noise in the model and directed cases at exactly 8 and 9 ones.
-     - Not yet: the model and hs_trim are not built.
+     - Covered: logic bench (0.36 mV rms seeded noise, DOUT forced to exactly 8 and exactly 9 ones on each
+       bit); the planted fault ``majority_8_of_16`` fails ``logic_failures`` on the six exactly-8 cases.
    * - DR-11
      - A latch fault cannot fail the model's agreement row, because the model is fitted to the same latch.
      - fault misses its row
      - The latch fault fails delay, and a second entry with the same patch fails the model's own check.
-     - Covered in part: the latch fault ``latch_cross_pair_quarter`` in ``signoff/hs_latch.toml`` fails
-       delay (run R11). Not yet: the model and its entry with the same patch are not built.
+     - Covered: the latch fault ``latch_cross_pair_quarter`` in ``signoff/hs_latch.toml`` fails delay, and
+       its second entry ``latch_cross_pair_quarter_model`` in ``signoff/hopslice.toml`` fails the own row
+       ``model_predicted_delay`` (800 ps at slow_hot, where the fitted latch makes no DOUT edge).
    * - DR-12
      - The simulator's integrated input noise reads about twice the true value, because the gain falls
        above the bandwidth.
@@ -148,10 +154,10 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - The circuit faults patched only the schematics, while the benches simulate the extracted layout.
      - faults uncaught
      - Each circuit fault patches ``spice/`` and ``layout/draw.py`` alike, with build ``make layout``.
-     - Covered in part: ``tests/faults/feedback_crossed.patch`` fails stability (run R8), and
+     - Covered: ``tests/faults/feedback_crossed.patch`` fails stability (run R8), and
        ``tests/faults/latch_cross_pair_quarter.patch`` fails delay (run R11): DOUT makes no edge at
-       slow_hot, which the delay bench now reports as one period, a lower bound, and 380 ps at slow_cold.
-       The model's entry with the same patch is not built yet (pending).
+       slow_hot, which the delay bench reports as one period, a lower bound, and 380 ps at slow_cold. Its
+       second entry fails the model's predicted delay.
    * - R3-3
      - Decision memory biases a majority vote taken at the product's clock rate.
      - signs off falsely
@@ -159,7 +165,8 @@ names what is missing, and the missing part stands in ``signoff/pending``.
        1.25 GHz, and the own row ``decision_memory`` bounds the mixed width at 0.5 mV.
      - Covered: trim bench on 20 samples. The bench found that the memory of the earlier chain was held
        in the SR latch's stored state and did not decay at 4 ns; with the new SR latch the mixed width is
-       0 mV on every sample (run R8, see the design notes).
+       0 mV on every sample (run R8, see the design notes). The cosimulation runs the search with CK at
+       the TCLK rate at every corner and on three samples, as the datasheet's procedure states.
    * - R3-4
      - CI grows past the 30 minute aim with extraction, the analog configurations and the faults.
      - misses the CI aim
@@ -174,3 +181,52 @@ names what is missing, and the missing part stands in ``signoff/pending``.
        separately drawn cells keep their estimated loads in ``hs_wires``.
      - Covered: delay row on the extracted latch and SR latch at every corner, in ``signoff/hopslice.toml``,
        ``signoff/hs_latch.toml`` and ``signoff/hs_srlatch.toml``.
+   * - T-1
+     - A tester that raises START just after a TCLK edge and waits 124 cycles from there reads before the
+       logic's edge 124, which counts from the first edge that samples START. It gets DONE = 0 and CODE =
+       000000, the unblown value, so a part blown from that read leaves untrimmed and nothing shows it.
+       A START inside the first flop's setup time moves DONE one edge later again.
+     - blocks production trim
+     - The datasheet counts from the tester's own START: START held until after edge 2, DONE checked
+       high and CODE read at edge 127, a part whose DONE is low there fails.
+     - Covered: three tester cases of the logic bench (START 10 ps before an edge, mid-cycle and 10 ps
+       after an edge) read at edge 127; a scratch copy reading at edge 124 failed all three.
+   * - T-2
+     - A second search after a finished one leaves the old DONE and CODE on the pins for two edges after
+       START, so a tester polling DONE at once blows the previous part's code.
+     - documentation
+     - The datasheet says DONE is not polled before edge 5.
+     - Covered: the logic bench's restart cases require DONE low from the third edge after the edge that
+       samples START.
+   * - T-3
+     - A START pulse shorter than a TCLK period can fall between two edges; no search runs, and a tester
+       that reads CODE without DONE blows 000000.
+     - documentation
+     - START held high until after edge 2, and DONE checked before CODE is read (T-1).
+     - Not covered by a bench case; the datasheet states the rule.
+   * - T-4
+     - In operation RST_N low holds the DAC at mid-scale whatever the fuses hold, so a system that keeps
+       RST_N low loses the trim. Moving the override into the trim branch alone would leave the DAC
+       unknown in the reset test, which holds FUSE unknown.
+     - documentation
+     - The datasheet says RST_N must stay high in operation.
+     - Covered: the logic bench's case of a fused part in reset checks the DAC at FUSE XOR 100000 with
+       RST_N high and at 100000 with it low.
+   * - T-5
+     - TRIM_EN dropped for 40 cycles during a search with 8 mV on the pins gave a code 7 steps off, with
+       DONE high.
+     - documentation
+     - The datasheet keeps TRIM_EN high from before reset release until CODE is read.
+     - Not covered by a bench case.
+   * - T-6
+     - With DOUT frozen, for example CK not running during trim, the search ends at an end code (011111 or
+       100000), which blown puts the offset about 21 mV off.
+     - documentation
+     - The datasheet states CK at the TCLK rate during trim and rejects parts at the end codes.
+     - Not covered by a bench case.
+   * - T-7
+     - The first draft of the datasheet had no tester procedure, while R3-3's fix relies on it to fix the
+       CK rate during trim.
+     - documentation
+     - The procedure is written in TCLK edges with the rules of T-1 to T-6.
+     - Covered: ``doc/datasheet.rst``, Trim procedure.

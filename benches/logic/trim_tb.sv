@@ -207,6 +207,36 @@ module trim_tb;
     $display("case %s offset=%.4f trial=%b ideal=%b code=%b", label, offset * 1.0e3, trial, 6'(ideal), code);
   endtask
 
+  // TESTER PROCEDURE
+  // The tester raises START at its own phase and holds it two cycles, then reads at the datasheet's
+  // edge 127 after the rise, where DONE must already be high: the first edge that samples START is the
+  // first or, with a setup miss, the second after the rise.
+  localparam int TESTER_READ_EDGE = 127;
+
+  task automatic tester_case(input real offset, input real phase);
+    logic [5:0] trial;
+    int         ideal;
+    model.offset = offset;
+    model.noise  = 0.0;
+    @(posedge tclk);
+    #(phase);
+    start = 1'b1;
+    for (int edge_number = 1; edge_number <= TESTER_READ_EDGE; edge_number++) begin
+      @(posedge tclk);
+      if (edge_number == 2)
+        #(SETTLE) start = 1'b0;
+    end
+    #(SETTLE);
+    trial = code ^ MID;
+    ideal = ideal_code(offset);
+    if (done !== 1'b1)
+      fail($sformatf("DONE is %b at the tester's read, edge %0d after START rose", done, TESTER_READ_EDGE));
+    check_code(offset, trial, ideal, 1'b0);
+    check_fused(trial);
+    cases++;
+    $display("case %s offset=%.4f trial=%b ideal=%b code=%b", label, offset * 1.0e3, trial, 6'(ideal), code);
+  endtask
+
   // CASES
   initial begin
     real        offset;
@@ -265,6 +295,28 @@ module trim_tb;
         fail($sformatf("after reset without START, DONE %b and DAC %b", done, dac));
     end
     one_case(-9.7e-3, NOISE);
+
+    label = "tester, START 10 ps before an edge";
+    tester_case(6.3e-3, PERIOD - 10.0);
+    label = "tester, START mid-cycle";
+    tester_case(-14.2e-3, PERIOD / 2.0);
+    label = "tester, START 10 ps after an edge";
+    tester_case(0.7e-3, 10.0);
+
+    // The fuse path is held at mid-scale while RST_N is low, with or without TCLK.
+    label = "fused part in reset";
+    trim_en = 1'b0;
+    fuse = 6'b011111;
+    #(SETTLE);
+    if (dac !== 6'b111111)
+      fail($sformatf("normal-mode DAC %b with FUSE 011111", dac));
+    rst_n = 1'b0;
+    #(SETTLE);
+    if (dac !== MID || half !== 1'b0)
+      fail($sformatf("normal-mode DAC %b and HALF %b with RST_N low", dac, half));
+    rst_n = 1'b1;
+    fuse = 6'b000000;
+    trim_en = 1'b1;
 
     $display("end cases=%0d failures=%0d neighbours=%0d", cases, failures, neighbours);
     $finish(0);

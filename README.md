@@ -4,16 +4,20 @@ Hopslice is a trimmed clocked decision circuit for the receive path of an optica
 1.25 Gb/s NRZ stream from the limiting stage once a bit, at 8 mV peak differential, and gives a CMOS
 decision. An inductorless Cherry-Hooper preamplifier with active feedback lifts the input above the
 offset and noise of a StrongARM latch, an SR latch holds the decision, and a 6-bit current DAC at the
-preamplifier's X nodes cancels the input offset. The macro is built on IHP SG13G2 at 1.2 V with sg13_lv
-MOS devices, rppd resistors and cap_cmim capacitors.
+preamplifier's X nodes cancels the input offset. The trim code is found in production by a
+successive-approximation search in synthesised logic (hs_trim) and kept in fuses. The macro is built on
+IHP SG13G2 at 1.2 V with sg13_lv MOS devices, rppd resistors and cap_cmim capacitors. The datasheet,
+with the tester procedure, is `doc/datasheet.rst`.
 
 ```
                 TRIM_EN                                     CK
                    |                                         |
 INP/INN --> hs_tgate (series gates open, --> hs_preamp ==Y==> hs_latch (StrongARM, clocked from CK) --> hs_srlatch --> DOUT/DOUTB
-            preamp side shorted to VCM)      X ^
-                                               | current injection
-                                            hs_dac <-- D5..D0, TRIM_EN (half step)
+            preamp side shorted to VCM)      X ^                                                                     |
+                                               | current injection                                                   |
+                                            hs_dac <-- D5..D0, HALF <-- hs_trim (SAR on TCLK) <-- DOUT ---------------+
+                                                                          ^     |
+                                        TRIM_EN, TCLK, RST_N, START, FUSE[5:0]   +--> CODE[5:0], DONE
 IREF --> hs_bias (cascode mirrors: preamp tails and bleeders, DAC unit reference VBD, VCM)
 ```
 
@@ -95,9 +99,11 @@ bandwidth at the five corners.
 | INP, INN | in | data, 8 mV peak differential and more, common mode VDD - 0.3 V, from 50 ohm |
 | CK | in | 1.25 GHz sampling clock, CMOS swing, through 50 ohm; evaluation starts at its rising edge |
 | IREF | in | 100 uA reference current sunk into the macro |
-| TRIM_EN | in | trim mode: inputs isolated and shorted to VCM, half-step DAC cell on |
-| D5..D0 | in | DAC code, offset binary (100000 is mid-scale); driven by CMOS levels until the trim logic is built |
+| TRIM_EN | in | trim mode: inputs isolated and shorted to VCM, DAC fed by the search, half-step DAC cell on |
 | DOUT, DOUTB | out | decision, 1 when INP > INN, CMOS, 20 fF load each |
+| TCLK, RST_N, START | in | trim logic clock (up to 250 MHz), asynchronous reset (active low), start of the search |
+| FUSE[5:0] | in | stored code, two's complement; 000000 is the untrimmed part |
+| CODE[5:0], DONE | out | code found by the search, in the same form, to be blown as read, and its valid flag |
 | VDD, VSS | | 1.08 to 1.32 V, -40 to 105 C |
 
 ## Blocks
@@ -110,7 +116,9 @@ bandwidth at the five corners.
 | hs_dac | `spice/hs_dac.spice` | 63 binary-weighted unit cells steered to XP or XN, half-step cell for trim mode |
 | hs_latch | `spice/hs_latch.spice` | StrongARM latch, tail and precharge driven from CK; drawn |
 | hs_srlatch | `spice/hs_srlatch.spice` | SR latch with two gates to DOUT on both edges and a minimum keeper; drawn |
-| hopslice | `spice/hopslice.spice` | top level and estimated loads of the routes between cells |
+| hopslice | `spice/hopslice.spice` | analog top level and estimated loads of the routes between cells; D5..D0 and HALF are its pins from hs_trim |
+| hs_trim | `rtl/hs_trim.sv` | SAR trim search with a 16-sample majority a bit, DOUT and START synchronisers, CODE = trial XOR 100000, DAC = FUSE XOR 100000 in normal mode; placed and routed by the kit's stock OpenROAD flow (`flow/`) |
+| hs_model | `model/hs_model.sv` | real-number model of the macro, one parameter set a corner under `model/corners/`, fitted by the model bench |
 
 ## Layout
 
@@ -150,7 +158,7 @@ that everything that failed stands in `signoff/pending`, with its reason.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/hopslice.toml` | models | every locked row of the whole circuit, with the three drawn cells extracted, the own rows, and the feedback fault |
+| `signoff/hopslice.toml` | models | every locked row of the whole circuit, with the three drawn cells extracted, the model, the trim logic's benches and flow, the own rows, the feedback fault, the model's latch fault and the majority fault |
 | `signoff/hs_preamp.toml` | analog | DRC, LVS, and gain and bandwidth on the extracted preamplifier with the other blocks as schematics; the layout fault |
 | `signoff/hs_latch.toml` | analog | DRC, LVS, and the delay on the extracted latch; the latch fault |
 | `signoff/hs_srlatch.toml` | analog | DRC, LVS, and the delay on the extracted SR latch |
@@ -166,6 +174,11 @@ that everything that failed stands in `signoff/pending`, with its reason.
 | trim | offset_before, residual, drift, decision_memory, trim_isolation | one ngspice session a mismatch sample, driven step by step: the offset by bisection, the SAR search in trim mode with CK at 250 MHz (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow staircase in normal mode at 1.25 GHz at 27, -40 and 105 C; a staircase that does not start at two 0s and end at two 1s doubles its step and runs again, at most three times |
 | range | trim_range | trip points at DAC codes 0 and 63 at every corner |
 | antenna | antenna | the kit's antenna deck on the three drawn cells |
+| model | model_delay, model_predicted_delay | block runs at the corner (Y against input and DAC code, the chain's delay over 2 to 32 mV in one transient), a fit of gain, bandwidth, offset, DAC step, half step, the StrongARM's t0, tau and saturation and the SR latch delays, then the model in Icarus against the transistor chain's delay at 8 mV from the delay deck |
+| logic | logic_failures, logic_cases | hs_trim around the model at tt in Icarus, CK at the TCLK rate, 0.36 mV rms seeded noise: 120 noisy and 24 noiseless searches over +/-20 mV, exactly 8 and exactly 9 ones on every bit, three restarts and a reset mid-search; code, DONE at edge 124, CODE and the normal-mode DAC with FUSE = CODE checked on every search |
+| reset | reset_unknown, reset_outputs | hs_trim in Icarus with RST_N low and X on every other input, TCLK stopped, unknown and running; the 14 output bits must be known |
+| flow | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | the kit's stock OpenROAD flow on hs_trim at 4 ns, slow and fast corners, 5 % derate, read from the flow's own reports |
+| cosim | cosim_done, cosim_residual, cosim_residual_mismatch | hs_trim through d_cosim in ngspice on the transistor circuit, CK at the TCLK rate: DONE's count, then the normal-mode offset at FUSE = CODE on the trim bench's staircase (a second session, see the design notes) |
 
 The planted faults are patches under `tests/faults/`, applied by signoff to a copy, whose build remakes
 the layout:
@@ -175,6 +188,8 @@ the layout:
 | `feedback_crossed.patch`: the feedback pair crossed the wrong way, in the schematic and the layout | hopslice | stability |
 | `latch_cross_pair_quarter.patch`: the StrongARM's cross-coupled NMOS pair at a quarter of its width, in the schematic and the layout | hs_latch | delay |
 | `layout_gate_swap.patch`: the gate connections of the input pair swapped in the layout | hs_preamp | lvs |
+| `latch_cross_pair_quarter.patch`, second entry | hopslice | model_predicted_delay |
+| `majority_8_of_16.patch`: the bit cleared on 8 or more ones of 16 | hopslice | logic_failures |
 
 Every bias is mirrored from IREF, so there is no self-biased block and no start-up row. The preamplifier's
 feedback loop is the only feedback amplifier, and the loop bench shows its margin at every corner.
@@ -190,6 +205,10 @@ module in `$PYTHON_EXE` and `signoff`:
 make setup slice     # PRBS7 slice at tt: prints the errors and the clock to output delay
 make setup check     # unit tests, then signoff run on every configuration, concurrently
 make crossed         # the crossed corners, outside CI
+make model-corners   # the model bench at every corner, rewriting model/corners/
+make model-record    # 10,000 trims of hs_trim around the model at tt, doc/model_record.*
+make model-plot      # delay against input amplitude at tt, transistors and model
+make gain-plot       # gain against frequency at the five corners
 python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted X and Y wiring
 ```
 
