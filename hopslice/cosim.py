@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -7,7 +6,7 @@ from pathlib import Path
 from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session,
                    analysis_temperature, cpu_time, judge, measured, rewire)
 from .trip import RAMP_POINTS, bisect, staircase_trip
-from .waves import MeasureError, crossings, post, read_table
+from .waves import MeasureError, command_run, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "hs_trim_cosim.sv", ROOT / "rtl" / "hs_trim.sv"]  # the wrapper sets the timescale
@@ -379,15 +378,9 @@ def cosim_figures(folder, header, netlist, vdd, temperature):
 
 def main():
     def measure():
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            temperature = float(os.environ["SIGNOFF_TEMP"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        except (KeyError, ValueError) as error:
-            raise MeasureError(f"the cosimulation bench runs under signoff, which sets {error}") from None
+        run = command_run("cosimulation")
         start = cpu_time()
-        results = cosim_figures(folder, header, netlist, vdd, temperature)
+        results = cosim_figures(run.folder, run.header, run.netlist, run.vdd, run.temperature)
         results["cpu_s"] = cpu_time() - start
         return {name: f"{value:.4f}" if isinstance(value, float) else value for name, value in results.items()}
 

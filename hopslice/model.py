@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -9,7 +8,7 @@ from pathlib import Path
 
 from .delay import edge_delays
 from .trim import errors_in, measured, rewire
-from .waves import MeasureError, crossings, post, read_table
+from .waves import MeasureError, command_run, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 MID_CODE = 0b100000
@@ -403,13 +402,8 @@ def main(argv=None):
     argparse.ArgumentParser(description="Fits the real-number model at one corner and compares its delay with the transistors.").parse_args(argv)
 
     def measure():
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            corner = os.environ["SIGNOFF_CORNER"]
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        except (KeyError, ValueError) as error:
-            raise MeasureError(f"the model bench runs under signoff, which sets {error}") from None
+        run = command_run("model")
+        folder, vdd, corner, header, netlist = run.folder, run.vdd, run.corner, run.header, run.netlist
         start = cpu_time()
 
         # BLOCK RUNS

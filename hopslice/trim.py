@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import re
 import resource
 import subprocess
@@ -9,7 +8,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .trip import RAMP_POINTS, bisect, staircase_trip, successive_approximation
-from .waves import MeasureError, post
+from .waves import MeasureError, command_run, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
@@ -474,13 +473,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     def measure():
-        try:
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-            temperature = float(os.environ["SIGNOFF_TEMP"])
-            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        except (KeyError, ValueError) as error:
-            raise MeasureError(f"the trim bench runs under signoff, which sets {error}") from None
+        run = command_run("trim")
+        folder, vdd, temperature, header, netlist = run.folder, run.vdd, run.temperature, run.header, run.netlist
         (folder / "trim.sp").write_text(deck(header, netlist, vdd))
         start = cpu_time()
         session = Session(folder)

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 
@@ -68,6 +69,25 @@ def value_at(times, values, when):
 
 def run_folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+@dataclass(frozen=True)
+class CommandRun:
+    """What signoff gives a command bench for one corner or sample."""
+    folder: Path
+    corner: str
+    vdd: float
+    temperature: float
+    header: str
+    netlist: str
+
+
+def command_run(bench):
+    try:
+        return CommandRun(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                          float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"the {bench} bench runs under signoff, which sets {error}") from None
 
 
 def post(measure):

@@ -679,3 +679,22 @@ def test_post_prints_figures_or_fails(capsys, tmp_path, monkeypatch):
     (tmp_path / "decisions.txt").write_text("time ck dout data\n0 0 0 0\n1e-9 1.2 0 x\n")
     assert errors.main(["--rate", "1.25e9"]) == 1
     assert "not a number" in capsys.readouterr().err
+
+
+def test_command_run_reads_signoff_settings_or_fails(monkeypatch, tmp_path):
+    from hopslice.waves import command_run
+
+    settings = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "slow_cold", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40",
+                "SIGNOFF_HEADER": "header.inc", "SIGNOFF_NETLIST": "cells.spice"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, value)
+    run = command_run("trim")
+    assert (run.folder, run.corner, run.vdd, run.temperature) == (tmp_path, "slow_cold", 1.08, -40.0)
+    assert (run.header, run.netlist) == ("header.inc", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(MeasureError):
+        command_run("trim")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    with pytest.raises(MeasureError):
+        command_run("trim")
