@@ -122,6 +122,15 @@ def stage_folders(work):
     return {kind: Path(work) / kind / PLATFORM / DESIGN / "base" for kind in ("logs", "reports", "results")}
 
 
+def flow_environment(outer):
+    """The flow's environment: TMPDIR short, because Yosys's abc hangs where it is long, and no make settings
+    from an outer make. Under `make check` the outer -j and jobserver reach the flow through MAKEFLAGS, and
+    the stock flow's stage .sdc targets race under -j ("No rule to make target 2_1_floorplan.sdc")."""
+    environment = {name: value for name, value in outer.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment["TMPDIR"] = "/tmp"
+    return environment
+
+
 def run_flow(work):
     flow_home = os.environ.get("FLOW_HOME", "")
     if not (Path(flow_home) / "Makefile").is_file():
@@ -130,11 +139,9 @@ def run_flow(work):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} is not on the PATH")
 
-    # Yosys's abc hangs where TMPDIR is long.
-    environment = dict(os.environ, TMPDIR="/tmp")
-    command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"]
+    command = ["make", "-j", "1", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={THREADS}", "finish"]
     with open(Path(work) / "flow.log", "w") as log:
-        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
+        done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=flow_environment(os.environ))
     if done.returncode:
         raise MeasureError(f"the flow failed (exit {done.returncode}); see {Path(work) / 'flow.log'}")
 

@@ -101,3 +101,11 @@ def test_derate_missing_or_garbled_fails(tmp_path):
     unknown_flag.write_text("set_timing_derate -early -sideways 0.95\n")
     with pytest.raises(MeasureError):
         flow.derate_pct(unknown_flag)
+
+
+def test_flow_environment_drops_an_outer_make():
+    outer = {"PATH": "/usr/bin", "TMPDIR": "/a/very/long/folder", "MAKEFLAGS": "-j4 --jobserver-auth=fifo:/tmp/x",
+             "MFLAGS": "-j4", "MAKELEVEL": "1", "MAKEOVERRIDES": "${-*-command-variables-*-}"}
+    environment = flow.flow_environment(outer)
+    assert environment == {"PATH": "/usr/bin", "TMPDIR": "/tmp"}
+    assert outer["MAKEFLAGS"].startswith("-j4")
