@@ -37,9 +37,6 @@ result register 4 more. CODE is the final trial code XOR 100000, so a code blown
 trial code through the normal-mode path, where the DAC gets FUSE XOR 100000, and an unblown part
 (FUSE = 000000) sits at mid-scale.
 
-.. image:: gain_frequency.png
-   :width: 70 %
-
 Pins
 ----
 
@@ -116,6 +113,228 @@ The five corners of every figure below are tt (1.20 V, 27 C), slow_cold (ss, 1.0
 1.08 V, 105 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 105 C), with worst-case resistors
 and capacitors at the slow corners and best-case ones at the fast corners. Mismatch figures are fixed-seed
 samples at tt.
+
+Results
+-------
+
+Each figure names its view and its run. The drawn cells (preamplifier, StrongARM latch and SR latch)
+are simulated from their extracted layout, capacitance only, and the DAC, bias and gates from their
+schematics with estimated wire loads. The runs:
+
+- R15: the CI run, ``bash .ci/run`` on a clean clone of commit adbd41a.
+- R16: ``make gain-plot`` on commit 0c74a31.
+- R17: ``make model-corners`` on commit ad47e32.
+- R18: ``make model-record`` on commit 110df02.
+- R19: ``make model-plot`` on the work tree of commit 110df02.
+
+Transistors
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - worst corner or sample
+     - run
+   * - preamplifier gain
+     - >= 12 dB
+     - 13.35 dB
+     - 12.57 dB (fast_hot)
+     - R15
+   * - preamplifier -3 dB bandwidth
+     - >= 2.5 GHz
+     - 3.46 GHz
+     - 2.86 GHz (slow_hot)
+     - R15
+   * - phase margin of the feedback loop
+     - >= 45 deg
+     - 58.5 deg
+     - 47.4 deg (slow_cold)
+     - R15
+   * - input-referred noise, an estimate from .noise
+     - <= 0.6 mV rms
+     - 0.31 mV
+     - 0.36 mV (slow_hot)
+     - R15
+   * - decision errors, PRBS7 at 1.25 Gb/s and 8 mV
+     - 0
+     - 0 of 127
+     - 0 of 127 at every corner
+     - R15
+   * - decision errors at 2 Gb/s (stretch)
+     - printed only
+     - 0 of 127
+     - 0 of 127 at every corner
+     - R15
+   * - clock to output delay at 8 mV
+     - <= 300 ps
+     - 158 ps
+     - 235 ps (slow_hot)
+     - R15
+   * - power, DAC at full scale
+     - <= 8 mW at tt
+     - 3.82 mW
+     -
+     - R15
+   * - offset before trim, 20 samples
+     - <= 20 mV
+     -
+     - 7.20 mV
+     - R15
+   * - residual offset after trim, 20 samples
+     - <= 1.0 mV
+     -
+     - 0.64 mV
+     - R15
+   * - drift of the trimmed offset to -40 and 105 C, 20 samples
+     - <= 3.0 mV
+     -
+     - 1.83 mV
+     - R15
+   * - DAC reach at codes 0 and 63
+     - >= 20 mV
+     - 23.8 mV
+     - 21.8 mV (slow_cold)
+     - R15
+   * - search in the circuit, hs_trim through d_cosim: DONE
+     - <= 124 TCLK cycles
+     - 124
+     - 124 at every corner
+     - R15
+   * - residual at the code that search blows
+     - <= 1.0 mV
+     - 0.22 mV
+     - 0.62 mV (slow_cold); 0.11 mV on three samples
+     - R15
+
+At the slow corners the residual read on the staircase at 1.25 GHz includes the window in which the
+StrongARM has not resolved before the next precharge, about 0.5 mV at slow_cold.
+
+.. image:: gain_frequency.png
+   :width: 70 %
+
+Gain against frequency from the pins, loaded by the latch, at the five corners (R16, with the figures of
+R15).
+
+Model
+~~~~~
+
+The real-number model (``model/hs_model.sv``) is fitted at each corner from block simulations of the
+extracted circuit: the preamplifier's gain and bandwidth as one pole, the input offset, the DAC step and
+the half step, the StrongARM's delay as t0 - tau ln tanh(abs(y)/saturation) of the sampled level y at the
+latch, and the SR latch and buffer delays of each DOUT edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model delay at 8 mV
+     - transistors
+     - difference (limit 15 %)
+     - t0 / tau
+     - DAC step
+     - offset of the untrimmed chain
+   * - tt
+     - 147.1 ps
+     - 158.2 ps
+     - 7.0 %
+     - 31.4 / 66.8 ps
+     - 0.91 mV
+     - -2.9 mV
+   * - slow_cold
+     - 211.9 ps
+     - 229.0 ps
+     - 7.5 %
+     - 67.0 / 159.1 ps
+     - 0.79 mV
+     - -1.3 mV
+   * - slow_hot
+     - 230.2 ps
+     - 235.1 ps
+     - 2.1 %
+     - 51.6 / 85.0 ps
+     - 1.00 mV
+     - -2.3 mV
+   * - fast_cold
+     - 97.5 ps
+     - 110.5 ps
+     - 11.8 %
+     - 19.4 / 29.8 ps
+     - 0.88 mV
+     - -3.9 mV
+   * - fast_hot
+     - 114.2 ps
+     - 116.8 ps
+     - 2.2 %
+     - 18.0 / 27.5 ps
+     - 1.09 mV
+     - -4.8 mV
+
+The delays and their differences are from R15, and the fitted parameters from R17, which gave the same
+delays. The untrimmed chain favours INN by the offset in the last column, which the trim cancels.
+
+.. image:: model_delay.png
+   :width: 60 %
+
+Delay against input amplitude at tt, transistors and model (R19). Below 8 mV the untrimmed offset of
+-2.9 mV makes the effective input unequal on the two edges, and at 2 mV one edge decides against the
+input, so the worse decided edge is plotted.
+
+Trim logic
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - result
+     - run
+   * - failed checks of the logic bench, around the model at tt with 0.36 mV rms noise
+     - 0
+     - 0
+     - R15
+   * - searches checked
+     - >= 100
+     - 163
+     - R15
+   * - output bits unknown after reset, X on every other input
+     - 0 of >= 13
+     - 0 of 14
+     - R15
+   * - routing and antenna violations, stock OpenROAD flow
+     - 0
+     - 0
+     - R15
+   * - worst slack at 4 ns, slow and fast corners, 5 % derate
+     - >= 0 ns
+     - 0.28 ns (slow), 0.12 ns (fast), both hold
+     - R15
+
+The record of 10,000 trims (R18) runs hs_trim around the model at tt with 0.36 mV rms of noise, the
+noise row's worst figure, and part offsets uniform over +/-20 mV. The residual at the blown code has a
+mean of 0.007 mV and a sigma of 0.29 mV, the worst is 0.87 mV, and no trim left more than 1.0 mV. In
+959 trims a wrong vote left the residual outside half a DAC step.
+
+.. image:: model_record.png
+   :width: 60 %
+
+Layout
+~~~~~~
+
+.. list-table::
+
+   * - .. image:: layout_hs_preamp.png
+          :width: 100 %
+     - .. image:: layout_hs_latch.png
+          :width: 100 %
+     - .. image:: layout_hs_srlatch.png
+          :width: 100 %
+
+The preamplifier, the StrongARM latch and the SR latch as drawn by ``layout/draw.py`` (``make
+layout-png``). DRC and LVS are clean on all three (R15).
 
 Trim procedure
 --------------

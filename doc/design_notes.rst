@@ -331,7 +331,7 @@ Real-number model
   We have not traced it to a device of the layout yet.
 - A single regeneration time constant fitted badly: the slope of the delay against the logarithm of the
   input fell from about 73 ps to about 22 ps between 2 and 32 mV, and t0 came out at -60 ps, because the
-  StrongARM's input pair saturates. Fix: the latch delay is t0 - tau ln tanh(|y|/saturation), which fits
+  StrongARM's input pair saturates. Fix: the latch delay is t0 - tau ln tanh(abs(y)/saturation), which fits
   the sweep within about 2 ps.
 - The SR latch delay taken from the StrongARM split at half the supply went negative (-23 ps at 4 mV,
   tt), because SN and RN fall together first in a slow resolution and the SR latch switches on the level
@@ -358,6 +358,12 @@ Trim logic and flow
   names the variable otherwise gives synthesis a period of 0, so ``flow/constraint.sdc`` uses that name.
 - In Icarus an asynchronous reset asserted at time 0 can go unseen with TCLK stopped. The reset test
   takes RST_N from X to 0 at 1 ns.
+- The first clean-clone CI run with the flow bench (run R14) failed it: "No rule to make target
+  2_1_floorplan.sdc". Cause: ``make check`` runs the configurations under ``make -j``, and the outer
+  make's MAKEFLAGS, with its -j and jobserver, reached the stock flow's make through the environment,
+  where the stage .sdc targets race. The bench had passed under ``signoff sim``, which no make runs.
+  Fix: the flow's make gets an environment without MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES and
+  runs with ``-j 1``; it passed with MAKEFLAGS=-j4 set around it, and in run R15.
 - The worst slack at both corners is hold (0.28 ns at slow, 0.12 ns at fast), with setup slack of 1.43
   and 2.01 ns at 4 ns.
 - In the logic bench the noise is about half a DAC step, so a neighbouring code is accepted on most
