@@ -18,8 +18,8 @@ self-biased block.
 
 The offset DAC (hs_dac) has six binary-weighted bits of NMOS unit current sources, each unit its own
 device. Code c sends c units to the drain of the INP-side input device (XP) and 63 - c units to XN, so the
-input-referred shift is (2c - 63) Iu/gm1, rising with c, about 0.68 mV a code and at least +/-20 mV over
-the codes. We inject at X, the output of the preamplifier's input transconductor, and not at its output
+input-referred shift is (2c - 63) Iu/gm1, rising with c. A code moves the input by 0.79 to 1.09 mV over
+the corners (0.91 mV at tt, run R17), and codes 0 and 63 reach at least 21.8 mV (run R15). We inject at X, the output of the preamplifier's input transconductor, and not at its output
 Y. At X the shift is Iu/gm1, and Iu is mirrored from the first-stage tail, so the correction tracks gm1
 over process and temperature. At Y the shift would be Iu/(gm1 gm2 R1), which moves by about 40 % over
 temperature and would break the 3.0 mV drift limit for a 10 mV correction.
