@@ -3,8 +3,8 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session,
-                   analysis_temperature, cpu_time, judge, measured, rewire)
+from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, cpu_time, measured,
+                   read_decision, rewire)
 from .trip import RAMP_POINTS, bisect, staircase_trip
 from .waves import MeasureError, command_run, crossings, post, read_table
 
@@ -178,28 +178,14 @@ class Tester:
             self.write("a", pins)
         self.write("ab"[index % 2], pins)
         stop = self.edge(index) + self.clock.read
-        run = "resume" if index else f"tran 5p {self.edge(self.capacity):.6g} 0 {self.clock.max_step:.6g}"
-        lines = self.session.send(["delete all", f"stop when time = {stop:.9g}", run])
-        if not index:
-            self.temperature = analysis_temperature(lines)
-        edge = self.edge(index)
-        commands = [
-            "let stop_time = time[length(time)-1]",
-            "print stop_time",
-            f"meas tran dout_read find v(dout) at={stop:.9g}",
-            f"meas tran sn_start find v(xdut.sn) at={edge:.9g}",
-            f"meas tran rn_start find v(xdut.rn) at={edge:.9g}",
-            f"meas tran sn_low min v(xdut.sn) from={edge:.9g} to={edge + self.clock.window:.9g}",
-            f"meas tran rn_low min v(xdut.rn) from={edge:.9g} to={edge + self.clock.window:.9g}",
-        ]
-        commands += [f"meas tran probe_{node} find v({node}) at={stop:.9g}" for node in probes]
-        values = measured(self.session.send(commands))
-        decision, settled = judge(values, self.vdd, stop, self.decided_below)
-        found = {}
-        for node in probes:
-            if f"probe_{node}" not in values:
-                raise MeasureError(f"{self.label}: no value of v({node}) at {stop:.4g} s")
-            found[node] = values[f"probe_{node}"]
+        try:
+            decision, settled, found, temperature = read_decision(self.session, self.vdd, self.clock, self.edge(index), stop,
+                                                                  self.edge(self.capacity), not index, self.decided_below,
+                                                                  probes)
+        except MeasureError as error:
+            raise MeasureError(f"{self.label}: {error}") from None
+        if temperature is not None:
+            self.temperature = temperature
         self.reads.append(decision)
         self.session.decisions += 1
         self.session.unsettled += not settled

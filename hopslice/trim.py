@@ -221,6 +221,35 @@ def judge(values, vdd, stop, decided_below=0.25):
     return decision, settled
 
 
+def read_decision(session, vdd, clocking, edge, stop, end, first, decided_below=0.25, probes=()):
+    """Runs the transient on to the read at stop and judges the decision of the CK edge at edge.
+
+    The first read starts the transient, to end, and reports its temperature; later ones resume it. Returns
+    (DOUT, whether it was settled, {probe: volts at the read}, the temperature or None).
+    """
+    run = f"tran 5p {end:.6g} 0 {clocking.max_step:.6g}" if first else "resume"
+    lines = session.send(["delete all", f"stop when time = {stop:.9g}", run])
+    temperature = analysis_temperature(lines) if first else None
+    commands = [
+        "let stop_time = time[length(time)-1]",
+        "print stop_time",
+        f"meas tran dout_read find v(dout) at={stop:.9g}",
+        f"meas tran sn_start find v(xdut.sn) at={edge:.9g}",
+        f"meas tran rn_start find v(xdut.rn) at={edge:.9g}",
+        f"meas tran sn_low min v(xdut.sn) from={edge:.9g} to={edge + clocking.window:.9g}",
+        f"meas tran rn_low min v(xdut.rn) from={edge:.9g} to={edge + clocking.window:.9g}",
+    ]
+    commands += [f"meas tran probe_{node} find v({node}) at={stop:.9g}" for node in probes]
+    values = measured(session.send(commands))
+    decision, settled = judge(values, vdd, stop, decided_below)
+    found = {}
+    for node in probes:
+        if f"probe_{node}" not in values:
+            raise MeasureError(f"no value of v({node}) at {stop:.4g} s")
+        found[node] = values[f"probe_{node}"]
+    return decision, settled, found, temperature
+
+
 class Transient:
     """One continuous transient: a decision at every CK edge, with the tester's pins set a period ahead."""
 
@@ -290,21 +319,10 @@ class Transient:
             self.write("ab"[len(self.drives) % 2], self.drives[-1])
             self.drives.append(self.drives[-1])
 
-        run = "resume" if self.decisions else f"tran 5p {self.edge(self.capacity):.6g} 0 {self.clock.max_step:.6g}"
-        lines = self.session.send(["delete all", f"stop when time = {stop:.9g}", run])
-        if not self.decisions:
-            self.temperature = analysis_temperature(lines)
-        edge = self.edge(index)
-        values = measured(self.session.send([
-            "let stop_time = time[length(time)-1]",
-            "print stop_time",
-            f"meas tran dout_read find v(dout) at={stop:.9g}",
-            f"meas tran sn_start find v(xdut.sn) at={edge:.9g}",
-            f"meas tran rn_start find v(xdut.rn) at={edge:.9g}",
-            f"meas tran sn_low min v(xdut.sn) from={edge:.9g} to={edge + self.clock.window:.9g}",
-            f"meas tran rn_low min v(xdut.rn) from={edge:.9g} to={edge + self.clock.window:.9g}",
-        ]))
-        decision, settled = judge(values, self.vdd, stop)
+        decision, settled, _, temperature = read_decision(self.session, self.vdd, self.clock, self.edge(index), stop,
+                                                          self.edge(self.capacity), first=not self.decisions)
+        if temperature is not None:
+            self.temperature = temperature
         self.decisions.append(decision)
         self.session.decisions += 1
         self.session.unsettled += not settled
