@@ -17,12 +17,13 @@ common mode VCM are mirrored from the 100 uA reference by cascode mirrors (hs_bi
 self-biased block.
 
 The offset DAC (hs_dac) has six binary-weighted bits of NMOS unit current sources, each unit its own
-device. Code c sends c units to the drain of the INP-side input device (XP) and 63 - c units to XN, so the
-input-referred shift is (2c - 63) Iu/gm1, rising with c. A code moves the input by 0.79 to 1.09 mV over
-the corners (0.91 mV at tt, run R17), and codes 0 and 63 reach at least 21.8 mV (run R15). We inject at X, the output of the preamplifier's input transconductor, and not at its output
-Y. At X the shift is Iu/gm1, and Iu is mirrored from the first-stage tail, so the correction tracks gm1
-over process and temperature. At Y the shift would be Iu/(gm1 gm2 R1), which moves by about 40 % over
-temperature and would break the 3.0 mV drift limit for a 10 mV correction.
+device. Code c sends c units to the drain of the INP-side input device (XP) and 63 - c units to XN, so
+the input-referred shift is (2c - 63) Iu/gm1, rising with c. A code moves the input by 0.79 to 1.09 mV
+over the corners (0.91 mV at tt, run R17), and codes 0 and 63 reach at least 21.8 mV (run R20). We
+inject at X, the output of the preamplifier's input transconductor, and not at its output Y. At X the
+shift is Iu/gm1, and Iu is mirrored from the first-stage tail, so the correction tracks gm1 over process
+and temperature. At Y the shift would be Iu/(gm1 gm2 R1), which moves by about 40 % over temperature and
+would break the 3.0 mV drift limit for a 10 mV correction.
 
 In trim mode (TRIM_EN high) the series gates between the pins and the preamplifier open, so the offset of
 the limiting stage is not trimmed in, and shunt gates tie the preamplifier inputs to VCM. The gates are
@@ -121,7 +122,8 @@ Each figure names its view and its run. The drawn cells (preamplifier, StrongARM
 are simulated from their extracted layout, capacitance only, and the DAC, bias and gates from their
 schematics with estimated wire loads. The runs:
 
-- R15: the CI run, ``bash .ci/run`` on a clean clone of commit adbd41a.
+- R20: the CI run, ``bash .ci/run`` on a clean clone of commit 1e0e9f7 (run R15 on commit adbd41a
+  gave the same figures).
 - R16: ``make gain-plot`` on commit 0c74a31.
 - R17: ``make model-corners`` on commit ad47e32.
 - R18: ``make model-record`` on commit 110df02.
@@ -142,72 +144,72 @@ Transistors
      - >= 12 dB
      - 13.35 dB
      - 12.57 dB (fast_hot)
-     - R15
+     - R20
    * - preamplifier -3 dB bandwidth
      - >= 2.5 GHz
      - 3.46 GHz
      - 2.86 GHz (slow_hot)
-     - R15
+     - R20
    * - phase margin of the feedback loop
      - >= 45 deg
      - 58.5 deg
      - 47.4 deg (slow_cold)
-     - R15
+     - R20
    * - input-referred noise, an estimate from .noise
      - <= 0.6 mV rms
      - 0.31 mV
      - 0.36 mV (slow_hot)
-     - R15
+     - R20
    * - decision errors, PRBS7 at 1.25 Gb/s and 8 mV
      - 0
      - 0 of 127
      - 0 of 127 at every corner
-     - R15
+     - R20
    * - decision errors at 2 Gb/s (stretch)
      - printed only
      - 0 of 127
      - 0 of 127 at every corner
-     - R15
+     - R20
    * - clock to output delay at 8 mV
      - <= 300 ps
      - 158 ps
      - 235 ps (slow_hot)
-     - R15
+     - R20
    * - power, DAC at full scale
      - <= 8 mW at tt
      - 3.82 mW
      -
-     - R15
+     - R20
    * - offset before trim, 20 samples
      - <= 20 mV
      -
      - 7.20 mV
-     - R15
+     - R20
    * - residual offset after trim, 20 samples
      - <= 1.0 mV
      -
      - 0.64 mV
-     - R15
+     - R20
    * - drift of the trimmed offset to -40 and 105 C, 20 samples
      - <= 3.0 mV
      -
      - 1.83 mV
-     - R15
+     - R20
    * - DAC reach at codes 0 and 63
      - >= 20 mV
      - 23.8 mV
      - 21.8 mV (slow_cold)
-     - R15
+     - R20
    * - search in the circuit, hs_trim through d_cosim: DONE
      - <= 124 TCLK cycles
      - 124
      - 124 at every corner
-     - R15
+     - R20
    * - residual at the code that search blows
      - <= 1.0 mV
      - 0.22 mV
      - 0.62 mV (slow_cold); 0.11 mV on three samples
-     - R15
+     - R20
 
 At the slow corners the residual read on the staircase at 1.25 GHz includes the window in which the
 StrongARM has not resolved before the next precharge, about 0.5 mV at slow_cold.
@@ -216,7 +218,7 @@ StrongARM has not resolved before the next precharge, about 0.5 mV at slow_cold.
    :width: 70 %
 
 Gain against frequency from the pins, loaded by the latch, at the five corners (R16, with the figures of
-R15).
+R20).
 
 Model
 ~~~~~
@@ -272,7 +274,7 @@ latch, and the SR latch and buffer delays of each DOUT edge.
      - 1.09 mV
      - -4.8 mV
 
-The delays and their differences are from R15, and the fitted parameters from R17, which gave the same
+The delays and their differences are from R20, and the fitted parameters from R17, which gave the same
 delays. The untrimmed chain favours INN by the offset in the last column, which the trim cancels.
 
 .. image:: model_delay.png
@@ -295,23 +297,23 @@ Trim logic
    * - failed checks of the logic bench, around the model at tt with 0.36 mV rms noise
      - 0
      - 0
-     - R15
+     - R20
    * - searches checked
      - >= 100
      - 163
-     - R15
+     - R20
    * - output bits unknown after reset, X on every other input
      - 0 of >= 13
      - 0 of 14
-     - R15
+     - R20
    * - routing and antenna violations, stock OpenROAD flow
      - 0
      - 0
-     - R15
+     - R20
    * - worst slack at 4 ns, slow and fast corners, 5 % derate
      - >= 0 ns
      - 0.28 ns (slow), 0.12 ns (fast), both hold
-     - R15
+     - R20
 
 The record of 10,000 trims (R18) runs hs_trim around the model at tt with 0.36 mV rms of noise, the
 noise row's worst figure, and part offsets uniform over +/-20 mV. The residual at the blown code has a
@@ -334,7 +336,7 @@ Layout
           :width: 100 %
 
 The preamplifier, the StrongARM latch and the SR latch as drawn by ``layout/draw.py`` (``make
-layout-png``). DRC and LVS are clean on all three (R15).
+layout-png``). DRC and LVS are clean on all three (R20).
 
 Trim procedure
 --------------
