@@ -3,10 +3,10 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, cpu_time, measured,
+from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, measured,
                    read_decision, rewire)
 from .trip import RAMP_POINTS, bisect, staircase_trip
-from .waves import MeasureError, command_run, crossings, post, read_table
+from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "hs_trim_cosim.sv", ROOT / "rtl" / "hs_trim.sv"]  # the wrapper sets the timescale

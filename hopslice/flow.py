@@ -2,14 +2,13 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from itertools import product
 from pathlib import Path
 
-from .waves import MeasureError, post
+from .waves import MeasureError, cpu_time, post, run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -146,14 +145,10 @@ def run_flow(work):
         raise MeasureError(f"the flow failed (exit {done.returncode}); see {Path(work) / 'flow.log'}")
 
 
-def cpu_time():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 def main():
     def measure():
-        work = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "orfs"
+        work = run_folder().resolve() / "orfs"
         work.mkdir(parents=True, exist_ok=True)
         start = cpu_time()
         run_flow(work)

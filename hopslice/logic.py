@@ -1,11 +1,9 @@
 import math
-import os
 import re
 import sys
-from pathlib import Path
 
 from .icarus import ROOT, simulate
-from .waves import MeasureError, post
+from .waves import MeasureError, post, run_folder
 
 CORNER = "tt"
 CASE = re.compile(r"^case (.+) offset=(\S+) trial=([01]{6}) ideal=([01]{6}) code=([01]{6})$")
@@ -43,7 +41,7 @@ def bench_result(lines):
 
 def main():
     def measure():
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        folder = run_folder()
         corners = ROOT / "model" / "corners"
         if not (corners / f"{CORNER}.svh").is_file():
             raise MeasureError(f"the model has no parameter set {corners / CORNER}.svh")

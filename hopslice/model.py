@@ -1,6 +1,5 @@
 import argparse
 import math
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, replace
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from .delay import edge_delays
 from .trim import errors_in, measured, rewire
-from .waves import MeasureError, command_run, crossings, post, read_table
+from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 MID_CODE = 0b100000
@@ -392,10 +391,6 @@ def sweep_rows(transistor, model):
     return ["amplitude_mv,transistor_ps,model_ps"] + [
         f"{amplitude * 1e3:g},{worst(transistor, amplitude)},{worst(model, amplitude)}" for amplitude in SWEEP]
 
-
-def cpu_time():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

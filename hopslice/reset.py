@@ -1,10 +1,8 @@
-import os
 import re
 import sys
-from pathlib import Path
 
 from .icarus import ROOT, simulate
-from .waves import MeasureError, post
+from .waves import MeasureError, post, run_folder
 
 OUTPUTS = (("DAC", 6), ("HALF", 1), ("CODE", 6), ("DONE", 1))
 MODES = ("stopped", "unknown", "running")
@@ -46,7 +44,7 @@ def unknown_bits(lines):
 
 def main():
     def measure():
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        folder = run_folder()
         lines = simulate(folder, "reset", "reset_tb", [ROOT / "benches" / "logic" / "reset_tb.sv", ROOT / "rtl" / "hs_trim.sv"])
         unknown, samples = unknown_bits(lines)
         for bit in unknown:

@@ -1,14 +1,13 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .trip import RAMP_POINTS, bisect, staircase_trip, successive_approximation
-from .waves import MeasureError, command_run, post
+from .waves import MeasureError, command_run, cpu_time, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = 6
@@ -479,10 +478,6 @@ def worst_magnitude(values):
         raise MeasureError("no values to pick the worst of")
     return max(abs(value) for value in values)
 
-
-def cpu_time():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 import math
 import os
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,6 +66,12 @@ def value_at(times, values, when):
     span = times[high] - times[low]
     share = (when - times[low]) / span if span else 0.0
     return values[low] + share * (values[high] - values[low])
+
+
+def cpu_time():
+    """CPU seconds of the finished child processes (simulators and tools)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_folder():
