@@ -51,6 +51,9 @@ tt. The runs named here:
   beside the clone, after the trim and cosimulation benches were made to share their read of a
   decision. It ended SIGNOFF PASS for all four configurations and gave every figure of R15 again. Every
   figure in the table below is from R20.
+- R21: `bash .ci/run` on a clean clone of commit 777562b with an empty HOME (2026-12-20), with nothing
+  beside the clone, after the benches took their CPU clock and run folder from one helper. It ended
+  SIGNOFF PASS for all four configurations, caught the five faults and gave every figure of R20 again.
 
 | row | limit | range over the corners or samples | worst | met | run |
 |---|---|---|---|---|---|
@@ -239,17 +242,16 @@ python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted 
 
 With the drawn cells extracted and their fingers merged, a decision costs about what it did on the
 schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spends 131 to 260 decisions
-a sample, retries included, 4,175 over the 20 samples, and is the longest part of CI. In run R20 the CPU
-went to the trim bench (108 min over 20 samples), the cosimulation (35 min over eight runs of about 186
-decisions), the model bench (10.6 min over five corners, and as much again under the model's latch
-fault), the range bench (3.0 min) and the flow (3.5 min), and the rest to the deck benches, DRC, LVS and
-the other faults.
+a sample, retries included, 4,175 over the 20 samples, and is the longest part of CI. In run R21 the CPU
+went to the trim bench (84 min over 20 samples), the cosimulation (32 min over eight runs of about 186
+decisions), the model bench (9 min over five corners, and as much again under the model's latch fault),
+and the rest to the range bench, the flow, the deck benches, DRC, LVS and the other faults.
 
-`bash .ci/run` on a clean clone with an empty HOME and nothing beside it (commit 1e0e9f7, run R20) took
-34 min 49 s of wall time and 229 min of CPU time (13,574 s user, 141 s system) on 8 cores, with nothing
-else running, and ended SIGNOFF PASS for all four configurations (exit 0). Run R15 (commit adbd41a) ran
-the same 4,175 trim decisions to the same figures in 29 min 58 s and 188 min of CPU (trim 84 min,
-cosimulation 31 min), and R14 took 31 min 43 s and 207 min. The work is the same in the three runs, and
-the spread of CPU time comes from the host. R20 is over the 30-minute aim and over the 200 CPU minutes
-that a 2-core machine can run within CI's 120-minute cut, which stands in `signoff/pending`. Before the
-model, logic and cosimulation were added, R13 took 16 min 6 s and 115 min.
+`bash .ci/run` on a clean clone with an empty HOME and nothing beside it (commit 777562b, run R21) took
+27 min 55 s of wall time and 182 min of CPU time (10,808 s user, 116 s system) on 8 cores, with nothing
+else running, and ended SIGNOFF PASS for all four configurations (exit 0). The same work took 29 min
+58 s and 188 min in R15, 31 min 43 s and 207 min in R14, and 34 min 49 s and 229 min in R20 (trim
+108 min, cosimulation 35 min), for the same 4,175 trim decisions and the same figures, so the CPU time
+of one run moves by about a quarter with the host. At the high end a 2-core machine would need about
+115 of CI's 120 minutes. Before the model, logic and cosimulation were added, R13 took 16 min 6 s and
+115 min.
