@@ -602,6 +602,64 @@ def hs_latch():
 CELLS = {"hs_latch": hs_latch, "hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
 
+# HS_TGATE
+TGATE = {                                    # w (um), l (um), ng of each schematic device
+    "series": (72.0, 0.13, 24), "shunt": (2.0, 0.13, 1),
+    "trim_n": (1.0, 0.13, 1), "trim_p": (2.0, 0.13, 1), "gate_n": (4.0, 0.13, 1), "gate_p": (8.0, 0.13, 1),
+}
+
+
+def hs_tgate():
+    canvas = Canvas("hs_tgate")
+    axis = 0.0
+
+    # SERIES AND SHUNT GATES
+    # The two sides mirror each other about the axis, and each pair of signal nets shares one trunk
+    # height, so GP and GN see the same wiring. GP takes the inner strips of the series gate, the
+    # fewer of the two, to keep its junction small.
+    heights, cursor = channel(0.0, ["VCM", "INP", "OUTP"])
+    trunks = dict(heights)
+    trunks["INN"], trunks["OUTN"] = trunks["INP"], trunks["OUTP"]
+    gates = place_row(canvas, "pmos", level=3, y=cursor + BELOW, mirror=True, axis=axis, devices=[
+        ("shunt_p", *part_of(TGATE, "shunt", 1, dict(G="trim_bar", S="VCM", D="OUTP"))),
+        ("series_p", *part_of(TGATE, "series", 1, dict(G="series_gate", S="INP", D="OUTP"))),
+        ("series_n", *part_of(TGATE, "series", 1, dict(G="series_gate", S="INN", D="OUTN"))),
+        ("shunt_n", *part_of(TGATE, "shunt", 1, dict(G="trim_bar", S="VCM", D="OUTN"))),
+    ])
+    cursor = max(part.top for part in gates) + ABOVE
+
+    # MODE DRIVERS
+    # The inverters sit above the gates' own drive trunks, as far from GP and GN as the cell allows.
+    heights, cursor = channel(cursor, ["series_gate", "trim_bar", "VDD", "TRIM_EN"])
+    trunks.update(heights)
+    drivers_p = place_row(canvas, "pmos", level=5, y=cursor + BELOW, axis=axis, devices=[
+        ("trim_p", *part_of(TGATE, "trim_p", 1, dict(G="TRIM_EN", S="VDD", D="trim_bar"))),
+        ("gate_p", *part_of(TGATE, "gate_p", 1, dict(G="trim_bar", S="VDD", D="series_gate"))),
+    ])
+    cursor = max(part.top for part in drivers_p) + ABOVE
+    heights, cursor = channel(cursor + 0.5, ["VSS"])
+    trunks.update(heights)
+    drivers_n = place_row(canvas, "nmos", level=3, y=cursor + BELOW, axis=axis, devices=[
+        ("trim_n", *part_of(TGATE, "trim_n", 1, dict(G="TRIM_EN", S="VSS", D="trim_bar"))),
+        ("gate_n", *part_of(TGATE, "gate_n", 1, dict(G="trim_bar", S="VSS", D="series_gate"))),
+    ])
+
+    # TAPS
+    start = min(part.x0 for part in gates)
+    ntaps = [Tap(canvas, "ntap1", x, gates[0].bottom, "VDD", 3) for x in (start - 3.0, 2 * axis - start + 2.0)]
+    ptaps = [Tap(canvas, "ptap1", x, drivers_n[0].bottom, "VSS", 3) for x in (start - 3.0, 2 * axis - start + 2.0)]
+    well(canvas, gates + drivers_p, ntaps)
+
+    parts = gates + drivers_p + drivers_n + ntaps + ptaps
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "TRIM_EN", "VCM", "INP", "OUTP"], right_pins=["INN", "OUTN"],
+              pin_x=start - 1.5, axis=axis)
+    canvas.write()
+    return canvas
+
+
+CELLS.update(hs_tgate=hs_tgate)
+
+
 def picture(name):
     """A small PNG of a drawn cell for the documents, in the kit's layer colours."""
     import klayout.lay as lay
