@@ -2,9 +2,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
 CONFIGS := hopslice hs_preamp hs_latch hs_srlatch
-CONFIGS += hs_tgate
+CONFIGS += hs_tgate hs_bias
 DRAWN := hs_preamp hs_latch hs_srlatch
-DRAWN += hs_tgate
+DRAWN += hs_tgate hs_bias
 
 .PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing model-corners model-record model-plot gain-plot clean
 

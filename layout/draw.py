@@ -657,7 +657,194 @@ def hs_tgate():
     return canvas
 
 
-CELLS.update(hs_tgate=hs_tgate)
+
+# HS_BIAS
+BIAS = {                                     # w (um), l (um), ng of each schematic device
+    "reference": (60.0, 1.0, 10), "vcm_sink": (18.0, 1.0, 3), "dac_tail": (18.0, 1.0, 3),
+    "bleed_tail": (30.0, 1.0, 5), "cascode_sink": (6.0, 1.0, 1),
+    "reference_cascode": (17.1, 0.2, 6), "vcm_cascode": (2.85, 0.2, 1), "dac_cascode": (5.7, 0.2, 2),
+    "bleed_cascode": (5.7, 0.2, 2), "dac_switch": (0.6, 0.13, 2), "dac_unit": (14.4, 4.35, 8),
+    "dac_diode": (10.0, 2.0, 2), "dac_out": (8.5, 2.0, 2),
+    "bleed_lower": (7.5, 0.2, 3), "bleed_upper": (20.0, 0.2, 8), "cascode_diode": (4.0, 0.2, 2),
+    "RBN": (0.5, 3.5), "RVCM": (0.5, 19.0), "RPB": (0.5, 60.0),
+    "CBN": 25.0, "CVCM": 10.0, "CBD": 20.0, "CBP": 20.0,
+}
+
+# Tail fingers in two rows: the reference (R) and the copies for the VCM sink (V), the DAC reference
+# (T), the bleeder bias (B) and the PMOS cascode bias (P), one finger each, between dummies.
+TAIL_ROWS = ("RBVRTRTRVBR", "RBRVPTRBRBR")
+TAIL_PIECES = {"R": ("reference", "IREF", "reference_drain"), "V": ("vcm_sink", "VBN", "vcm_tail"),
+               "T": ("dac_tail", "VBN", "dac_copy"), "B": ("bleed_tail", "VBN", "bleed_tail"),
+               "P": ("cascode_sink", "VBN", "pmos_cascode")}
+
+
+LAYER.update(TopVia1=(125, 0), TopMetal1=(126, 0))
+
+
+class Capacitor:
+    """A cap_cmim whose bottom plate (Metal5) and top plate (TopMetal1, brought out by a strap to a
+    TopVia1 on a Metal5 island) each drop to a Metal4 trunk at the left of the capacitor. Both
+    vias are drawn here, so route() adds no pad of its own below the trunk."""
+
+    base = 5
+    level = 4
+
+    def __init__(self, canvas, name, x, y, size, top_net, bottom_net, top_trunk, bottom_trunk):
+        self.name = name
+        canvas.pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
+        for trunk in (top_trunk, bottom_trunk):
+            if not y + 1.0 <= trunk <= y + size - 1.0:
+                raise RuntimeError(f"{name}: trunk at {trunk} misses the capacitor from {y} to {y + size}")
+        canvas.wires.append(("Metal5", db.Box(um(x - 0.6), um(y - 0.6), um(x + size + 0.6), um(y + size + 0.6)), bottom_net))
+
+        # The bottom plate's via sits in the plate's margin outside the MIM.
+        bottom = snap(x - 0.3)
+        canvas.via(4, 5, bottom, bottom_trunk, bottom_net, horizontal=(4,))
+
+        # TOP PLATE STRAP
+        top = snap(x - 1.17)
+        canvas.box("TopMetal1", top - 0.63, top_trunk - 0.82, x + 1.0, top_trunk + 0.82)
+        canvas.box("TopVia1", top - 0.21, top_trunk - 0.21, top + 0.21, top_trunk + 0.21)
+        canvas.box("Metal5", top - 0.31, top_trunk - 0.31, top + 0.31, top_trunk + 0.31, top_net)
+        canvas.via(4, 5, top, top_trunk, top_net, horizontal=(4,))
+
+        self.x0, self.x1 = x - 1.8, x + size + 0.6
+        self.net = {"T": top_net, "B": bottom_net}
+        self.columns = {"T": top, "B": bottom}
+        self.bars = {"T": (top_trunk, [top]), "B": (bottom_trunk, [bottom])}
+
+
+def hs_bias():
+    canvas = Canvas("hs_bias")
+    start = 0.0
+    rows, trunks = [], {}
+
+    def add(heights):
+        for net, height in heights.items():
+            trunks.setdefault(net, []).append(height)
+
+    def tail_piece(key, index, position):
+        name, gate, drain = TAIL_PIECES[key]
+        return (f"{name}_{index}{position}", *part_of(BIAS, name, 1 / BIAS[name][2], dict(G=gate, S="VSS", D=drain)))
+
+    # DAC UNIT COPY
+    heights, cursor = channel(0.0, ["VSS"])
+    add(heights)
+    units = place_row(canvas, "nmos", [
+        ("dac_unit", *part_of(BIAS, "dac_unit", 1, dict(G="VBD", S="VSS", D="unit_drain"))),
+        ("dac_switch", *part_of(BIAS, "dac_switch", 1, dict(G="VDD", S="unit_drain", D="VBD"))),
+    ], y=cursor + BELOW, x=start, level=3)
+    rows.append(units)
+    cursor = max(part.top for part in units) + ABOVE
+    heights, cursor = channel(cursor, ["unit_drain", "VBD", "VDD", "VSS"])
+    add(heights)
+
+    # REFERENCE AND TAIL COPIES
+    tails = ["IREF", "VBN", "reference_drain", "vcm_tail", "dac_copy", "bleed_tail", "pmos_cascode"]
+    for index, (order, level) in enumerate(zip(TAIL_ROWS, (5, 3))):
+        entries = [(f"tail_dummy_{index}0", *dummy_of(BIAS, "reference"))]
+        entries += [tail_piece(key, index, position) for position, key in enumerate(order, 1)]
+        entries += [(f"tail_dummy_{index}9", *dummy_of(BIAS, "reference"))]
+        row = place_row(canvas, "nmos", entries, y=cursor + BELOW, x=start, level=level)
+        rows.append(row)
+        cursor = max(part.top for part in row) + ABOVE
+        heights, cursor = channel(cursor, (["VSS"] if index == 0 else []) + tails)
+        add(heights)
+
+    # NMOS CASCODES
+    cascodes = place_row(canvas, "nmos", [
+        ("reference_cascode", *part_of(BIAS, "reference_cascode", 1, dict(G="VCM", S="reference_drain", D="IREF"))),
+        ("vcm_cascode", *part_of(BIAS, "vcm_cascode", 1, dict(G="VCM", S="vcm_tail", D="VCM"))),
+        ("dac_cascode", *part_of(BIAS, "dac_cascode", 1, dict(G="VCM", S="dac_copy", D="dac_mirror"))),
+        ("bleed_cascode", *part_of(BIAS, "bleed_cascode", 1, dict(G="VCM", S="bleed_tail", D="VBP"))),
+    ], y=cursor + BELOW, x=start, level=5)
+    rows.append(cascodes)
+    cursor = max(part.top for part in cascodes) + ABOVE
+    heights, cursor = channel(cursor, ["VCM", "dac_mirror", "VBP", "VDD"])
+    add(heights)
+
+    # DAC REFERENCE MIRROR
+    # The diode and the output interleave finger by finger.
+    mirror = place_row(canvas, "pmos", [
+        ("dac_diode_0", *part_of(BIAS, "dac_diode", 0.5, dict(G="dac_mirror", S="VDD", D="dac_mirror"))),
+        ("dac_out_0", *part_of(BIAS, "dac_out", 0.5, dict(G="dac_mirror", S="VDD", D="VBD"))),
+        ("dac_out_1", *part_of(BIAS, "dac_out", 0.5, dict(G="dac_mirror", S="VDD", D="VBD"))),
+        ("dac_diode_1", *part_of(BIAS, "dac_diode", 0.5, dict(G="dac_mirror", S="VDD", D="dac_mirror"))),
+    ], y=cursor + BELOW, x=start, level=3)
+    rows.append(mirror)
+    cursor = max(part.top for part in mirror) + ABOVE
+    heights, cursor = channel(cursor, ["dac_mirror", "VBD", "VDD", "VBP", "bleed_drain", "pmos_cascode", "pmos_top"])
+    add(heights)
+
+    # PMOS CASCODE
+    cascode = place_row(canvas, "pmos", [
+        ("bleed_lower", *part_of(BIAS, "bleed_lower", 1, dict(G="VBP", S="VDD", D="bleed_drain"))),
+        ("bleed_upper", *part_of(BIAS, "bleed_upper", 1, dict(G="pmos_cascode", S="bleed_drain", D="VBP"))),
+        ("cascode_diode", *part_of(BIAS, "cascode_diode", 1, dict(G="pmos_cascode", S="pmos_top", D="pmos_cascode"))),
+    ], y=cursor + BELOW, x=start, level=5)
+    rows.append(cascode)
+    cursor = max(part.top for part in cascode) + ABOVE
+    heights, cursor = channel(cursor, ["VBP", "pmos_cascode", "VDD"])
+    add(heights)
+    devices = [part for row in rows for part in row]
+    width = max(part.x1 for part in devices)
+
+    # TAPS
+    ptaps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row in rows[:4] for x in (start - 3.0, width + 2.0)]
+    ntaps = [Tap(canvas, "ntap1", x, row[0].bottom, "VDD", 3) for row in rows[4:] for x in (start - 3.0, width + 2.0)]
+    # The tail rows are too wide for ties at their ends alone, so a tie runs the whole width between them.
+    ptaps.append(Tap(canvas, "ptap1", start - 0.25, max(part.top for part in rows[1]) + 1.2, "VSS", 3, length=width - start + 0.25))
+    well(canvas, mirror + cascode, ntaps)
+
+    # RESISTORS
+    # Each bar stands where its heads meet their trunks. RPB is one bar the height of the cell,
+    # because a bar split in series adds the resistance of its extra heads to the VBP reference.
+    x = width + 5.5
+    resistors = []
+    for name, bottom, nets in (("RPB", -0.2, dict(A="VDD", B="pmos_top")), ("RVCM", 33.6, dict(A="VDD", B="VCM")),
+                               ("RBN", 18.3, dict(A="IREF", B="VBN"))):
+        w, l = BIAS[name]
+        resistors.append(Resistor(canvas, name, x, bottom, w, l, nets, level=3))
+        x += w + 1.5
+
+    # CAPACITORS
+    # Two columns right of the resistors. Each plate drops to a trunk of its own net that crosses
+    # the capacitor, so the straps stay short.
+    left = snap(x + 2.5)
+    right = snap(left + BIAS["CBN"] + 4.0)
+
+    def height(net, low, high):
+        found = [h for h in trunks[net] if low + 1.0 <= h <= high - 1.0]
+        if not found:
+            raise RuntimeError(f"hs_bias: no trunk of {net} between {low} and {high}")
+        return found[0]
+
+    capacitors = []
+    for name, x, y, top, bottom in (("CBN", left, 3.5, "VBN", "VSS"), ("CVCM", left, 33.0, "VCM", "VDD"),
+                                    ("CBD", right, 3.5, "VBD", "VSS"), ("CBP", right, 33.0, "VBP", "VDD")):
+        size = BIAS[name]
+        capacitors.append(Capacitor(canvas, name, x, y, size, top, bottom, height(top, y, y + size), height(bottom, y, y + size)))
+
+    parts = devices + ptaps + ntaps + resistors + capacitors
+    join_nets(canvas, parts, served(trunks, parts), pins=["VDD", "VSS", "IREF", "VBN", "VBP", "VCM", "VBD"], pin_x=start - 1.5)
+    canvas.write()
+    return canvas
+
+
+def served(trunks, parts):
+    """The trunk heights that some terminal takes as its nearest."""
+    kept = {}
+    for net, heights in trunks.items():
+        heights = heights if isinstance(heights, (list, tuple)) else [heights]
+        for part in parts:
+            for terminal, name in part.net.items():
+                if name == net:
+                    bar = part.bars[terminal][0]
+                    kept.setdefault(net, set()).add(min(heights, key=lambda trunk: abs(trunk - bar)))
+    return {net: sorted(heights) for net, heights in kept.items()}
+
+
+CELLS.update(hs_tgate=hs_tgate, hs_bias=hs_bias)
 
 
 def picture(name):
