@@ -748,7 +748,7 @@ def hs_bias():
         row = place_row(canvas, "nmos", entries, y=cursor + BELOW, x=start, level=level)
         rows.append(row)
         cursor = max(part.top for part in row) + ABOVE
-        heights, cursor = channel(cursor, (["VSS"] if index == 0 else []) + tails)
+        heights, cursor = channel(cursor, ["VSS"] + tails)
         add(heights)
 
     # NMOS CASCODES
@@ -760,7 +760,7 @@ def hs_bias():
     ], y=cursor + BELOW, x=start, level=5)
     rows.append(cascodes)
     cursor = max(part.top for part in cascodes) + ABOVE
-    heights, cursor = channel(cursor, ["VCM", "dac_mirror", "VBP", "VDD"])
+    heights, cursor = channel(cursor, ["VCM", "dac_mirror", "VBP", "VDD", "VSS"])
     add(heights)
 
     # DAC REFERENCE MIRROR
@@ -790,8 +790,11 @@ def hs_bias():
     width = max(part.x1 for part in devices)
 
     # TAPS
-    ptaps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row in rows[:4] for x in (start - 3.0, width + 2.0)]
-    ntaps = [Tap(canvas, "ntap1", x, row[0].bottom, "VDD", 3) for row in rows[4:] for x in (start - 3.0, width + 2.0)]
+    # The PMOS rows share one well, so their ties line up clear of the well's pSD.
+    ends = [(row, (start - 3.0, max(part.x1 for part in row) + 2.0)) for row in rows[:4]]
+    ends += [(row, (start - 3.0, max(part.x1 for part in mirror + cascode) + 2.0)) for row in rows[4:]]
+    ptaps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row, places in ends[:4] for x in places]
+    ntaps = [Tap(canvas, "ntap1", x, row[0].bottom, "VDD", 3) for row, places in ends[4:] for x in places]
     # The tail rows are too wide for ties at their ends alone, so a tie runs the whole width between them.
     ptaps.append(Tap(canvas, "ptap1", start - 0.25, max(part.top for part in rows[1]) + 1.2, "VSS", 3, length=width - start + 0.25))
     well(canvas, mirror + cascode, ntaps)
@@ -808,11 +811,9 @@ def hs_bias():
         x += w + 1.5
 
     # CAPACITORS
-    # Two columns right of the resistors. Each plate drops to a trunk of its own net that crosses
-    # the capacitor, so the straps stay short.
-    left = snap(x + 2.5)
-    right = snap(left + BIAS["CBN"] + 4.0)
-
+    # The capacitors lie over the rows whose stubs keep off Metal5 (the DAC unit copy, the upper tail
+    # row and the resistors) and over the free space beside the narrow rows. Each plate drops to a
+    # trunk of its own net that crosses the capacitor, so the straps stay short.
     def height(net, low, high):
         found = [h for h in trunks[net] if low + 1.0 <= h <= high - 1.0]
         if not found:
@@ -820,8 +821,8 @@ def hs_bias():
         return found[0]
 
     capacitors = []
-    for name, x, y, top, bottom in (("CBN", left, 3.5, "VBN", "VSS"), ("CVCM", left, 33.0, "VCM", "VDD"),
-                                    ("CBD", right, 3.5, "VBD", "VSS"), ("CBP", right, 33.0, "VBP", "VDD")):
+    for name, x, y, top, bottom in (("CBN", 31.0, 3.5, "VBN", "VSS"), ("CBP", 16.0, 33.0, "VBP", "VDD"),
+                                    ("CBD", 40.0, 33.0, "VBD", "VSS"), ("CVCM", 64.0, 32.0, "VCM", "VDD")):
         size = BIAS[name]
         capacitors.append(Capacitor(canvas, name, x, y, size, top, bottom, height(top, y, y + size), height(bottom, y, y + size)))
 
