@@ -1,5 +1,4 @@
 .subckt hs_dac VDD VSS VBN XP XN D0 D1 D2 D3 D4 D5 HALF
-.param wunit=1.8u lunit=4.35u $ 3 uA a unit, retuned by wunit for the reach
 
 * SWITCH DRIVERS
 XIN0 steer_n0 D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -50,69 +49,15 @@ XSH XN steer_half cell_half VSS sg13_lv_nmos w=0.3u l=0.13u
 XSD VDD steer_dump cell_half VSS sg13_lv_nmos w=0.3u l=0.13u $ idle half-step current goes to VDD
 
 * UNIT CURRENT SOURCES
-* Every unit is its own instance, because copies made with m share one mismatch draw.
-XU0_0 cell0 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU1_0 cell1 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU1_1 cell1 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU2_0 cell2 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU2_1 cell2 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU2_2 cell2 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU2_3 cell2 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_0 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_1 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_2 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_3 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_4 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_5 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_6 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU3_7 cell3 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_0 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_1 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_2 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_3 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_4 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_5 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_6 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_7 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_8 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_9 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_10 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_11 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_12 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_13 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_14 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU4_15 cell4 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_0 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_1 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_2 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_3 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_4 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_5 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_6 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_7 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_8 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_9 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_10 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_11 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_12 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_13 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_14 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_15 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_16 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_17 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_18 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_19 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_20 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_21 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_22 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_23 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_24 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_25 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_26 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_27 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_28 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_29 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_30 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU5_31 cell5 VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
-XU_half cell_half VBN VSS VSS sg13_lv_nmos w={wunit} l={lunit}
+* A unit is w=1.8u l=4.35u (3 uA). Each bit is written as one device of 2^k units' width and 2^k fingers,
+* the form in which the drawn units come back from extraction once their fingers are merged. Its
+* threshold and mobility draws have the spread of 2^k separate units. Copies made with m would share one
+* absolute width draw (4 nm of 1.8 um), which for bit 5 is 1.5 times the spread of its separate units.
+XU0 cell0 VBN VSS VSS sg13_lv_nmos w=1.8u l=4.35u
+XU1 cell1 VBN VSS VSS sg13_lv_nmos w=3.6u l=4.35u ng=2
+XU2 cell2 VBN VSS VSS sg13_lv_nmos w=7.2u l=4.35u ng=4
+XU3 cell3 VBN VSS VSS sg13_lv_nmos w=14.4u l=4.35u ng=8
+XU4 cell4 VBN VSS VSS sg13_lv_nmos w=28.8u l=4.35u ng=16
+XU5 cell5 VBN VSS VSS sg13_lv_nmos w=57.6u l=4.35u ng=32
+XU_half cell_half VBN VSS VSS sg13_lv_nmos w=1.8u l=4.35u
 .ends hs_dac
