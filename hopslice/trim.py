@@ -48,6 +48,23 @@ def rewire(text, old, new):
     return text.replace(old, new)
 
 
+def schematics_missing(netlist):
+    """Schematics of the blocks that the top level instantiates and the netlist does not define. A
+    configuration that lists one block alone gets only that block in $SIGNOFF_NETLIST."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.I | re.M)}
+    top = (ROOT / "spice" / "hopslice.spice").read_text()
+    defined |= {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", top, flags=re.I | re.M)}
+    used = re.findall(r"^\s*x\S*\s.*\s(\S+)\s*$", top, flags=re.I | re.M)
+    missing = []
+    for name in used:
+        if name.lower() not in defined and name not in missing:
+            schematic = ROOT / "spice" / f"{name}.spice"
+            if not schematic.is_file():
+                raise MeasureError(f"no schematic of {name} at {schematic}")
+            missing.append(name)
+    return [ROOT / "spice" / f"{name}.spice" for name in missing]
+
+
 def deck(header, netlist, vdd):
     vcm = vdd - 0.3
     fixture = (ROOT / "benches" / "fixture.inc").read_text()
@@ -64,6 +81,7 @@ def deck(header, netlist, vdd):
         "* Hopslice trim bench, one mismatch sample",
         f".include {header}",
         f".include {netlist}",
+        *[f".include {schematic}" for schematic in schematics_missing(netlist)],
         f".include {ROOT / 'spice' / 'hopslice.spice'}",
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p",

@@ -602,6 +602,198 @@ def hs_latch():
 CELLS = {"hs_latch": hs_latch, "hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
 
+
+# HS_DAC
+DAC = {                                      # w (um), l (um), ng of each schematic device
+    "unit": (1.8, 4.35, 1), "inverter_n": (0.3, 0.13, 1), "inverter_p": (0.6, 0.13, 1),
+    "switch0": (0.3, 0.13, 1), "switch1": (0.3, 0.13, 1), "switch2": (0.3, 0.13, 1),
+    "switch3": (0.6, 0.13, 2), "switch4": (1.2, 0.13, 4), "switch5": (2.4, 0.13, 8), "switch_half": (0.3, 0.13, 1),
+}
+
+# Bit of each unit in the 8 x 8 array, bottom row first ("h" is the half-step unit). Bit 5 takes the
+# checkerboard, and every bit is point-symmetric about the centre but bit 0 and the half step,
+# which sit beside it, each the mirror image of the other.
+DAC_ARRAY = [
+    "54545454",
+    "45454545",
+    "53535353",
+    "25150525",
+    "525h5152",
+    "35353535",
+    "54545454",
+    "45454545",
+]
+
+
+def tie(canvas, parts, trunks, risers=None, pins=None):
+    """Route every net to its Metal4 trunks, each terminal to the nearest, and tie the trunks of a net
+    by a Metal5 riser at the x given in risers. pins puts a port at (x, height) on one of its trunks."""
+    risers, pins = risers or {}, pins or {}
+    for net, heights in trunks.items():
+        terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
+        if not terminals:
+            raise RuntimeError(f"{canvas.name}: no terminal on {net}")
+        if len(heights) > 1 and net not in risers:
+            raise RuntimeError(f"{canvas.name}: {net} has {len(heights)} trunks and no riser")
+        for height in heights:
+            nearest = [(part, terminal) for part, terminal in terminals
+                       if min(heights, key=lambda trunk: abs(trunk - part.bars[terminal][0])) == height]
+            span = [risers[net]] if net in risers else []
+            if net in pins and abs(pins[net][1] - height) < 1e-6:
+                span.append(pins[net][0])
+            if not nearest and not span:
+                raise RuntimeError(f"{canvas.name}: the trunk of {net} at {height} serves no terminal")
+            if nearest:
+                route(canvas, net, height, nearest, span)
+            else:
+                canvas.wire(4, min(span), height, max(span), height, net, PAD[0])
+            if net in risers:
+                canvas.via(4, 5, risers[net], height, net, horizontal=(4,))
+        if len(heights) > 1:
+            canvas.wire(5, risers[net], min(heights), risers[net], max(heights), net)
+        if net in pins:
+            canvas.pin(net, *pins[net], 4)
+
+
+def hs_dac():
+    canvas = Canvas("hs_dac")
+    left, gap = -1.0, 2.4
+    bits = [str(bit) for bit in range(6)] + ["h"]
+    cell = {bit: f"cell{bit}" if bit != "h" else "cell_half" for bit in bits}
+    trunks, pins, risers = {}, {}, {}
+
+    def add(heights):
+        for net, height in heights.items():
+            trunks.setdefault(net, []).append(height)
+
+    # SWITCH DRIVERS AND SWITCH PAIRS
+    # One group a bit, left to right: the PMOS of both inverters, their NMOS, then the switch pair.
+    # The groups share trunk heights, each net spanning its own group only, and each group's three
+    # nets are tied by risers in the space to its left.
+    cursor = 1.25
+    heights, cursor = channel(cursor, ["VDD"])
+    add(heights)
+    row_p, row_n, row_s = cursor + BELOW, None, None
+    groups = []
+    x = gap
+    for bit in bits:
+        code = "HALF" if bit == "h" else f"D{bit}"
+        inverted = "steer_dump" if bit == "h" else f"steer_n{bit}"
+        buffered = "steer_half" if bit == "h" else f"steer_p{bit}"
+        switch = DAC["switch_half" if bit == "h" else f"switch{bit}"]
+        groups.append(dict(bit=bit, x=x, code=code, inverted=inverted, buffered=buffered, switch=switch))
+        width = max(2 * slot(switch[1], switch[2]) + 0.6, 2 * 3 * COLUMN + 0.6)
+        x += width + gap
+    wells = [Tap(canvas, "ntap1", left, 0.0, "VDD", 3, length=x - gap - left)]
+    pmos, nmos, switches = [], [], []
+    for group in groups:
+        n, p = DAC["inverter_n"], DAC["inverter_p"]
+        bit, code, inverted, buffered = group["bit"], group["code"], group["inverted"], group["buffered"]
+        pmos += place_row(canvas, "pmos", [
+            (f"inv_p{bit}", *p, dict(G=code, S="VDD", D=inverted)),
+            (f"buf_p{bit}", *p, dict(G=inverted, S="VDD", D=buffered)),
+        ], y=row_p, x=group["x"], level=3)
+    heights, cursor = channel(max(part.top for part in pmos) + ABOVE, ["code", "inverted", "buffered", "VSS"])
+    local = {name: [heights[name]] for name in ("code", "inverted", "buffered")}
+    add({"VSS": heights["VSS"]})
+    row_n = cursor + BELOW
+    for group in groups:
+        n = DAC["inverter_n"]
+        bit, code, inverted, buffered = group["bit"], group["code"], group["inverted"], group["buffered"]
+        nmos += place_row(canvas, "nmos", [
+            (f"inv_n{bit}", *n, dict(G=code, S="VSS", D=inverted)),
+            (f"buf_n{bit}", *n, dict(G=inverted, S="VSS", D=buffered)),
+        ], y=row_n, x=group["x"], level=5)
+    cells = [cell[bit] for bit in bits]
+    heights, cursor = channel(max(part.top for part in nmos) + ABOVE, ["code", "inverted", "buffered"] + cells)
+    for name in ("code", "inverted", "buffered"):
+        local[name].append(heights[name])
+    add({name: heights[name] for name in cells})
+    row_s = cursor + BELOW
+    for group in groups:
+        bit, inverted, buffered = group["bit"], group["inverted"], group["buffered"]
+        if bit == "h":
+            pair = [("switch_half", *group["switch"], dict(G=buffered, S=cell[bit], D="XN")),
+                    ("switch_dump", *group["switch"], dict(G=inverted, S=cell[bit], D="VDD"))]
+        else:
+            pair = [(f"switch_p{bit}", *group["switch"], dict(G=buffered, S=cell[bit], D="XP")),
+                    (f"switch_n{bit}", *group["switch"], dict(G=inverted, S=cell[bit], D="XN"))]
+        switches += place_row(canvas, "nmos", pair, y=row_s, x=group["x"], level=3)
+    # XP and XN each run between two supply trunks with an empty track on either side, so both see
+    # the same small load and the coupling between them, which counts twice, stays small.
+    heights, cursor = channel(max(part.top for part in switches) + ABOVE,
+                              ["inverted", "buffered", "VSS", "", "XP", " ", "VDD", "  ", "XN", "   ", "VSS_top"])
+    for name in ("inverted", "buffered"):
+        local[name].append(heights[name])
+    add({name: heights[name] for name in ("XP", "VDD", "XN", "VSS")})
+    add({"VSS": heights["VSS_top"]})
+    shield = heights["VSS"]
+    for group in groups:
+        for offset, name in ((1.8, "code"), (1.2, "inverted"), (0.6, "buffered")):
+            trunks[group[name]] = local[name]
+            risers[group[name]] = group["x"] - offset
+        pins[group["code"]] = (group["x"] - 1.8, local["code"][0])
+    width = max(part.x1 for part in switches)
+    well(canvas, pmos, wells)
+
+    # UNIT ARRAY
+    # Eight rows of eight units inside a ring of dummy units. Rows are paired about a channel that
+    # takes the drains of both, and the rows take their stubs on Metal5 and Metal3 in turn.
+    unit = DAC["unit"]
+    dummy = (*unit, dict(G="VSS", S="VSS", D="VSS"))
+    lanes = [cursor + 0.25]
+    cursor += 1.5
+    rows = []
+    layout = [None] + DAC_ARRAY + [None]
+    for index, bits_of_row in enumerate(layout):
+        if bits_of_row is None:
+            entries = [(f"dummy_{index}_{column}", *dummy) for column in range(10)]
+        else:
+            entries = ([(f"dummy_{index}_0", *dummy)]
+                       + [(f"unit{bit}_{index}_{column}", *unit, dict(G="VBN", S="VSS", D=cell[bit]))
+                          for column, bit in enumerate(bits_of_row, 1)]
+                       + [(f"dummy_{index}_9", *dummy)])
+        rows.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, x=0.0, level=5 if index % 2 == 0 else 3))
+        cursor = max(part.top for part in rows[-1]) + ABOVE
+        if index in (0, 9):
+            nets = ["VSS"]
+        elif index % 2 == 1:
+            drains = sorted({cell[bit] for bit in layout[index] + layout[index + 1]}, key=cells.index)
+            nets = ["VBN"] + drains + ["VSS"]
+        else:
+            nets = ["VBN", "VSS"]
+        heights, cursor = channel(cursor, nets)
+        add(heights)
+        if index == 4:
+            lanes.append(cursor + 0.25)
+            cursor += 1.5
+    lanes.append(cursor + 0.25)
+    width = max(width, max(part.x1 for part in rows[0])) + 1.0
+    taps = [Tap(canvas, "ptap1", left, lane, "VSS", 3, length=width - left) for lane in lanes]
+
+    # PORTS AND RISERS
+    pin_x = left - 0.5
+    for index, net in enumerate(["VSS", "VBN", "VDD"] + cells):
+        risers[net] = pin_x - 0.6 * (index + 1)
+    for net in ("VDD", "VSS", "VBN"):
+        pins[net] = (pin_x, trunks[net][0])
+
+    # XP and XN take trunks of the same span, with their ports at its left end.
+    ends = [part.columns["D"] for part in switches if part.net["D"] in ("XP", "XN")]
+    parts = pmos + nmos + switches + [part for row in rows for part in row] + taps + wells
+    tie(canvas, parts, {net: heights for net, heights in trunks.items() if net not in ("XP", "XN")}, risers, pins)
+    for net in ("XP", "XN"):
+        terminals = [(part, "D") for part in switches if part.net["D"] == net]
+        route(canvas, net, trunks[net][0], terminals, (min(ends), max(ends)))
+        canvas.pin(net, min(ends), trunks[net][0], 4)
+    canvas.wire(4, risers["VSS"], shield, max(part.x1 for part in switches), shield, "VSS", PAD[0])
+    canvas.write()
+    return canvas
+
+
+CELLS["hs_dac"] = hs_dac
+
+
 def picture(name):
     """A small PNG of a drawn cell for the documents, in the kit's layer colours."""
     import klayout.lay as lay
