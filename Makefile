@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
-CONFIGS := hopslice hs_preamp hs_latch hs_srlatch
+CONFIGS := hopslice hs_preamp hs_latch hs_srlatch hs_dac
 DRAWN := hs_preamp hs_latch hs_srlatch hs_dac
 
 .PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing model-corners model-record model-plot gain-plot clean

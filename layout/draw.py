@@ -673,7 +673,7 @@ def hs_dac():
     cursor = 1.25
     heights, cursor = channel(cursor, ["VDD"])
     add(heights)
-    row_p, row_n, row_s = cursor + BELOW, None, None
+    row_p = cursor + BELOW
     groups = []
     x = gap
     for bit in bits:
@@ -687,7 +687,7 @@ def hs_dac():
     wells = [Tap(canvas, "ntap1", left, 0.0, "VDD", 3, length=x - gap - left)]
     pmos, nmos, switches = [], [], []
     for group in groups:
-        n, p = DAC["inverter_n"], DAC["inverter_p"]
+        p = DAC["inverter_p"]
         bit, code, inverted, buffered = group["bit"], group["code"], group["inverted"], group["buffered"]
         pmos += place_row(canvas, "pmos", [
             (f"inv_p{bit}", *p, dict(G=code, S="VDD", D=inverted)),
@@ -705,10 +705,10 @@ def hs_dac():
             (f"buf_n{bit}", *n, dict(G=inverted, S="VSS", D=buffered)),
         ], y=row_n, x=group["x"], level=5)
     cells = [cell[bit] for bit in bits]
-    heights, cursor = channel(max(part.top for part in nmos) + ABOVE, ["code", "inverted", "buffered"] + cells)
+    heights, cursor = channel(max(part.top for part in nmos) + ABOVE, ["code", "inverted", "buffered"] + cells + ["VDD"])
     for name in ("code", "inverted", "buffered"):
         local[name].append(heights[name])
-    add({name: heights[name] for name in cells})
+    add({name: heights[name] for name in cells + ["VDD"]})
     row_s = cursor + BELOW
     for group in groups:
         bit, inverted, buffered = group["bit"], group["inverted"], group["buffered"]
@@ -719,13 +719,13 @@ def hs_dac():
             pair = [(f"switch_p{bit}", *group["switch"], dict(G=buffered, S=cell[bit], D="XP")),
                     (f"switch_n{bit}", *group["switch"], dict(G=inverted, S=cell[bit], D="XN"))]
         switches += place_row(canvas, "nmos", pair, y=row_s, x=group["x"], level=3)
-    # XP and XN each run between two supply trunks with an empty track on either side, so both see
-    # the same small load and the coupling between them, which counts twice, stays small.
-    heights, cursor = channel(max(part.top for part in switches) + ABOVE,
-                              ["inverted", "buffered", "VSS", "", "XP", " ", "VDD", "  ", "XN", "   ", "VSS_top"])
+    # XP and XN lie 2 um apart with a VSS trunk 1.5 um beyond each, so both see the same small load
+    # and the coupling between them, which counts twice, stays small.
+    heights, cursor = channel(max(part.top for part in switches) + ABOVE, ["inverted", "buffered", "VSS", "free", "free",
+                              "XP", "free", "free", "free", "XN", "free", "free", "VSS_top"])
     for name in ("inverted", "buffered"):
         local[name].append(heights[name])
-    add({name: heights[name] for name in ("XP", "VDD", "XN", "VSS")})
+    add({name: heights[name] for name in ("XP", "XN", "VSS")})
     add({"VSS": heights["VSS_top"]})
     shield = heights["VSS"]
     for group in groups:
