@@ -464,7 +464,12 @@ def range_figures(session, vdd):
     check_temperature(transient, session)
     # Code 0 sends every unit to XN, so a positive input is needed to trip: a swapped DAC prints negative figures.
     reach = [low * 1e3, -high * 1e3]
-    return {"low_mv": reach[0], "high_mv": reach[1], "min_mv": least(reach), "decisions": session.decisions}
+
+    # Untrimmed part: a positive trip point favours INN. It includes the half step that code 100000 leaves.
+    nominal, transient = bisection(session, vdd, Drive(code=MID_CODE), 10e-3, 10, "untrimmed")
+    check_temperature(transient, session)
+    return {"low_mv": reach[0], "high_mv": reach[1], "min_mv": least(reach), "offset_signed_mv": nominal * 1e3,
+            "offset_mv": abs(nominal) * 1e3, "end_midpoint_mv": (low + high) / 2 * 1e3, "decisions": session.decisions}
 
 
 def least(values):

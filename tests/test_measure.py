@@ -583,12 +583,16 @@ def test_trim_bench_fails_on_a_failed_measure_or_analysis(drop):
         trim.trim_figures(Ngspice(Slicer(3.9e-3), drop=drop), VDD)
 
 
-def test_range_bench_known_answer():
-    figures = trim.range_figures(Ngspice(Slicer(1.0e-3)), VDD)
-    slicer = Slicer(1.0e-3)
+@pytest.mark.parametrize("offset", [1.0e-3, -2.3e-3])
+def test_range_bench_known_answer(offset):
+    figures = trim.range_figures(Ngspice(Slicer(offset)), VDD)
+    slicer = Slicer(offset)
     assert figures["low_mv"] == pytest.approx(slicer.trip(0) * 1e3, abs=0.1)
     assert figures["high_mv"] == pytest.approx(-slicer.trip(63) * 1e3, abs=0.1)
     assert figures["min_mv"] == min(figures["low_mv"], figures["high_mv"])
+    assert figures["offset_signed_mv"] == pytest.approx(slicer.trip(32) * 1e3, abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(abs(figures["offset_signed_mv"]))
+    assert figures["end_midpoint_mv"] == pytest.approx((slicer.trip(0) + slicer.trip(63)) / 2 * 1e3, abs=0.1)
 
 
 def test_session_reads_blocks_and_fails_on_errors(tmp_path):
