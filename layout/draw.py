@@ -359,10 +359,13 @@ def hs_srlatch():
     canvas = Canvas("hs_srlatch")
 
     # The set path sits on the left and the reset path on the right, mirrored about the keepers, so
-    # that SN and RN, set and reset, and setb and resetb each share a trunk height.
+    # that SN and RN, set and reset, and setb and resetb each share a trunk height. Both rows and the
+    # pins are centred on one axis. Rows that started at the left edge had centres 1 um apart, and with
+    # pins placed from the edges SN carried 6 % more wiring than RN.
+    axis = 9.5
     heights, cursor = channel(0.0, ["VSS"])
     trunks = dict(heights)
-    nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, devices=[
+    nmos = place_row(canvas, "nmos", level=3, y=cursor + BELOW, mirror=True, axis=axis, devices=[
         ("set_n", *part_of(SRLATCH, "set_n", 1, dict(G="SN", S="VSS", D="set"))),
         ("setb_n", *part_of(SRLATCH, "setb_n", 1, dict(G="set", S="VSS", D="setb"))),
         ("doutb_dn", *part_of(SRLATCH, "dout_dn", 1, dict(G="set", S="VSS", D="DOUTB"))),
@@ -376,7 +379,7 @@ def hs_srlatch():
     heights, cursor = channel(cursor, ["DOUT", "SN", "set", "setb", "DOUTB"])
     trunks.update(heights)
     trunks["RN"], trunks["reset"], trunks["resetb"] = trunks["SN"], trunks["set"], trunks["setb"]
-    pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, devices=[
+    pmos = place_row(canvas, "pmos", level=5, y=cursor + BELOW, mirror=True, axis=axis, devices=[
         ("set_p", *part_of(SRLATCH, "set_p", 1, dict(G="SN", S="VDD", D="set"))),
         ("setb_p", *part_of(SRLATCH, "setb_p", 1, dict(G="set", S="VDD", D="setb"))),
         ("dout_up", *part_of(SRLATCH, "dout_up", 1, dict(G="setb", S="VDD", D="DOUT"))),
@@ -387,14 +390,21 @@ def hs_srlatch():
         ("reset_p", *part_of(SRLATCH, "set_p", 1, dict(G="RN", S="VDD", D="reset"))),
     ])
     cursor = max(part.top for part in pmos) + ABOVE
-    width = max(part.x1 for part in nmos + pmos)
-    ptaps = [Tap(canvas, "ptap1", x, nmos[0].bottom, "VSS", 3) for x in (-3.4, width + 0.8)]
-    ntaps = [Tap(canvas, "ntap1", x, pmos[0].bottom, "VDD", 5) for x in (-3.4, width + 0.8)]
+    start = min(part.x0 for part in nmos + pmos)
+    ptaps = [Tap(canvas, "ptap1", x, nmos[0].bottom, "VSS", 3) for x in (start - 3.4, 2 * axis - start + 2.4)]
+    ntaps = [Tap(canvas, "ntap1", x, pmos[0].bottom, "VDD", 5) for x in (start - 3.4, 2 * axis - start + 2.4)]
     well(canvas, pmos, ntaps)
     heights, cursor = channel(cursor + 0.5, ["VDD"])
     trunks.update(heights)
+    pin_x = start - 1.5
     join_nets(canvas, nmos + pmos + ptaps + ntaps, trunks, pins=["VDD", "VSS", "SN", "DOUT", "DOUTB"],
-              right_pins=["RN"], pairs=[("DOUT", "DOUTB")])
+              right_pins=["RN"], pairs=[("DOUT", "DOUTB")], pin_x=pin_x, axis=axis)
+
+    # DOUT runs beside SN on its way to the pins, so both outputs go on to the mirror of the pin column,
+    # with a copy of their pin stacks there, and pass RN alike.
+    for net in ("DOUT", "DOUTB"):
+        canvas.wire(4, axis, trunks[net], 2 * axis - pin_x, trunks[net], net, PAD[0])
+        canvas.via(1, 4, 2 * axis - pin_x, trunks[net], net, horizontal=(2, 3, 4))
     canvas.write()
     return canvas
 
@@ -542,21 +552,24 @@ def hs_latch():
     clock = [heights["CK"]]
 
     # INPUT PAIR
-    # Quarters of each device in ABBA and BAAB rows with a dummy finger at each end, so both devices
-    # share one centroid, and the two rows take their stubs on different metals.
+    # Quarters of each device in ABAB and BABA rows with a dummy finger at each end, so both devices
+    # share one centroid, and the two rows take their stubs on different metals. Each row is the mirror
+    # image of the other with A and B exchanged, so each device has one outer quarter on each stub
+    # metal. In ABBA and BAAB rows drain_p had both outer quarters of the Metal5 row and 0.4 fF more load.
     piece = {"A": part_of(LATCH, "input", 0.25, dict(G="INP", S="tail", D="drain_p")),
              "B": part_of(LATCH, "input", 0.25, dict(G="INN", S="tail", D="drain_n")),
              "D": dummy_of(LATCH, "input")}
     pairs = []
-    for index, (order, level) in enumerate((("DABBAD", 5), ("DBAABD", 3))):
+    for index, (order, level) in enumerate((("DABABD", 5), ("DBABAD", 3))):
         entries = [(f"in_{index}{position}", *piece[kind]) for position, kind in enumerate(order)]
         pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=level, mirror=True, axis=axis))
         cursor = max(part.top for part in pairs[-1]) + ABOVE
         if index == 0:
-            heights, cursor = channel(cursor, ["VSS", "INP", "INN"])
+            # VSS runs between the inputs, so both have it for a neighbour. Beside INP alone it added 2.7 fF to YP.
+            heights, cursor = channel(cursor, ["INP", "VSS", "INN"])
             trunks.update({"INP": heights["INP"], "INN": heights["INN"]})
             trunks["VSS"] = [trunks["VSS"], heights["VSS"]]
-    heights, cursor = channel(cursor, ["drain_p", "drain_n"])
+    heights, cursor = channel(cursor, ["drain_n", "drain_p"])  # drain_n lower, for the smaller coupling to the inputs
     trunks.update(heights)
 
     # CROSS-COUPLED NMOS
@@ -566,10 +579,13 @@ def hs_latch():
     ], y=cursor + BELOW, level=5, mirror=True, axis=axis)
     cursor = max(part.top for part in cross) + ABOVE
     # SN and RN mirror each other about the axis, and the CK trunk between them shields each from the
-    # other while its edges kick both alike.
-    heights, cursor = channel(cursor, ["SN", "CK", "RN"])
+    # other while its edges kick both alike. Two more CK wires close the channel below and above.
+    # Without them SN, the lower of the pair, took 0.1 fF more from the drain nets than RN, which moved
+    # the offset by about 0.7 mV toward INP.
+    heights, cursor = channel(cursor, ["shield_low", "SN", "CK", "RN", "shield_high"])
     trunks.update({"SN": heights["SN"], "RN": heights["RN"]})
     clock.append(heights["CK"])
+    shields = [heights["shield_low"], heights["shield_high"]]
 
     # PRECHARGE AND CROSS-COUPLED PMOS
     top = place_row(canvas, "pmos", [
@@ -595,6 +611,18 @@ def hs_latch():
     parts = tail + pairs[0] + pairs[1] + cross + top + taps + wells
     join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "CK", "INP", "SN"], right_pins=["INN", "RN"],
               pin_x=start - 1.5, axis=axis)
+
+    # CK WIRES ABOUT SN AND RN
+    # The CK trunk between SN and RN runs left to its riser beside the way of SN to its pin, so it goes on
+    # as far to the right, past the way of RN. The two shields span the same width from the riser.
+    height = clock[1]
+    riser = min(box.left for layer, box, net in canvas.wires
+                if net == "CK" and layer == "Metal4" and box.bottom < um(height) < box.top) / 1000 + PAD[0] / 2
+    canvas.wire(4, axis, height, 2 * axis - riser, height, "CK", PAD[0])
+    for shield in shields:
+        canvas.via(4, 5, riser, shield, "CK", horizontal=(4,))
+        canvas.wire(4, riser, shield, 2 * axis - riser, shield, "CK", PAD[0])
+    canvas.wire(5, riser, height, riser, max(shields), "CK")
     canvas.write()
     return canvas
 
