@@ -3,9 +3,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, measured,
-                   read_decision, rewire)
-from .trip import RAMP_POINTS, bisect, staircase_trip
+from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_BISECTION_STEPS, RAMP_SPAN, RAMP_STEP, TCLK,
+                   Session, bisection_decisions, measured, read_decision, rewire)
+from .trip import RAMP_POINTS, lower_edge, staircase_trip
 from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ START_EDGE = 5
 START_EDGES = 2
 DONE_BOUND = 248  # TCLK cycles after START that the tester waits for DONE, twice the search
 SETTLE_EDGES = 4  # after TRIM_EN falls
-SPAN = 8e-3  # of the normal-mode bisection, V
 RAMP_SETTLE_EDGES = 10  # after reset at the product rate; Y settles within 4 ns of the DAC's first code
 SAME_SAMPLE_V = 10e-6  # VBN of the two sessions at the operating point
 
@@ -237,9 +236,9 @@ def done_cycles(times, tclk, start, done, vdd):
 
 
 def search(session, vdd, temperature, folder):
-    """CODE, the D pins at DONE and in normal mode, the lower edge of the trip point with FUSE = CODE, and
-    DONE's count, all in one transient at the TCLK rate."""
-    capacity = START_EDGE + START_EDGES + DONE_BOUND + 2 + SETTLE_EDGES + 1 + 2 * (8 + 2)
+    """CODE, the D pins at DONE and in normal mode with FUSE = CODE, and DONE's count, all in one transient
+    at the TCLK rate."""
+    capacity = START_EDGE + START_EDGES + DONE_BOUND + 2 + SETTLE_EDGES + 1
     tester = Tester(session, vdd, TCLK, capacity, "trim")
     pins = Pins()
     for index in range(START_EDGE + START_EDGES):
@@ -268,48 +267,42 @@ def search(session, vdd, temperature, folder):
     for _ in range(SETTLE_EDGES):
         tester.step(normal)
     code = tester.bits(normal, "d")
-
-    def decide(level):
-        if tester.reads[-1] == 1:
-            tester.step(replace(normal, level=-SPAN))
-        return tester.step(replace(normal, level=level))[0]
-
-    lower_edge = bisect(decide, SPAN, 8)
-    session.note(f"lower edge of the trip point {lower_edge * 1e3:.5f} mV")
-    return {"fuse": fuse, "trial": trial, "code": code, "lower_edge": lower_edge, "done_cycles": count,
-            "vbn": tester.value_at("xdut.vbn", 0.0)}
+    return {"fuse": fuse, "trial": trial, "code": code, "done_cycles": count, "vbn": tester.value_at("xdut.vbn", 0.0)}
 
 
-def residual(session, vdd, temperature, fuse, lower_edge):
+def residual(session, vdd, temperature, fuse):
     """Trip point, mixed width, retries and DAC code on slow staircases at the product rate, after a reset.
 
     Near its trip point at this rate the StrongARM often does not resolve before the precharge, and the SR
     latch then keeps the decision before, so a level held there can read 1 for as long as it is held. The
-    reset and settling edges therefore sit at the bisection's bottom level, and every staircase after the
-    first is preceded by decisions there too, so each starts from decisions of 0.
+    reset and settling edges therefore sit at the bisection's bottom level, the bisection clears any 1
+    before each trial, and every staircase after the first is preceded by decisions at the bottom too, so
+    each starts from decisions of 0. The bisection finds the lower edge of the mixed region at this rate,
+    and the first staircase starts below it.
     """
-    capacity = RESET_EDGES + RAMP_SETTLE_EDGES + 1 + (2 * LEAD_IN + RAMP_POINTS + 1) * 4
+    capacity = (RESET_EDGES + RAMP_SETTLE_EDGES + 1 + 2 * bisection_decisions(RAMP_BISECTION_STEPS)
+                + (2 * LEAD_IN + RAMP_POINTS + 1) * 4)
     tester = Tester(session, vdd, PRODUCT, capacity, "ramp", RAMP_DECIDED_BELOW)
     normal = Pins(reset=False, fuse=fuse)
-    found = {}
+    for index in range(RESET_EDGES + RAMP_SETTLE_EDGES):
+        tester.step(replace(normal, reset=index < RESET_EDGES, level=-RAMP_SPAN))
+    check_temperature(tester, temperature)
+    code = tester.bits(replace(normal, level=-RAMP_SPAN), "d")
+
+    edge = lower_edge(lambda level: tester.step(replace(normal, level=level))[0], RAMP_SPAN, RAMP_BISECTION_STEPS)
+    session.note(f"lower edge of the trip point {edge * 1e3:.5f} mV")
 
     def staircase(levels):
-        if not tester.reads:
-            for index in range(RESET_EDGES + RAMP_SETTLE_EDGES):
-                tester.step(replace(normal, reset=index < RESET_EDGES, level=-SPAN))
-            check_temperature(tester, temperature)
-            found["code"] = tester.bits(replace(normal, level=-SPAN), "d")
-        else:
-            for _ in range(LEAD_IN):
-                tester.step(replace(normal, level=-SPAN))
+        for _ in range(LEAD_IN):
+            tester.step(replace(normal, level=-RAMP_SPAN))
         decisions = [tester.step(replace(normal, level=level))[0] for level in [levels[0]] * LEAD_IN + list(levels)]
         session.note(f"staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
                      + "".join(map(str, decisions[LEAD_IN:])))
         return decisions[LEAD_IN:]
 
-    centre = lower_edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
+    centre = edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
     trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)
-    return {"trip": trip, "width": width, "retries": len(attempts) - 1, "code": found["code"],
+    return {"trip": trip, "width": width, "retries": len(attempts) - 1, "code": code,
             "vbn": tester.value_at("xdut.vbn", 0.0)}
 
 
@@ -336,15 +329,15 @@ def cosim_figures(folder, header, netlist, vdd, temperature):
     """The search and the normal-mode offset, in two ngspice sessions that each load the logic afresh.
 
     d_cosim's Icarus simulation cannot be restarted, so a second transient in one session finds the logic
-    without ports. The search and the TCLK bisection run as one transient in the first session, and the
-    staircase at the product rate, which needs a 5 ps time step, runs in a second session with FUSE = CODE.
+    without ports. The search runs as one transient in the first session, and the bisection and staircase
+    at the product rate, which need a 5 ps time step, run in a second session with FUSE = CODE.
     """
     compile_logic(folder)
     (folder / "cosim_search.sp").write_text(deck(header, netlist, vdd, tclk=True))
     found, first = in_session(folder, "cosim_search", lambda session: search(session, vdd, temperature, folder))
     (folder / "cosim_ramp.sp").write_text(deck(header, netlist, vdd, tclk=False))
     ramp, second = in_session(folder, "cosim_ramp",
-                              lambda session: residual(session, vdd, temperature, found["fuse"], found["lower_edge"]))
+                              lambda session: residual(session, vdd, temperature, found["fuse"]))
 
     same_sample(found["vbn"], ramp["vbn"])
     if ramp["code"] != found["code"]:

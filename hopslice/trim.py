@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trip import RAMP_POINTS, bisect, staircase_trip, successive_approximation
+from .trip import RAMP_POINTS, bisect, lower_edge, staircase_trip, successive_approximation
 from .waves import MeasureError, command_run, cpu_time, post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +17,8 @@ FIRST_EDGE = 0.375e-9
 RAMP_STEP = 0.05e-3
 LEAD_IN = 2  # decisions at a staircase's first level before it counts
 BELOW_EDGE = 5  # first staircase start, in steps below the lower edge of the mixed region
+RAMP_SPAN = 8e-3  # of the bisection ahead of the staircases, V
+RAMP_BISECTION_STEPS = 8
 
 
 @dataclass(frozen=True)
@@ -28,8 +30,9 @@ class Clocking:
     max_step: float
 
 
-# The search runs at the TCLK rate, as the tester runs it during trim, and so do the bisections, which
-# need a fresh input before every decision. The slow staircases run at the product's rate.
+# The search runs at the TCLK rate, as the tester runs it during trim, and so do the bisections of the
+# offset before trim and of the DAC's reach. The slow staircases run at the product's rate, each behind a
+# bisection at that rate in the same transient.
 TCLK = Clocking(period=4e-9, read=1.0e-9, toggle=1.2e-9, window=1.0e-9, max_step=400e-12)
 PRODUCT = Clocking(period=0.8e-9, read=0.775e-9, toggle=0.4e-9, window=0.6e-9, max_step=5e-12)
 
@@ -355,40 +358,50 @@ def analysis_temperature(lines):
 
 
 # BENCHES
-def bisection(session, vdd, drive, span, steps, label, after_zero=False):
-    """Trip point over +/-span at the drive's code and mode, one TCLK transient.
+def bisection(session, vdd, drive, span, steps, label):
+    """Trip point over +/-span at the drive's code and mode, one TCLK transient."""
+    transient = Transient(session, vdd, TCLK, bisection_decisions(steps), label)
+    return trip_point(transient, drive, span, steps), transient
 
-    With after_zero, a decision at -span clears any 1 before each trial, so the bisection finds the lower
-    edge of the mixed region, where the slicer trips after a 0, instead of a point somewhere inside it.
+
+def bisection_decisions(steps):
+    return 2 * steps + 3
+
+
+def trip_point(transient, drive, span, steps, after_zero=False):
+    """Trip point over +/-span at the drive's code and mode, bisected in a running transient.
+
+    With after_zero, a decision below the last 0 clears any 1 before each trial, so the bisection finds the
+    lower edge of the mixed region, where the slicer trips after a 0, instead of a point somewhere inside it.
     """
-    transient = Transient(session, vdd, TCLK, 2 * steps + 3, label)
-
     def decide(level):
-        if after_zero and transient.decisions and transient.decisions[-1] == 1:
-            transient.decide(replace(drive, level=-span))
         return transient.decide(replace(drive, level=level))
 
-    trip = bisect(decide, span, steps)
-    session.note(f"{label} trip point {trip * 1e3:.5f} mV")
-    return trip, transient
+    trip = (lower_edge if after_zero else bisect)(decide, span, steps)
+    transient.session.note(f"{transient.label} trip point {trip * 1e3:.5f} mV")
+    return trip
 
 
 def search(transient, drive):
     return successive_approximation(lambda trial: transient.decide(replace(drive, code=trial)), BITS)
 
 
-def ramp(session, vdd, code, lower_edge, label):
-    """(trip point, mixed width, attempts) on slow staircases at the product's CK rate.
+def ramp(session, vdd, code, label):
+    """(trip point, mixed width, attempts, transient) on slow staircases at the product's CK rate.
 
-    The lower edge comes from a TCLK bisection. At the product's rate the mixed region reaches up to
-    0.15 mV further down, so the first staircase starts BELOW_EDGE steps below that edge.
+    A bisection at the same rate, clearing any 1 before each trial, first finds the lower edge of the mixed
+    region, and the first staircase starts BELOW_EDGE steps below it. Near its trip point at this rate the
+    StrongARM can stay unresolved until the precharge, and the SR latch then holds the decision before, so
+    every staircase is preceded by decisions at -RAMP_SPAN and starts from decisions of 0.
     """
-    capacity = (LEAD_IN + RAMP_POINTS + 1) * 4
+    capacity = 2 * bisection_decisions(RAMP_BISECTION_STEPS) + (2 * LEAD_IN + RAMP_POINTS + 1) * 4
     transient = Transient(session, vdd, PRODUCT, capacity, label)
+    lower_edge = trip_point(transient, Drive(code=code), RAMP_SPAN, RAMP_BISECTION_STEPS, after_zero=True)
 
     def staircase(levels):
-        drives = [Drive(level=level, code=code) for level in [levels[0]] * LEAD_IN + list(levels)]
-        decisions = transient.run(drives)[LEAD_IN:]
+        lead_in = [-RAMP_SPAN] * LEAD_IN + [levels[0]] * LEAD_IN
+        drives = [Drive(level=level, code=code) for level in lead_in + list(levels)]
+        decisions = transient.run(drives)[len(lead_in):]
         session.note(f"{label} staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
                      + "".join(map(str, decisions)))
         return decisions
@@ -396,7 +409,7 @@ def ramp(session, vdd, code, lower_edge, label):
     centre = lower_edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
     trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)
     check_temperature(transient, session)
-    return trip, width, attempts
+    return trip, width, attempts, transient
 
 
 def check_temperature(transient, session):
@@ -427,15 +440,13 @@ def trim_figures(session, vdd):
     trips, widths, retries, bias = {}, {}, 0, {}
     for temperature, label in ((27, "t27"), (-40, "tm40"), (105, "t105")):
         set_temperature(session, temperature)
-        lower_edge, transient = bisection(session, vdd, Drive(code=code), 8e-3, 8, f"{label}_bisection", after_zero=True)
-        check_temperature(transient, session)
-        bias[label] = transient.value_at("xdut.vbn", 0.0)
-        session.note(f"{label} VBN {bias[label] * 1e3:.3f} mV")
         try:
-            trips[label], widths[label], attempts = ramp(session, vdd, code, lower_edge, f"{label}_ramp")
+            trips[label], widths[label], attempts, transient = ramp(session, vdd, code, f"{label}_ramp")
         except MeasureError as error:
             raise MeasureError(f"ramp at {label}: {error}") from None
         retries += len(attempts) - 1
+        bias[label] = transient.value_at("xdut.vbn", 0.0)
+        session.note(f"{label} VBN {bias[label] * 1e3:.3f} mV")
 
     return {
         "offset_before_mv": abs(before) * 1e3,

@@ -3,6 +3,7 @@ from .waves import MeasureError
 RAMP_POINTS = 21
 RETRIES = 3
 SETTLED = 2  # equal decisions needed at each end of a staircase
+CLEAR_BELOW = 2e-3  # of a lower-edge bisection's clearing decision, V
 
 
 def ramp_crossing(inputs, decisions):
@@ -96,6 +97,27 @@ def bisect(decide, span, steps):
         else:
             low = middle
     return (low + high) / 2
+
+
+def lower_edge(decide, span, steps, clear_below=CLEAR_BELOW):
+    """Trip point between -span and +span where the slicer trips after a 0, from decide(level) -> DOUT.
+
+    A trial that reads 1 is followed by a decision clear_below under the highest level read 0 so far, so the
+    next trial starts from a 0 after a step no larger than needed; a clear from -span leaves a settling tail
+    that biases the next trial at the product's rate.
+    """
+    floor, last = -span, None
+
+    def trial(level):
+        nonlocal floor, last
+        if last == 1:
+            decide(max(-span, floor - clear_below))
+        last = decide(level)
+        if last == 0:
+            floor = max(floor, level)
+        return last
+
+    return bisect(trial, span, steps)
 
 
 def successive_approximation(decide, bits):

@@ -336,6 +336,22 @@ def test_bisection_known_answer(trip):
     assert found == pytest.approx(trip, abs=16e-3 / 2 ** 10)
 
 
+def test_lower_edge_clears_close_below_the_last_zero():
+    # The input settles with a tail: a trial sees 5 % of the step from the decision before it.
+    previous = [0.0]
+
+    def settling(level):
+        seen = level + 0.05 * (previous[0] - level)
+        previous[0] = level
+        return int(seen > 1.0e-3)
+
+    assert trip_module.lower_edge(settling, 8e-3, 8) == pytest.approx(1.0e-3, abs=0.15e-3)
+    previous[0] = 0.0
+    assert trip_module.lower_edge(settling, 8e-3, 8, clear_below=16e-3) > 1.3e-3
+    with pytest.raises(MeasureError):
+        trip_module.lower_edge(lambda level: 1, 8e-3, 8)
+
+
 def test_bisection_without_crossing_fails():
     with pytest.raises(MeasureError, match="DOUT is 1"):
         trip_module.bisect(lambda level: 1, 8e-3, 8)
@@ -546,6 +562,30 @@ def test_trim_bench_widens_a_staircase_and_reports_the_widest_region():
     assert figures["offset_hot_mv"] == pytest.approx(slicer.trip(38, 105) * 1e3, abs=0.1)
 
 
+class RateSlicer(Slicer):
+    """Trips 0.5 mV lower when clocked faster than 1 GHz, as the drawn chain does at the product rate."""
+
+    fast = False
+
+    def trip(self, code, temperature=27):
+        return super().trip(code, temperature) - (0.5e-3 if self.fast else 0.0)
+
+
+class RateNgspice(Ngspice):
+    def advance(self, stop):
+        self.slicer.fast = self.clock[-1] < 1e-9
+        super().advance(stop)
+
+
+def test_trim_bench_places_the_first_staircase_at_the_product_rate_trip():
+    slicer = RateSlicer(3.9e-3)
+    figures = trim.trim_figures(RateNgspice(slicer), VDD)
+    assert figures["code"] == 38
+    slicer.fast = True
+    assert figures["residual_mv"] == pytest.approx(abs(slicer.trip(38)) * 1e3, abs=0.03)
+    assert figures["retries"] == 0
+
+
 def test_trim_bench_sees_the_held_driver_only_through_the_code():
     class Leaky(Slicer):
         def decide(self, level, code=32, trim=False, temperature=27):
@@ -570,8 +610,8 @@ def test_trim_bench_clocks_the_search_at_tclk_and_the_staircases_at_the_product_
 
 
 def test_lower_edge_bisection_finds_where_the_slicer_trips_after_a_zero():
-    slicer = Slicer(1.234e-3, memory=0.3e-3)
-    edge, _ = trim.bisection(Ngspice(slicer), VDD, trim.Drive(code=32), 8e-3, 8, "edge", after_zero=True)
+    transient = trim.Transient(Ngspice(Slicer(1.234e-3, memory=0.3e-3)), VDD, trim.PRODUCT, 40, "edge")
+    edge = trim.trip_point(transient, trim.Drive(code=32), 8e-3, 8, after_zero=True)
     assert edge == pytest.approx(1.234e-3 - 0.3e-3, abs=16e-3 / 2 ** 8)
     inside, _ = trim.bisection(Ngspice(Slicer(1.234e-3, memory=0.3e-3)), VDD, trim.Drive(code=32), 8e-3, 8, "inside")
     assert 1.234e-3 - 0.3e-3 - 0.07e-3 <= inside <= 1.234e-3 + 0.3e-3 + 0.07e-3
