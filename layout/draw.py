@@ -602,6 +602,444 @@ def hs_latch():
 CELLS = {"hs_latch": hs_latch, "hs_preamp": hs_preamp, "hs_srlatch": hs_srlatch}
 
 
+# HS_TGATE
+TGATE = {                                    # w (um), l (um), ng of each schematic device
+    "series": (72.0, 0.13, 24), "shunt": (2.0, 0.13, 1),
+    "trim_n": (1.0, 0.13, 1), "trim_p": (2.0, 0.13, 1), "gate_n": (4.0, 0.13, 1), "gate_p": (8.0, 0.13, 1),
+}
+
+
+def hs_tgate():
+    canvas = Canvas("hs_tgate")
+    axis = 0.0
+
+    # SERIES AND SHUNT GATES
+    # The two sides mirror each other about the axis, and each pair of signal nets shares one trunk
+    # height, so GP and GN see the same wiring. GP takes the inner strips of the series gate, the
+    # fewer of the two, to keep its junction small.
+    heights, cursor = channel(0.0, ["VCM", "INP", "OUTP"])
+    trunks = dict(heights)
+    trunks["INN"], trunks["OUTN"] = trunks["INP"], trunks["OUTP"]
+    gates = place_row(canvas, "pmos", level=3, y=cursor + BELOW, mirror=True, axis=axis, devices=[
+        ("shunt_p", *part_of(TGATE, "shunt", 1, dict(G="trim_bar", S="VCM", D="OUTP"))),
+        ("series_p", *part_of(TGATE, "series", 1, dict(G="series_gate", S="INP", D="OUTP"))),
+        ("series_n", *part_of(TGATE, "series", 1, dict(G="series_gate", S="INN", D="OUTN"))),
+        ("shunt_n", *part_of(TGATE, "shunt", 1, dict(G="trim_bar", S="VCM", D="OUTN"))),
+    ])
+    cursor = max(part.top for part in gates) + ABOVE
+
+    # MODE DRIVERS
+    # The inverters sit above the gates' own drive trunks, as far from GP and GN as the cell allows.
+    heights, cursor = channel(cursor, ["series_gate", "trim_bar", "VDD", "TRIM_EN"])
+    trunks.update(heights)
+    drivers_p = place_row(canvas, "pmos", level=5, y=cursor + BELOW, axis=axis, devices=[
+        ("trim_p", *part_of(TGATE, "trim_p", 1, dict(G="TRIM_EN", S="VDD", D="trim_bar"))),
+        ("gate_p", *part_of(TGATE, "gate_p", 1, dict(G="trim_bar", S="VDD", D="series_gate"))),
+    ])
+    cursor = max(part.top for part in drivers_p) + ABOVE
+    heights, cursor = channel(cursor + 0.5, ["VSS"])
+    trunks.update(heights)
+    drivers_n = place_row(canvas, "nmos", level=3, y=cursor + BELOW, axis=axis, devices=[
+        ("trim_n", *part_of(TGATE, "trim_n", 1, dict(G="TRIM_EN", S="VSS", D="trim_bar"))),
+        ("gate_n", *part_of(TGATE, "gate_n", 1, dict(G="trim_bar", S="VSS", D="series_gate"))),
+    ])
+
+    # TAPS
+    start = min(part.x0 for part in gates)
+    ntaps = [Tap(canvas, "ntap1", x, gates[0].bottom, "VDD", 3) for x in (start - 3.0, 2 * axis - start + 2.0)]
+    ptaps = [Tap(canvas, "ptap1", x, drivers_n[0].bottom, "VSS", 3) for x in (start - 3.0, 2 * axis - start + 2.0)]
+    well(canvas, gates + drivers_p, ntaps)
+
+    parts = gates + drivers_p + drivers_n + ntaps + ptaps
+    join_nets(canvas, parts, trunks, pins=["VDD", "VSS", "TRIM_EN", "VCM", "INP", "OUTP"], right_pins=["INN", "OUTN"],
+              pin_x=start - 1.5, axis=axis)
+    canvas.write()
+    return canvas
+
+
+
+# HS_BIAS
+BIAS = {                                     # w (um), l (um), ng of each schematic device
+    "reference": (60.0, 1.0, 10), "vcm_sink": (18.0, 1.0, 3), "dac_tail": (18.0, 1.0, 3),
+    "bleed_tail": (30.0, 1.0, 5), "cascode_sink": (6.0, 1.0, 1),
+    "reference_cascode": (17.1, 0.2, 6), "vcm_cascode": (2.85, 0.2, 1), "dac_cascode": (5.7, 0.2, 2),
+    "bleed_cascode": (5.7, 0.2, 2), "dac_switch": (0.6, 0.13, 2), "dac_unit": (14.4, 4.35, 8),
+    "dac_diode": (10.0, 2.0, 2), "dac_out": (8.5, 2.0, 2),
+    "bleed_lower": (7.5, 0.2, 3), "bleed_upper": (20.0, 0.2, 8), "cascode_diode": (4.0, 0.2, 2),
+    "RBN": (0.5, 3.5), "RVCM": (0.5, 19.0), "RPB": (0.5, 60.0),
+    "CBN": 25.0, "CVCM": 10.0, "CBD": 20.0, "CBP": 20.0,
+}
+
+# Tail fingers in two rows: the reference (R) and the copies for the VCM sink (V), the DAC reference
+# (T), the bleeder bias (B) and the PMOS cascode bias (P), one finger each, between dummies.
+TAIL_ROWS = ("RBVRTRTRVBR", "RBRVPTRBRBR")
+TAIL_PIECES = {"R": ("reference", "IREF", "reference_drain"), "V": ("vcm_sink", "VBN", "vcm_tail"),
+               "T": ("dac_tail", "VBN", "dac_copy"), "B": ("bleed_tail", "VBN", "bleed_tail"),
+               "P": ("cascode_sink", "VBN", "pmos_cascode")}
+
+
+LAYER.update(TopVia1=(125, 0), TopMetal1=(126, 0))
+
+
+class Capacitor:
+    """A cap_cmim whose bottom plate (Metal5) and top plate (TopMetal1, brought out by a strap to a
+    TopVia1 on a Metal5 island) each drop to a Metal4 trunk at the left of the capacitor. Both
+    vias are drawn here, so route() adds no pad of its own below the trunk."""
+
+    base = 5
+    level = 4
+
+    def __init__(self, canvas, name, x, y, size, top_net, bottom_net, top_trunk, bottom_trunk):
+        self.name = name
+        canvas.pcell("cmim", x, y, w=f"{size:g}u", l=f"{size:g}u")
+        for trunk in (top_trunk, bottom_trunk):
+            if not y + 1.0 <= trunk <= y + size - 1.0:
+                raise RuntimeError(f"{name}: trunk at {trunk} misses the capacitor from {y} to {y + size}")
+        canvas.wires.append(("Metal5", db.Box(um(x - 0.6), um(y - 0.6), um(x + size + 0.6), um(y + size + 0.6)), bottom_net))
+
+        # The bottom plate's via sits in the plate's margin outside the MIM.
+        bottom = snap(x - 0.3)
+        canvas.via(4, 5, bottom, bottom_trunk, bottom_net, horizontal=(4,))
+
+        # TOP PLATE STRAP
+        top = snap(x - 1.17)
+        canvas.box("TopMetal1", top - 0.63, top_trunk - 0.82, x + 1.0, top_trunk + 0.82)
+        canvas.box("TopVia1", top - 0.21, top_trunk - 0.21, top + 0.21, top_trunk + 0.21)
+        canvas.box("Metal5", top - 0.31, top_trunk - 0.31, top + 0.31, top_trunk + 0.31, top_net)
+        canvas.via(4, 5, top, top_trunk, top_net, horizontal=(4,))
+
+        self.x0, self.x1 = x - 1.8, x + size + 0.6
+        self.net = {"T": top_net, "B": bottom_net}
+        self.columns = {"T": top, "B": bottom}
+        self.bars = {"T": (top_trunk, [top]), "B": (bottom_trunk, [bottom])}
+
+
+def hs_bias():
+    canvas = Canvas("hs_bias")
+    start = 0.0
+    rows, trunks = [], {}
+
+    def add(heights):
+        for net, height in heights.items():
+            trunks.setdefault(net, []).append(height)
+
+    def tail_piece(key, index, position):
+        name, gate, drain = TAIL_PIECES[key]
+        return (f"{name}_{index}{position}", *part_of(BIAS, name, 1 / BIAS[name][2], dict(G=gate, S="VSS", D=drain)))
+
+    # DAC UNIT COPY
+    heights, cursor = channel(0.0, ["VSS"])
+    add(heights)
+    units = place_row(canvas, "nmos", [
+        ("dac_unit", *part_of(BIAS, "dac_unit", 1, dict(G="VBD", S="VSS", D="unit_drain"))),
+        ("dac_switch", *part_of(BIAS, "dac_switch", 1, dict(G="VDD", S="unit_drain", D="VBD"))),
+    ], y=cursor + BELOW, x=start, level=3)
+    rows.append(units)
+    cursor = max(part.top for part in units) + ABOVE
+    heights, cursor = channel(cursor, ["unit_drain", "VBD", "VDD", "VSS"])
+    add(heights)
+
+    # REFERENCE AND TAIL COPIES
+    tails = ["IREF", "VBN", "reference_drain", "vcm_tail", "dac_copy", "bleed_tail", "pmos_cascode"]
+    for index, (order, level) in enumerate(zip(TAIL_ROWS, (5, 3))):
+        entries = [(f"tail_dummy_{index}0", *dummy_of(BIAS, "reference"))]
+        entries += [tail_piece(key, index, position) for position, key in enumerate(order, 1)]
+        entries += [(f"tail_dummy_{index}9", *dummy_of(BIAS, "reference"))]
+        row = place_row(canvas, "nmos", entries, y=cursor + BELOW, x=start, level=level)
+        rows.append(row)
+        cursor = max(part.top for part in row) + ABOVE
+        heights, cursor = channel(cursor, ["VSS"] + tails)
+        add(heights)
+
+    # NMOS CASCODES
+    cascodes = place_row(canvas, "nmos", [
+        ("reference_cascode", *part_of(BIAS, "reference_cascode", 1, dict(G="VCM", S="reference_drain", D="IREF"))),
+        ("vcm_cascode", *part_of(BIAS, "vcm_cascode", 1, dict(G="VCM", S="vcm_tail", D="VCM"))),
+        ("dac_cascode", *part_of(BIAS, "dac_cascode", 1, dict(G="VCM", S="dac_copy", D="dac_mirror"))),
+        ("bleed_cascode", *part_of(BIAS, "bleed_cascode", 1, dict(G="VCM", S="bleed_tail", D="VBP"))),
+    ], y=cursor + BELOW, x=start, level=5)
+    rows.append(cascodes)
+    cursor = max(part.top for part in cascodes) + ABOVE
+    heights, cursor = channel(cursor, ["VCM", "dac_mirror", "VBP", "VDD", "VSS"])
+    add(heights)
+
+    # DAC REFERENCE MIRROR
+    # The diode and the output interleave finger by finger.
+    mirror = place_row(canvas, "pmos", [
+        ("dac_diode_0", *part_of(BIAS, "dac_diode", 0.5, dict(G="dac_mirror", S="VDD", D="dac_mirror"))),
+        ("dac_out_0", *part_of(BIAS, "dac_out", 0.5, dict(G="dac_mirror", S="VDD", D="VBD"))),
+        ("dac_out_1", *part_of(BIAS, "dac_out", 0.5, dict(G="dac_mirror", S="VDD", D="VBD"))),
+        ("dac_diode_1", *part_of(BIAS, "dac_diode", 0.5, dict(G="dac_mirror", S="VDD", D="dac_mirror"))),
+    ], y=cursor + BELOW, x=start, level=3)
+    rows.append(mirror)
+    cursor = max(part.top for part in mirror) + ABOVE
+    heights, cursor = channel(cursor, ["dac_mirror", "VBD", "VDD", "VBP", "bleed_drain", "pmos_cascode", "pmos_top"])
+    add(heights)
+
+    # PMOS CASCODE
+    cascode = place_row(canvas, "pmos", [
+        ("bleed_lower", *part_of(BIAS, "bleed_lower", 1, dict(G="VBP", S="VDD", D="bleed_drain"))),
+        ("bleed_upper", *part_of(BIAS, "bleed_upper", 1, dict(G="pmos_cascode", S="bleed_drain", D="VBP"))),
+        ("cascode_diode", *part_of(BIAS, "cascode_diode", 1, dict(G="pmos_cascode", S="pmos_top", D="pmos_cascode"))),
+    ], y=cursor + BELOW, x=start, level=5)
+    rows.append(cascode)
+    cursor = max(part.top for part in cascode) + ABOVE
+    heights, cursor = channel(cursor, ["VBP", "pmos_cascode", "VDD"])
+    add(heights)
+    devices = [part for row in rows for part in row]
+    width = max(part.x1 for part in devices)
+
+    # TAPS
+    # The PMOS rows share one well, so their ties line up clear of the well's pSD.
+    ends = [(row, (start - 3.0, max(part.x1 for part in row) + 2.0)) for row in rows[:4]]
+    ends += [(row, (start - 3.0, max(part.x1 for part in mirror + cascode) + 2.0)) for row in rows[4:]]
+    ptaps = [Tap(canvas, "ptap1", x, row[0].bottom, "VSS", 3) for row, places in ends[:4] for x in places]
+    ntaps = [Tap(canvas, "ntap1", x, row[0].bottom, "VDD", 3) for row, places in ends[4:] for x in places]
+    # The tail rows are too wide for ties at their ends alone, so a tie runs the whole width between them.
+    ptaps.append(Tap(canvas, "ptap1", start - 0.25, max(part.top for part in rows[1]) + 1.2, "VSS", 3, length=width - start + 0.25))
+    well(canvas, mirror + cascode, ntaps)
+
+    # RESISTORS
+    # Each bar stands where its heads meet their trunks. RPB is one bar the height of the cell,
+    # because a bar split in series adds the resistance of its extra heads to the VBP reference.
+    x = width + 5.5
+    resistors = []
+    for name, bottom, nets in (("RPB", -0.2, dict(A="VDD", B="pmos_top")), ("RVCM", 33.6, dict(A="VDD", B="VCM")),
+                               ("RBN", 18.3, dict(A="IREF", B="VBN"))):
+        w, l = BIAS[name]
+        resistors.append(Resistor(canvas, name, x, bottom, w, l, nets, level=3))
+        x += w + 1.5
+
+    # CAPACITORS
+    # The capacitors lie over the rows whose stubs keep off Metal5 (the DAC unit copy, the upper tail
+    # row and the resistors) and over the free space beside the narrow rows. Each plate drops to a
+    # trunk of its own net that crosses the capacitor, so the straps stay short.
+    def height(net, low, high):
+        found = [h for h in trunks[net] if low + 1.0 <= h <= high - 1.0]
+        if not found:
+            raise RuntimeError(f"hs_bias: no trunk of {net} between {low} and {high}")
+        return found[0]
+
+    capacitors = []
+    for name, x, y, top, bottom in (("CBN", 31.0, 3.5, "VBN", "VSS"), ("CBP", 16.0, 33.0, "VBP", "VDD"),
+                                    ("CBD", 40.0, 33.0, "VBD", "VSS"), ("CVCM", 64.0, 32.0, "VCM", "VDD")):
+        size = BIAS[name]
+        capacitors.append(Capacitor(canvas, name, x, y, size, top, bottom, height(top, y, y + size), height(bottom, y, y + size)))
+
+    parts = devices + ptaps + ntaps + resistors + capacitors
+    join_nets(canvas, parts, served(trunks, parts), pins=["VDD", "VSS", "IREF", "VBN", "VBP", "VCM", "VBD"], pin_x=start - 1.5)
+    canvas.write()
+    return canvas
+
+
+def served(trunks, parts):
+    """The trunk heights that some terminal takes as its nearest."""
+    kept = {}
+    for net, heights in trunks.items():
+        heights = heights if isinstance(heights, (list, tuple)) else [heights]
+        for part in parts:
+            for terminal, name in part.net.items():
+                if name == net:
+                    bar = part.bars[terminal][0]
+                    kept.setdefault(net, set()).add(min(heights, key=lambda trunk: abs(trunk - bar)))
+    return {net: sorted(heights) for net, heights in kept.items()}
+
+
+CELLS.update(hs_tgate=hs_tgate, hs_bias=hs_bias)
+
+
+
+# HS_DAC
+DAC = {                                      # w (um), l (um), ng of each schematic device
+    "unit": (1.8, 4.35, 1), "inverter_n": (0.3, 0.13, 1), "inverter_p": (0.6, 0.13, 1),
+    "switch0": (0.3, 0.13, 1), "switch1": (0.3, 0.13, 1), "switch2": (0.3, 0.13, 1),
+    "switch3": (0.6, 0.13, 2), "switch4": (1.2, 0.13, 4), "switch5": (2.4, 0.13, 8), "switch_half": (0.3, 0.13, 1),
+}
+
+# Bit of each unit in the 8 x 8 array, bottom row first ("h" is the half-step unit). Bit 5 takes the
+# checkerboard, and every bit is point-symmetric about the centre but bit 0 and the half step,
+# which sit beside it, each the mirror image of the other.
+DAC_ARRAY = [
+    "54545454",
+    "45454545",
+    "53535353",
+    "25150525",
+    "525h5152",
+    "35353535",
+    "54545454",
+    "45454545",
+]
+
+
+def tie(canvas, parts, trunks, risers=None, pins=None):
+    """Route every net to its Metal4 trunks, each terminal to the nearest, and tie the trunks of a net
+    by a Metal5 riser at the x given in risers. pins puts a port at (x, height) on one of its trunks."""
+    risers, pins = risers or {}, pins or {}
+    for net, heights in trunks.items():
+        terminals = [(part, terminal) for part in parts for terminal, name in part.net.items() if name == net]
+        if not terminals:
+            raise RuntimeError(f"{canvas.name}: no terminal on {net}")
+        if len(heights) > 1 and net not in risers:
+            raise RuntimeError(f"{canvas.name}: {net} has {len(heights)} trunks and no riser")
+        for height in heights:
+            nearest = [(part, terminal) for part, terminal in terminals
+                       if min(heights, key=lambda trunk: abs(trunk - part.bars[terminal][0])) == height]
+            span = [risers[net]] if net in risers else []
+            if net in pins and abs(pins[net][1] - height) < 1e-6:
+                span.append(pins[net][0])
+            if not nearest and not span:
+                raise RuntimeError(f"{canvas.name}: the trunk of {net} at {height} serves no terminal")
+            if nearest:
+                route(canvas, net, height, nearest, span)
+            else:
+                canvas.wire(4, min(span), height, max(span), height, net, PAD[0])
+            if net in risers:
+                canvas.via(4, 5, risers[net], height, net, horizontal=(4,))
+        if len(heights) > 1:
+            canvas.wire(5, risers[net], min(heights), risers[net], max(heights), net)
+        if net in pins:
+            canvas.pin(net, *pins[net], 4)
+
+
+def hs_dac():
+    canvas = Canvas("hs_dac")
+    left, gap = -1.0, 2.4
+    bits = [str(bit) for bit in range(6)] + ["h"]
+    cell = {bit: f"cell{bit}" if bit != "h" else "cell_half" for bit in bits}
+    trunks, pins, risers = {}, {}, {}
+
+    def add(heights):
+        for net, height in heights.items():
+            trunks.setdefault(net, []).append(height)
+
+    # SWITCH DRIVERS AND SWITCH PAIRS
+    # One group a bit, left to right: the PMOS of both inverters, their NMOS, then the switch pair.
+    # The groups share trunk heights, each net spanning its own group only, and each group's three
+    # nets are tied by risers in the space to its left.
+    cursor = 1.25
+    heights, cursor = channel(cursor, ["VDD"])
+    add(heights)
+    row_p = cursor + BELOW
+    groups = []
+    x = gap
+    for bit in bits:
+        code = "HALF" if bit == "h" else f"D{bit}"
+        inverted = "steer_dump" if bit == "h" else f"steer_n{bit}"
+        buffered = "steer_half" if bit == "h" else f"steer_p{bit}"
+        switch = DAC["switch_half" if bit == "h" else f"switch{bit}"]
+        groups.append(dict(bit=bit, x=x, code=code, inverted=inverted, buffered=buffered, switch=switch))
+        width = max(2 * slot(switch[1], switch[2]) + 0.6, 2 * 3 * COLUMN + 0.6)
+        x += width + gap
+    wells = [Tap(canvas, "ntap1", left, 0.0, "VDD", 3, length=x - gap - left)]
+    pmos, nmos, switches = [], [], []
+    for group in groups:
+        p = DAC["inverter_p"]
+        bit, code, inverted, buffered = group["bit"], group["code"], group["inverted"], group["buffered"]
+        pmos += place_row(canvas, "pmos", [
+            (f"inv_p{bit}", *p, dict(G=code, S="VDD", D=inverted)),
+            (f"buf_p{bit}", *p, dict(G=inverted, S="VDD", D=buffered)),
+        ], y=row_p, x=group["x"], level=3)
+    heights, cursor = channel(max(part.top for part in pmos) + ABOVE, ["code", "inverted", "buffered", "VSS"])
+    local = {name: [heights[name]] for name in ("code", "inverted", "buffered")}
+    add({"VSS": heights["VSS"]})
+    row_n = cursor + BELOW
+    for group in groups:
+        n = DAC["inverter_n"]
+        bit, code, inverted, buffered = group["bit"], group["code"], group["inverted"], group["buffered"]
+        nmos += place_row(canvas, "nmos", [
+            (f"inv_n{bit}", *n, dict(G=code, S="VSS", D=inverted)),
+            (f"buf_n{bit}", *n, dict(G=inverted, S="VSS", D=buffered)),
+        ], y=row_n, x=group["x"], level=5)
+    cells = [cell[bit] for bit in bits]
+    heights, cursor = channel(max(part.top for part in nmos) + ABOVE, ["code", "inverted", "buffered"] + cells + ["VDD"])
+    for name in ("code", "inverted", "buffered"):
+        local[name].append(heights[name])
+    add({name: heights[name] for name in cells + ["VDD"]})
+    row_s = cursor + BELOW
+    for group in groups:
+        bit, inverted, buffered = group["bit"], group["inverted"], group["buffered"]
+        if bit == "h":
+            pair = [("switch_half", *group["switch"], dict(G=buffered, S=cell[bit], D="XN")),
+                    ("switch_dump", *group["switch"], dict(G=inverted, S=cell[bit], D="VDD"))]
+        else:
+            pair = [(f"switch_p{bit}", *group["switch"], dict(G=buffered, S=cell[bit], D="XP")),
+                    (f"switch_n{bit}", *group["switch"], dict(G=inverted, S=cell[bit], D="XN"))]
+        switches += place_row(canvas, "nmos", pair, y=row_s, x=group["x"], level=3)
+    # XP and XN lie 2 um apart with a VSS trunk 1.5 um beyond each, so both see the same small load
+    # and the coupling between them, which counts twice, stays small.
+    heights, cursor = channel(max(part.top for part in switches) + ABOVE, ["inverted", "buffered", "VSS", "free", "free",
+                              "XP", "free", "free", "free", "XN", "free", "free", "VSS_top"])
+    for name in ("inverted", "buffered"):
+        local[name].append(heights[name])
+    add({name: heights[name] for name in ("XP", "XN", "VSS")})
+    add({"VSS": heights["VSS_top"]})
+    shield = heights["VSS"]
+    for group in groups:
+        for offset, name in ((1.8, "code"), (1.2, "inverted"), (0.6, "buffered")):
+            trunks[group[name]] = local[name]
+            risers[group[name]] = group["x"] - offset
+        pins[group["code"]] = (group["x"] - 1.8, local["code"][0])
+    width = max(part.x1 for part in switches)
+    well(canvas, pmos, wells)
+
+    # UNIT ARRAY
+    # Eight rows of eight units inside a ring of dummy units. Rows are paired about a channel that
+    # takes the drains of both, and the rows take their stubs on Metal5 and Metal3 in turn.
+    unit = DAC["unit"]
+    dummy = (*unit, dict(G="VSS", S="VSS", D="VSS"))
+    lanes = [cursor + 0.25]
+    cursor += 1.5
+    rows = []
+    layout = [None] + DAC_ARRAY + [None]
+    for index, bits_of_row in enumerate(layout):
+        if bits_of_row is None:
+            entries = [(f"dummy_{index}_{column}", *dummy) for column in range(10)]
+        else:
+            entries = ([(f"dummy_{index}_0", *dummy)]
+                       + [(f"unit{bit}_{index}_{column}", *unit, dict(G="VBN", S="VSS", D=cell[bit]))
+                          for column, bit in enumerate(bits_of_row, 1)]
+                       + [(f"dummy_{index}_9", *dummy)])
+        rows.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, x=0.0, level=5 if index % 2 == 0 else 3))
+        cursor = max(part.top for part in rows[-1]) + ABOVE
+        if index in (0, 9):
+            nets = ["VSS"]
+        elif index % 2 == 1:
+            drains = sorted({cell[bit] for bit in layout[index] + layout[index + 1]}, key=cells.index)
+            nets = ["VBN"] + drains + ["VSS"]
+        else:
+            nets = ["VBN", "VSS"]
+        heights, cursor = channel(cursor, nets)
+        add(heights)
+        if index == 4:
+            lanes.append(cursor + 0.25)
+            cursor += 1.5
+    lanes.append(cursor + 0.25)
+    width = max(width, max(part.x1 for part in rows[0])) + 1.0
+    taps = [Tap(canvas, "ptap1", left, lane, "VSS", 3, length=width - left) for lane in lanes]
+
+    # PORTS AND RISERS
+    pin_x = left - 0.5
+    for index, net in enumerate(["VSS", "VBN", "VDD"] + cells):
+        risers[net] = pin_x - 0.6 * (index + 1)
+    for net in ("VDD", "VSS", "VBN"):
+        pins[net] = (pin_x, trunks[net][0])
+
+    # XP and XN take trunks of the same span, with their ports at its left end.
+    ends = [part.columns["D"] for part in switches if part.net["D"] in ("XP", "XN")]
+    parts = pmos + nmos + switches + [part for row in rows for part in row] + taps + wells
+    tie(canvas, parts, {net: heights for net, heights in trunks.items() if net not in ("XP", "XN")}, risers, pins)
+    for net in ("XP", "XN"):
+        terminals = [(part, "D") for part in switches if part.net["D"] == net]
+        route(canvas, net, trunks[net][0], terminals, (min(ends), max(ends)))
+        canvas.pin(net, min(ends), trunks[net][0], 4)
+    canvas.wire(4, risers["VSS"], shield, max(part.x1 for part in switches), shield, "VSS", PAD[0])
+    canvas.write()
+    return canvas
+
+
+CELLS["hs_dac"] = hs_dac
+
+
 def picture(name):
     """A small PNG of a drawn cell for the documents, in the kit's layer colours."""
     import klayout.lay as lay
