@@ -16,9 +16,9 @@ EDGE = 40e-12
 FIRST_EDGE = 0.375e-9
 RAMP_STEP = 0.05e-3
 LEAD_IN = 2  # decisions at a staircase's first level before it counts
-BELOW_EDGE = 5  # first staircase start, in steps below the lower edge of the mixed region
+BELOW_EDGE = 8  # first staircase start, in steps below the lower edge that the bisection ahead of it found
 RAMP_SPAN = 8e-3  # of the bisection ahead of the staircases, V
-RAMP_BISECTION_STEPS = 8
+RAMP_BISECTION_STEPS = 6  # to 0.25 mV, inside the 0.4 mV by which the first staircase starts below
 
 
 @dataclass(frozen=True)
@@ -414,7 +414,7 @@ def ramp(session, vdd, code, label):
     """
     capacity = 2 * bisection_decisions(RAMP_BISECTION_STEPS) + (2 * LEAD_IN + RAMP_POINTS + 1) * 4
     transient = Transient(session, vdd, PRODUCT, capacity, label)
-    lower_edge = trip_point(transient, Drive(code=code), RAMP_SPAN, RAMP_BISECTION_STEPS, after_zero=True)
+    edge = trip_point(transient, Drive(code=code), RAMP_SPAN, RAMP_BISECTION_STEPS, after_zero=True)
 
     def staircase(levels):
         lead_in = [-RAMP_SPAN] * LEAD_IN + [levels[0]] * LEAD_IN
@@ -424,7 +424,7 @@ def ramp(session, vdd, code, label):
                      + "".join(map(str, decisions)))
         return decisions
 
-    centre = lower_edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
+    centre = edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
     trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)
     check_temperature(transient, session)
     return trip, width, attempts, transient
