@@ -43,5 +43,7 @@ print bw_ghz peaking_db
 set wr_singlescale
 set wr_vecnames
 wrdata gain.txt output
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

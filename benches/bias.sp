@@ -18,5 +18,7 @@ let vbp_mv = v(xdut.vbp) * 1e3
 let vcm_mv = v(xdut.vcm) * 1e3
 let vbd_mv = v(xdut.vbd) * 1e3
 print vbn_mv vbp_mv vcm_mv vbd_mv
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

@@ -21,5 +21,7 @@ let dout = v(dout)
 set wr_singlescale
 set wr_vecnames
 wrdata edges.txt ck dout
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

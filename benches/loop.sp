@@ -57,5 +57,7 @@ let frequency = real(frequency)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt tv_re tv_im ti_re ti_im
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

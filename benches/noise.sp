@@ -55,5 +55,7 @@ let latch_schematic_mv = sqrt(4 * 1.380649e-23 * $kelvin_value * 1.5 / ($gm_valu
 let latch_referred_mv = latch_schematic_mv / $gain_value
 let input_mv_rms = sqrt($preamp_value^2 + latch_referred_mv^2)
 print integration_ps latch_schematic_mv latch_referred_mv input_mv_rms
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

@@ -21,5 +21,7 @@ let pole_level = gates_dc / sqrt(2)
 meas ac pole when gates=pole_level fall=1
 let pole_ghz = pole / 1e9
 print pole_ghz
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

@@ -5,7 +5,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from .waves import MeasureError, post
+from .waves import MeasureError, cpu_time, post
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
@@ -66,6 +66,7 @@ def main():
             netlist = os.environ["SIGNOFF_NETLIST"]
         except KeyError as error:
             raise MeasureError(f"the antenna bench runs under signoff, which sets {error}") from None
+        start = cpu_time()
         figures, total = {}, 0
         for cell in drawn_cells(netlist):
             found = check(cell, folder)
@@ -75,6 +76,7 @@ def main():
             total += figures[f"{cell}_violations"]
         figures["violations"] = total
         figures["cells"] = len(figures) - 1
+        figures["cpu_s"] = round(cpu_time() - start, 1)
         return figures
 
     return post(measure)

@@ -168,14 +168,34 @@ class Tester:
             self.session.send(commands)
         self.sets[which] = pins
 
-    def step(self, pins, probes=()):
-        """Runs to the read after the next edge with these pins: (DOUT, {probe: volts})."""
+    def early(self):
+        """Whether an edge's pins go in at the stop two edges before it: at the product rate the read of an
+        edge comes after the toggle that brings in the next edge's holding source."""
+        return self.clock.read > self.clock.toggle
+
+    def ahead(self):
+        """The pins already set for the next edge, at the product rate."""
+        return self.sets["ab"[len(self.reads) % 2]] if self.reads else None
+
+    def step(self, pins, probes=(), then=None):
+        """Runs to the read after the next edge with these pins: (DOUT, {probe: volts}).
+
+        At the product rate the pins must have been set an edge ahead, and `then` (these pins again unless
+        given) is set for the edge after this one.
+        """
         index = len(self.reads)
         if index >= self.capacity:
             raise MeasureError(f"{self.label}: more than {self.capacity} CK edges in one transient")
-        if index == 0:
-            self.write("a", pins)
-        self.write("ab"[index % 2], pins)
+        if not self.early():
+            if index == 0:
+                self.write("a", pins)
+            self.write("ab"[index % 2], pins)
+        else:
+            if index == 0:
+                self.write("a", pins)
+            elif self.ahead() != pins:
+                raise MeasureError(f"{self.label}: the pins of edge {index} were not set an edge ahead")
+            self.write("ab"[(index + 1) % 2], pins if then is None else then)
         stop = self.edge(index) + self.clock.read
         try:
             decision, settled, found, temperature = read_decision(self.session, self.vdd, self.clock, self.edge(index), stop,
@@ -203,6 +223,14 @@ class Tester:
         """Reads a 6-bit bus of bridged outputs, MSB first in the word."""
         _, found = self.step(pins, [f"{name}{bit}" for bit in range(BITS)])
         return sum(rail(found[f"{name}{bit}"], self.vdd, f"{name}{bit}") << bit for bit in range(BITS))
+
+
+def sequence(tester, pins):
+    """Decisions at the pins of each edge in turn. At the product rate every edge's pins are set an edge
+    ahead, so a sequence that starts on other pins than those already set takes a filler edge first."""
+    if tester.early() and tester.reads and tester.ahead() != pins[0]:
+        tester.step(tester.ahead(), then=pins[0])
+    return [tester.step(now, then=after)[0] for now, after in zip(pins, pins[1:] + pins[-1:])]
 
 
 def check_temperature(tester, temperature):
@@ -281,24 +309,22 @@ def residual(session, vdd, temperature, fuse):
     and the first staircase starts below it.
     """
     capacity = (RESET_EDGES + RAMP_SETTLE_EDGES + 1 + 2 * bisection_decisions(RAMP_BISECTION_STEPS)
-                + (2 * LEAD_IN + RAMP_POINTS + 1) * 4)
+                + (2 * LEAD_IN + RAMP_POINTS + 2) * 4)
     tester = Tester(session, vdd, PRODUCT, capacity, "ramp", RAMP_DECIDED_BELOW)
     normal = Pins(reset=False, fuse=fuse)
-    for index in range(RESET_EDGES + RAMP_SETTLE_EDGES):
-        tester.step(replace(normal, reset=index < RESET_EDGES, level=-RAMP_SPAN))
+    bottom = replace(normal, level=-RAMP_SPAN)
+    sequence(tester, [replace(bottom, reset=index < RESET_EDGES) for index in range(RESET_EDGES + RAMP_SETTLE_EDGES)])
     check_temperature(tester, temperature)
-    code = tester.bits(replace(normal, level=-RAMP_SPAN), "d")
+    code = tester.bits(bottom, "d")
 
-    edge = lower_edge(lambda level: tester.step(replace(normal, level=level))[0], RAMP_SPAN, RAMP_BISECTION_STEPS)
+    edge = lower_edge(lambda level: sequence(tester, [replace(normal, level=level)])[0], RAMP_SPAN, RAMP_BISECTION_STEPS)
     session.note(f"lower edge of the trip point {edge * 1e3:.5f} mV")
 
     def staircase(levels):
-        for _ in range(LEAD_IN):
-            tester.step(replace(normal, level=-RAMP_SPAN))
-        decisions = [tester.step(replace(normal, level=level))[0] for level in [levels[0]] * LEAD_IN + list(levels)]
+        decisions = sequence(tester, [replace(normal, level=level) for level in [-RAMP_SPAN] * LEAD_IN + [levels[0]] * LEAD_IN + list(levels)])
         session.note(f"staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
-                     + "".join(map(str, decisions[LEAD_IN:])))
-        return decisions[LEAD_IN:]
+                     + "".join(map(str, decisions[2 * LEAD_IN:])))
+        return decisions[2 * LEAD_IN:]
 
     centre = edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
     trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)

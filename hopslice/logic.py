@@ -3,7 +3,7 @@ import re
 import sys
 
 from .icarus import ROOT, simulate
-from .waves import MeasureError, post, run_folder
+from .waves import MeasureError, cpu_time, post, run_folder
 
 CORNER = "tt"
 CASE = re.compile(r"^case (.+) offset=(\S+) trial=([01]{6}) ideal=([01]{6}) code=([01]{6})$")
@@ -41,6 +41,7 @@ def bench_result(lines):
 
 def main():
     def measure():
+        start = cpu_time()
         folder = run_folder()
         corners = ROOT / "model" / "corners"
         if not (corners / f"{CORNER}.svh").is_file():
@@ -49,7 +50,8 @@ def main():
         result = bench_result(simulate(folder, "logic", "trim_tb", sources, include=[corners]))
         for what in result["failed"]:
             print(f"failed check: {what}")
-        return {"failures": len(result["failed"]), "cases": result["cases"], "neighbour_codes": result["neighbours"]}
+        return {"failures": len(result["failed"]), "cases": result["cases"], "neighbour_codes": result["neighbours"],
+                "cpu_s": round(cpu_time() - start, 1)}
 
     return post(measure)
 

@@ -2,7 +2,7 @@ import re
 import sys
 
 from .icarus import ROOT, simulate
-from .waves import MeasureError, post, run_folder
+from .waves import MeasureError, cpu_time, post, run_folder
 
 OUTPUTS = (("DAC", 6), ("HALF", 1), ("CODE", 6), ("DONE", 1))
 MODES = ("stopped", "unknown", "running")
@@ -44,6 +44,7 @@ def unknown_bits(lines):
 
 def main():
     def measure():
+        start = cpu_time()
         folder = run_folder()
         lines = simulate(folder, "reset", "reset_tb", [ROOT / "benches" / "logic" / "reset_tb.sv", ROOT / "rtl" / "hs_trim.sv"])
         unknown, samples = unknown_bits(lines)
@@ -54,6 +55,7 @@ def main():
             "outputs_checked": sum(width for _, width in OUTPUTS),
             "clock_modes": len(samples),
             "samples": sum(samples.values()),
+            "cpu_s": round(cpu_time() - start, 1),
         }
 
     return post(measure)

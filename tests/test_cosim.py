@@ -1,5 +1,7 @@
 import shutil
 import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -199,3 +201,22 @@ def test_ramp_read_still_fails_a_full_decision_that_dout_contradicts(low):
         judge(slow_cold_read(**{low: 0.03, high: 0.55, "dout_read": dout}), 1.08, 2.355e-8, cosim.RAMP_DECIDED_BELOW)
     assert judge(slow_cold_read(**{low: 0.03, high: 0.55, "dout_read": 1.08 - dout}), 1.08, 2.355e-8,
                  cosim.RAMP_DECIDED_BELOW) == (int(low == "sn_low"), True)
+
+
+# RAMP AT THE PRODUCT RATE
+def test_ramp_sets_every_edge_an_edge_ahead_and_finds_the_product_rate_trip():
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_measure import Ngspice, Slicer
+
+    # The stand-in reads the DAC code from pins that the cosimulation never drives, so code 0: the offset
+    # puts code 0's trip point at 1.0 mV. It fails whenever a holding source is written while it drives.
+    slicer = Slicer(1.0e-3 - 32 * 0.68e-3)
+    simulator = Ngspice(slicer)
+    simulator.temperature = 27.0
+    found = cosim.residual(simulator, VDD, 27.0, fuse=0)
+    assert found["trip"] == pytest.approx(1.0e-3, abs=0.03e-3)
+    assert found["retries"] == 0
+    tester = cosim.Tester(Ngspice(slicer), VDD, cosim.PRODUCT, 8, "ahead")
+    tester.step(cosim.Pins(level=-8e-3), then=cosim.Pins(level=-8e-3))
+    with pytest.raises(MeasureError, match="an edge ahead"):
+        tester.step(cosim.Pins(level=8e-3))
