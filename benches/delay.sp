@@ -12,7 +12,7 @@ vdatap datap_open 0 PULSE({vcm-amp/2} {vcm+amp/2} {800p-edge/2} {edge} {edge} {8
 vdatan datan_open 0 PULSE({vcm+amp/2} {vcm-amp/2} {800p-edge/2} {edge} {edge} {800p-edge} 1.6n)
 
 .save v(ck) v(dout)
-.tran 1p 9.9n
+.tran 1p 9.9n 0 5p
 
 .control
 run

@@ -356,7 +356,7 @@ def cosim_figures(folder, header, netlist, vdd, temperature):
 
     d_cosim's Icarus simulation cannot be restarted, so a second transient in one session finds the logic
     without ports. The search runs as one transient in the first session, and the bisection and staircase
-    at the product rate, which need a 5 ps time step, run in a second session with FUSE = CODE.
+    at the product rate, which need a 10 ps time step, run in a second session with FUSE = CODE.
     """
     compile_logic(folder)
     (folder / "cosim_search.sp").write_text(deck(header, netlist, vdd, tclk=True))

@@ -34,7 +34,7 @@ class Clocking:
 # offset before trim and of the DAC's reach. The slow staircases run at the product's rate, each behind a
 # bisection at that rate in the same transient.
 TCLK = Clocking(period=4e-9, read=1.0e-9, toggle=1.2e-9, window=1.0e-9, max_step=400e-12)
-PRODUCT = Clocking(period=0.8e-9, read=0.775e-9, toggle=0.4e-9, window=0.6e-9, max_step=5e-12)
+PRODUCT = Clocking(period=0.8e-9, read=0.775e-9, toggle=0.4e-9, window=0.6e-9, max_step=10e-12)
 
 
 @dataclass(frozen=True)
