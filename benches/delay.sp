@@ -12,7 +12,7 @@ vdatap datap_open 0 PULSE({vcm-amp/2} {vcm+amp/2} {800p-edge/2} {edge} {edge} {8
 vdatan datan_open 0 PULSE({vcm+amp/2} {vcm-amp/2} {800p-edge/2} {edge} {edge} {800p-edge} 1.6n)
 
 .save v(ck) v(dout)
-.tran 1p 9.9n
+.tran 1p 9.9n 0 5p
 
 .control
 run
@@ -21,5 +21,7 @@ let dout = v(dout)
 set wr_singlescale
 set wr_vecnames
 wrdata edges.txt ck dout
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end

@@ -3,9 +3,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, measured,
-                   read_decision, rewire)
-from .trip import RAMP_POINTS, bisect, staircase_trip
+from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_BISECTION_STEPS, RAMP_SPAN, RAMP_STEP, TCLK,
+                   Session, bisection_decisions, measured, read_decision, rewire)
+from .trip import RAMP_POINTS, lower_edge, staircase_trip
 from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,7 +20,6 @@ START_EDGE = 5
 START_EDGES = 2
 DONE_BOUND = 248  # TCLK cycles after START that the tester waits for DONE, twice the search
 SETTLE_EDGES = 4  # after TRIM_EN falls
-SPAN = 8e-3  # of the normal-mode bisection, V
 RAMP_SETTLE_EDGES = 10  # after reset at the product rate; Y settles within 4 ns of the DAC's first code
 SAME_SAMPLE_V = 10e-6  # VBN of the two sessions at the operating point
 
@@ -169,14 +168,34 @@ class Tester:
             self.session.send(commands)
         self.sets[which] = pins
 
-    def step(self, pins, probes=()):
-        """Runs to the read after the next edge with these pins: (DOUT, {probe: volts})."""
+    def early(self):
+        """Whether an edge's pins go in at the stop two edges before it: at the product rate the read of an
+        edge comes after the toggle that brings in the next edge's holding source."""
+        return self.clock.read > self.clock.toggle
+
+    def ahead(self):
+        """The pins already set for the next edge, at the product rate."""
+        return self.sets["ab"[len(self.reads) % 2]] if self.reads else None
+
+    def step(self, pins, probes=(), then=None):
+        """Runs to the read after the next edge with these pins: (DOUT, {probe: volts}).
+
+        At the product rate the pins must have been set an edge ahead, and `then` (these pins again unless
+        given) is set for the edge after this one.
+        """
         index = len(self.reads)
         if index >= self.capacity:
             raise MeasureError(f"{self.label}: more than {self.capacity} CK edges in one transient")
-        if index == 0:
-            self.write("a", pins)
-        self.write("ab"[index % 2], pins)
+        if not self.early():
+            if index == 0:
+                self.write("a", pins)
+            self.write("ab"[index % 2], pins)
+        else:
+            if index == 0:
+                self.write("a", pins)
+            elif self.ahead() != pins:
+                raise MeasureError(f"{self.label}: the pins of edge {index} were not set an edge ahead")
+            self.write("ab"[(index + 1) % 2], pins if then is None else then)
         stop = self.edge(index) + self.clock.read
         try:
             decision, settled, found, temperature = read_decision(self.session, self.vdd, self.clock, self.edge(index), stop,
@@ -204,6 +223,14 @@ class Tester:
         """Reads a 6-bit bus of bridged outputs, MSB first in the word."""
         _, found = self.step(pins, [f"{name}{bit}" for bit in range(BITS)])
         return sum(rail(found[f"{name}{bit}"], self.vdd, f"{name}{bit}") << bit for bit in range(BITS))
+
+
+def sequence(tester, pins):
+    """Decisions at the pins of each edge in turn. At the product rate every edge's pins are set an edge
+    ahead, so a sequence that starts on other pins than those already set takes a filler edge first."""
+    if tester.early() and tester.reads and tester.ahead() != pins[0]:
+        tester.step(tester.ahead(), then=pins[0])
+    return [tester.step(now, then=after)[0] for now, after in zip(pins, pins[1:] + pins[-1:])]
 
 
 def check_temperature(tester, temperature):
@@ -237,9 +264,9 @@ def done_cycles(times, tclk, start, done, vdd):
 
 
 def search(session, vdd, temperature, folder):
-    """CODE, the D pins at DONE and in normal mode, the lower edge of the trip point with FUSE = CODE, and
-    DONE's count, all in one transient at the TCLK rate."""
-    capacity = START_EDGE + START_EDGES + DONE_BOUND + 2 + SETTLE_EDGES + 1 + 2 * (8 + 2)
+    """CODE, the D pins at DONE and in normal mode with FUSE = CODE, and DONE's count, all in one transient
+    at the TCLK rate."""
+    capacity = START_EDGE + START_EDGES + DONE_BOUND + 2 + SETTLE_EDGES + 1
     tester = Tester(session, vdd, TCLK, capacity, "trim")
     pins = Pins()
     for index in range(START_EDGE + START_EDGES):
@@ -268,48 +295,40 @@ def search(session, vdd, temperature, folder):
     for _ in range(SETTLE_EDGES):
         tester.step(normal)
     code = tester.bits(normal, "d")
-
-    def decide(level):
-        if tester.reads[-1] == 1:
-            tester.step(replace(normal, level=-SPAN))
-        return tester.step(replace(normal, level=level))[0]
-
-    lower_edge = bisect(decide, SPAN, 8)
-    session.note(f"lower edge of the trip point {lower_edge * 1e3:.5f} mV")
-    return {"fuse": fuse, "trial": trial, "code": code, "lower_edge": lower_edge, "done_cycles": count,
-            "vbn": tester.value_at("xdut.vbn", 0.0)}
+    return {"fuse": fuse, "trial": trial, "code": code, "done_cycles": count, "vbn": tester.value_at("xdut.vbn", 0.0)}
 
 
-def residual(session, vdd, temperature, fuse, lower_edge):
+def residual(session, vdd, temperature, fuse):
     """Trip point, mixed width, retries and DAC code on slow staircases at the product rate, after a reset.
 
     Near its trip point at this rate the StrongARM often does not resolve before the precharge, and the SR
     latch then keeps the decision before, so a level held there can read 1 for as long as it is held. The
-    reset and settling edges therefore sit at the bisection's bottom level, and every staircase after the
-    first is preceded by decisions there too, so each starts from decisions of 0.
+    reset and settling edges therefore sit at the bisection's bottom level, the bisection clears any 1
+    before each trial, and every staircase after the first is preceded by decisions at the bottom too, so
+    each starts from decisions of 0. The bisection finds the lower edge of the mixed region at this rate,
+    and the first staircase starts below it.
     """
-    capacity = RESET_EDGES + RAMP_SETTLE_EDGES + 1 + (2 * LEAD_IN + RAMP_POINTS + 1) * 4
+    capacity = (RESET_EDGES + RAMP_SETTLE_EDGES + 1 + 2 * bisection_decisions(RAMP_BISECTION_STEPS)
+                + (2 * LEAD_IN + RAMP_POINTS + 2) * 4)
     tester = Tester(session, vdd, PRODUCT, capacity, "ramp", RAMP_DECIDED_BELOW)
     normal = Pins(reset=False, fuse=fuse)
-    found = {}
+    bottom = replace(normal, level=-RAMP_SPAN)
+    sequence(tester, [replace(bottom, reset=index < RESET_EDGES) for index in range(RESET_EDGES + RAMP_SETTLE_EDGES)])
+    check_temperature(tester, temperature)
+    code = tester.bits(bottom, "d")
+
+    edge = lower_edge(lambda level: sequence(tester, [replace(normal, level=level)])[0], RAMP_SPAN, RAMP_BISECTION_STEPS)
+    session.note(f"lower edge of the trip point {edge * 1e3:.5f} mV")
 
     def staircase(levels):
-        if not tester.reads:
-            for index in range(RESET_EDGES + RAMP_SETTLE_EDGES):
-                tester.step(replace(normal, reset=index < RESET_EDGES, level=-SPAN))
-            check_temperature(tester, temperature)
-            found["code"] = tester.bits(replace(normal, level=-SPAN), "d")
-        else:
-            for _ in range(LEAD_IN):
-                tester.step(replace(normal, level=-SPAN))
-        decisions = [tester.step(replace(normal, level=level))[0] for level in [levels[0]] * LEAD_IN + list(levels)]
+        decisions = sequence(tester, [replace(normal, level=level) for level in [-RAMP_SPAN] * LEAD_IN + [levels[0]] * LEAD_IN + list(levels)])
         session.note(f"staircase from {levels[0] * 1e3:.4f} mV by {(levels[1] - levels[0]) * 1e3:.4f} mV: "
-                     + "".join(map(str, decisions[LEAD_IN:])))
-        return decisions[LEAD_IN:]
+                     + "".join(map(str, decisions[2 * LEAD_IN:])))
+        return decisions[2 * LEAD_IN:]
 
-    centre = lower_edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
+    centre = edge + (RAMP_POINTS // 2 - BELOW_EDGE) * RAMP_STEP
     trip, width, attempts = staircase_trip(staircase, centre, RAMP_STEP)
-    return {"trip": trip, "width": width, "retries": len(attempts) - 1, "code": found["code"],
+    return {"trip": trip, "width": width, "retries": len(attempts) - 1, "code": code,
             "vbn": tester.value_at("xdut.vbn", 0.0)}
 
 
@@ -336,15 +355,15 @@ def cosim_figures(folder, header, netlist, vdd, temperature):
     """The search and the normal-mode offset, in two ngspice sessions that each load the logic afresh.
 
     d_cosim's Icarus simulation cannot be restarted, so a second transient in one session finds the logic
-    without ports. The search and the TCLK bisection run as one transient in the first session, and the
-    staircase at the product rate, which needs a 5 ps time step, runs in a second session with FUSE = CODE.
+    without ports. The search runs as one transient in the first session, and the bisection and staircase
+    at the product rate, which need a 10 ps time step, run in a second session with FUSE = CODE.
     """
     compile_logic(folder)
     (folder / "cosim_search.sp").write_text(deck(header, netlist, vdd, tclk=True))
     found, first = in_session(folder, "cosim_search", lambda session: search(session, vdd, temperature, folder))
     (folder / "cosim_ramp.sp").write_text(deck(header, netlist, vdd, tclk=False))
     ramp, second = in_session(folder, "cosim_ramp",
-                              lambda session: residual(session, vdd, temperature, found["fuse"], found["lower_edge"]))
+                              lambda session: residual(session, vdd, temperature, found["fuse"]))
 
     same_sample(found["vbn"], ramp["vbn"])
     if ramp["code"] != found["code"]:
