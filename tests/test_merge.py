@@ -39,3 +39,9 @@ def test_unexpected_parameters_and_a_missing_ends_fail():
         merge(HEAD + [finger("0", "A", "B") + " nf=2"] + ENDS)
     with pytest.raises(ValueError):
         merge(HEAD + [finger("0", "A", "B")])
+
+
+def test_a_dummy_shorted_on_one_net_is_left_out():
+    dummy = "Xd VSS VSS VSS VSS sg13_lv_nmos w=1.8u l=4.35u ad=1p as=1p pd=3u ps=3u pre_layout=1"
+    merged = merge(HEAD + [finger("0", "A", "B"), dummy] + ENDS)
+    assert [line.split()[0] for line in merged if line.startswith("X")] == ["X0"]
