@@ -404,3 +404,75 @@ Macro pins
 - The half-step cell's control was tied to TRIM_EN inside the analog top. It is now a pin (HALF) driven
   by hs_trim (RST_N and TRIM_EN), so the logic that runs the search also sets the half step. The bench
   fixture ties HALF to TRIM_EN, as the logic does, and the cosimulation drives it from the logic.
+
+Systematic offset of the drawn chain
+------------------------------------
+
+The nominal extracted chain carried an input offset of +0.7 mV (slow_cold) to +4.7 mV (fast_hot) at the
+untrimmed code, favouring INN, which the Y operating point did not show (range bench, untrimmed bisection,
+on the drawing before the mend). One cell extracted at a time at fast_hot gave -0.50 mV with all three
+schematic, -0.52 mV with hs_preamp extracted, -0.01 mV with hs_srlatch, +3.64 mV with hs_latch and
++4.70 mV with all three, so the latch carried it.
+
+- Cause: five asymmetries of the drawing, which partly cancelled. The CK trunk between SN and RN ran to
+  its riser beside SN only (2.69 fF to SN against 1.97 fF to RN). The SR latch rows were aligned at the
+  left edge although they differ in width, so SN carried 5.6 % more than RN in that cell. The VSS trunk
+  between the latch input rows lay beside INP only (2.7 fF more on YP). The ABBA/BAAB input pair gave
+  drain_p 0.4 fF (4.5 %) more than drain_n. SN, the lower trunk of its channel, took about 0.1 fF more
+  from the drain nets than RN, which alone is worth about -0.6 mV.
+- A first mend that balanced the drains alone moved fast_hot from -0.58 to -1.26 mV, because the parts
+  had cancelled. Each part was then measured by setting one pair of capacitors equal in a copy of the
+  extracted netlist, and all were mended together.
+- Fix: the SR latch rows and pins centred on one axis, the CK trunk extended as far right as left, CK
+  shields above SN and below RN, the latch input trunks ordered INP, VSS, INN, the input pair in ABAB and
+  BABA rows (still common-centroid) and drain_n on the lower drain trunk. Every pair then agrees within
+  1 % (``python3 layout/pairs.py``): drain_p/drain_n -0.18 %, SN/RN +0.43 %, XP/XN -0.26 %, YP/YN
+  +0.22 %. The untrimmed offset is -0.30 to -0.48 mV over the corners, which is the half step that the
+  untrimmed code leaves (0.36 to 0.52 mV) within 0.16 mV. The delay at slow_hot went from 235 to 231 ps.
+- Note that the half step alone is 0.52 mV at fast_hot, above the 0.5 mV of the ``offset_nominal`` row,
+  and slow_hot meets it by 0.02 mV. A perfectly symmetric chain would fail the row at fast_hot, so the
+  row stays thin as long as an unblown part sits half a step off by design.
+
+DAC units in the simulated netlist
+----------------------------------
+
+The DAC's 64 unit instances and their switches were 106 of the 170 MOS devices in every transient.
+Each bit is now written as one device of summed width with 2^k fingers, which is what ``layout/merge.py``
+makes of the drawn units, so schematic and extraction carry the same statistics.
+
+- A first form wrote each bit as one instance with m = 2^k. The kit scales its threshold and mobility
+  draws by 1/sqrt(m w l) but draws the absolute width (4 nm) once an instance, so the 2^k copies shared
+  0.22 % of the unit current. A 300-sample Monte-Carlo at tt gave a relative sigma of bit 5's current of
+  0.197 % for 32 separate units, 0.289 % for m = 32 and 0.194 % for one device of summed width. Fix: the
+  summed width.
+- The range bench at tt took 22 s of CPU in place of 35 s with the figures unchanged (29.57 and
+  23.79 mV).
+
+CI run time
+-----------
+
+CI of commit 135f9d1 spent most of its CPU in the trim bench (about 1.5 s a decision and 4,175
+decisions), the cosimulation and the model bench. A profile of one trim run at tt found 91 % of the time
+in device evaluation, so the cost of a decision follows the device count and the time steps.
+
+- The staircases at the product rate started from a TCLK bisection, but the product rate trips 0.3 to
+  0.6 mV lower than the TCLK rate, so most first staircases missed their region and doubled their step:
+  4 retries of 23 decisions on one nominal run at tt. Fix: each staircase follows a bisection at the
+  product rate in the same transient, and the TCLK bisections before the staircases are gone.
+- Near its trip point at the product rate the StrongARM can stay unresolved until the precharge, and the
+  SR latch holds the decision before, so a staircase that started after a 1 read 1 all the way up. Fix:
+  every staircase is preceded by decisions at -8 mV.
+- A clearing decision at -8 mV before each bisection trial left a settling tail, so the bisection at the
+  product rate found its edge up to 0.4 mV above the staircase's. Fix: the clearing decision sits 2 mV
+  below the highest level read 0, and the staircase starts 0.4 mV below the edge.
+- The cosimulation's Tester wrote an edge's pins while their holding source already drove the pins, so
+  at the product rate each level reached the input 25 ps before its edge. The staircase read one step
+  late, and a bisection there saw the level before. Fix: at the product rate every edge's pins are set at
+  the stop two edges before it, and a test with the simulator stand-in fails any write to a driving
+  source.
+- The staircases at 10 ps in place of 5 ps gave the same trip points at 27, -40 and 105 C on the nominal
+  part at tt, with 18 % fewer iterations. The delay deck at a 5 ps maximum step in place of 1 ps gave
+  234.91 ps against 234.46 ps at slow_hot in 16 s of CPU in place of 57 s.
+- Each bit of the DAC as one device (above) and the shorted dummies left out of the merged netlists
+  cut the devices of every transient from 172 to 116.
+- On one nominal trim run at tt the decisions went from 230 to 165 and the CPU from 342 s to 154 s.
