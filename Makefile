@@ -10,10 +10,10 @@ DRAWN += hs_tgate hs_bias
 
 all: stimulus latch-copy layout
 
-# PRBS7 SOURCES
+# STIMULUS SOURCES
 # The benches read the committed copies under benches/stimulus. A build writes fresh ones under build/,
 # and signoff's rebuilt check compares the two; `make stimulus-update` rewrites the committed copies.
-stimulus: build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc
+stimulus: build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc build/stimulus/overload_1g25.inc
 
 build/stimulus/prbs7_1g25.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 1.25e9 --start 2.4e-9 --output $@
@@ -21,8 +21,11 @@ build/stimulus/prbs7_1g25.inc: hopslice/prbs.py
 build/stimulus/prbs7_2g.inc: hopslice/prbs.py
 	$(PYTHON) -m hopslice.prbs --rate 2e9 --start 2.5e-9 --output $@
 
+build/stimulus/overload_1g25.inc: hopslice/overload.py hopslice/prbs.py
+	$(PYTHON) -m hopslice.overload write --rate 1.25e9 --start 2.4e-9 --output $@
+
 stimulus-update: stimulus
-	cp build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc benches/stimulus/
+	cp build/stimulus/prbs7_1g25.inc build/stimulus/prbs7_2g.inc build/stimulus/overload_1g25.inc benches/stimulus/
 
 # SCHEMATIC COPY OF THE LATCH
 # The noise bench reads the latch's input-pair gm by device name, which an extracted latch no longer
