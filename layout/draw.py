@@ -414,7 +414,7 @@ PREAMP = {                                   # w (um), l (um), ng of each schema
     "M1": (57.0, 0.2, 20), "M2": (27.0, 0.2, 10), "MF": (10.0, 0.2, 10),
     "T1": (840.0, 1.0, 140), "T2": (420.0, 1.0, 70), "TF": (144.0, 1.0, 24),
     "BX": (110.0, 0.2, 44), "BY": (35.0, 0.2, 14),
-    "R1": (1.0, 5.07), "R2": (0.5, 4.03),
+    "R1": (1.0, 5.07), "R2": (0.5, 4.03), "CX": (10.0, 0.13, 2), "CY": (10.0, 0.13, 2),
 }
 TAIL_FINGERS = {"T1": 20, "T2": 14, "TF": 12}  # fingers a tail piece
 
@@ -465,8 +465,9 @@ def hs_preamp():
         "D1": dummy_of(PREAMP, "M1"),
     }
     pairs = []
+    device.update(CX=part_of(PREAMP, "CX", 0.5, dict(G="VDD", S="XN", D="XP")), CY=part_of(PREAMP, "CY", 0.5, dict(G="VDD", S="OUTN", D="OUTP")))
     for index, (first, second) in enumerate((("P", "N"), ("N", "P"))):
-        names = ["D1", f"M1{first}", f"M1{second}", "D1", f"M2{first}", f"M2{second}", f"MF{first}", f"MF{second}"]
+        names = ["D1", f"M1{first}", f"M1{second}", "D1", f"M2{first}", f"M2{second}", f"MF{first}", f"MF{second}", "CX", "CY"]
         entries = [(f"{name}_{index}{position}", *device[name]) for position, name in enumerate(names)]
         pairs.append(place_row(canvas, "nmos", entries, y=cursor + BELOW, level=5, grid=grid, phase=0.5 * index))
         cursor = max(part.top for part in pairs[-1]) + ABOVE
