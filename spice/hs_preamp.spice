@@ -33,8 +33,8 @@ XR2N VDD OUTN VSS rppd w=0.5u l=4.03u b=0              ; Y at 0.79 V at slow_col
 * every corner, so the switch stays off in normal use and turns on only when one side falls about
 * 0.2 V further on a large input. Without them a 300 mV bit takes X down to 0.33 V and Y to 0.2 V,
 * and the 8 mV bit that follows two of them is decided wrong at slow_hot.
-XCX XP VDD XN VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XCY OUTP VDD OUTN VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XCX XP VDD XN VSS sg13_lv_nmos w=10u l=0.13u ng=4
+XCY OUTP VDD OUTN VSS sg13_lv_nmos w=10u l=0.13u ng=4
 
 * FEEDBACK PAIR
 * Crossed so that the loop is negative: OUTP pulls XN down.
