@@ -32,7 +32,7 @@ XR2N VDD OUTN VSS rppd w=0.5u l=4.03u b=0              ; Y at 0.79 V at slow_col
 * Each pair of nodes is joined by an NMOS with its gate at VDD. X and Y sit about 0.3 V below VDD at
 * every corner, so the switch is off in normal use and conducts only when one side falls far below its
 * level on a large input. Without them a 300 mV bit takes X down to 0.33 V and Y to 0.2 V at slow_hot,
-* and the 8 mV bit after two such bits is decided wrong; with them both stay above 0.43 V.
+* and the 8 mV bit after two such bits is decided wrong; with them neither falls below 0.38 V.
 XCX XP VDD XN VSS sg13_lv_nmos w=10u l=0.13u ng=4
 XCY OUTP VDD OUTN VSS sg13_lv_nmos w=10u l=0.13u ng=4
 
