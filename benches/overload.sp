@@ -21,5 +21,7 @@ let data = v(inp) - v(inn)
 set wr_singlescale
 set wr_vecnames
 wrdata decisions.txt ck dout data
+* CPU TIME
+shell cut -d " " -f 14-15 /proc/$$/stat | sed "s/^/ngspice cpu ticks /"
 .endc
 .end
