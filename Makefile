@@ -1,8 +1,8 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SIGNOFF ?= signoff
-CONFIGS := hopslice hs_preamp hs_latch hs_srlatch hs_tgate hs_bias hs_dac
-DRAWN := hs_preamp hs_latch hs_srlatch hs_tgate hs_bias hs_dac
+CONFIGS := hopslice hs_preamp hs_latch hs_srlatch hs_tgate hs_bias hs_dac hopslice_macro
+DRAWN := hs_preamp hs_latch hs_srlatch hs_tgate hs_bias hs_dac hopslice
 
 .PHONY: all setup stimulus stimulus-update latch-copy latch-copy-update layout layout-png test signoff check slice crossed sizing model-corners model-record model-plot gain-plot clean
 

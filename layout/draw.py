@@ -1040,6 +1040,392 @@ def hs_dac():
 CELLS["hs_dac"] = hs_dac
 
 
+# HOPSLICE
+# The six drawn cells are placed as instances, and the routes between them are straight wires. In
+# the channels Metal4 runs across and Metal3 along, so two nets only ever meet where they change
+# metal; Metal5 takes the few lines that cross both, and TopMetal1 and TopMetal2 carry the supply
+# straps and the two input wires over the preamplifier.
+LAYER.update(TopVia2=(133, 0), TopMetal2=(134, 0))
+UPPER = {6: "TopMetal1", 7: "TopMetal2"}
+LEF_LAYERS = {"Metal1": 1, "Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5, "TopMetal1": 6, "TopMetal2": 7}
+STRAP = 2.0                 # supply straps on TopMetal1 and TopMetal2
+TRACK = 0.8                 # pitch of the routing tracks in the channels
+
+
+class Block:
+    """A drawn cell placed in the top cell, with its ports where the placement takes them."""
+
+    def __init__(self, canvas, drawn, rotation=0, mirror=False):
+        self.name = drawn.name
+        self.turn = db.Trans(rotation, mirror, 0, 0)
+        self.cell = canvas.layout.create_cell(drawn.name)
+        self.cell.copy_tree(drawn.top)
+        self.outline = drawn.top.bbox().transformed(self.turn)
+        self.local = {}
+        layer = drawn.layer("Metal1.text")
+        for shape in drawn.top.shapes(layer).each():
+            if shape.is_text():
+                point = self.turn * db.Point(shape.text.x, shape.text.y)
+                self.local[shape.text.string] = (point.x / 1000, point.y / 1000)
+        self.canvas = canvas
+
+    def width(self):
+        return self.outline.width() / 1000
+
+    def height(self):
+        return self.outline.height() / 1000
+
+    def middle(self, first, second):
+        return (self.local[first][1] + self.local[second][1]) / 2
+
+    def place(self, left, bottom=None, axis=None, pair=None):
+        """Put the outline's left edge at `left`, and either its bottom at `bottom` or the middle of the
+        two ports of `pair` on `axis`."""
+        dx = um(left) - self.outline.left
+        if bottom is not None:
+            dy = um(bottom) - self.outline.bottom
+        else:
+            dy = um(axis - self.middle(*pair))
+        self.canvas.top.insert(db.CellInstArray(self.cell.cell_index(), db.Trans(self.turn.rot, self.turn.is_mirror(), dx, dy)))
+        self.ports = {name: (snap(x + dx / 1000), snap(y + dy / 1000)) for name, (x, y) in self.local.items()}
+        self.x0, self.y0 = (self.outline.left + dx) / 1000, (self.outline.bottom + dy) / 1000
+        self.x1, self.y1 = (self.outline.right + dx) / 1000, (self.outline.top + dy) / 1000
+        return self
+
+
+class Macro(Canvas):
+    """The top cell: placed blocks, routes between their ports, pins on the boundary and the LEF."""
+
+    def __init__(self, name):
+        super().__init__(name)
+        self.blocks = []
+        self.escapes = []       # wires allowed inside a block: from a port out across its edge
+        self.pins = []          # (net, layer, box) on the boundary, for the LEF
+
+    def add(self, drawn, rotation=0, mirror=False):
+        block = Block(self, drawn, rotation, mirror)
+        self.blocks.append(block)
+        return block
+
+    def tower(self, net, x, y, lower, upper, horizontal=()):
+        """Via stack from metal `lower` to `upper`, where 6 and 7 are TopMetal1 and TopMetal2."""
+        if lower <= 5:
+            self.via(lower, min(upper, 5), x, y, net, horizontal)
+        if upper >= 6:
+            if lower <= 5:
+                self.box("Metal5", x - 0.31, y - 0.31, x + 0.31, y + 0.31, net)
+                self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+            self.box("TopMetal1", x - 0.95, y - 0.95, x + 0.95, y + 0.95, net)
+        if upper >= 7:
+            self.box("TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+            self.box("TopMetal2", x - 1.0, y - 1.0, x + 1.0, y + 1.0, net)
+
+    def line(self, level, x0, y0, x1, y1, net, width=WIRE):
+        if level <= 5:
+            self.wire(level, x0, y0, x1, y1, net, width)
+        else:
+            half = width / 2
+            self.box(UPPER[level], min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+    def path(self, net, points, levels, width=WIRE):
+        """A wire through the points, segment i on metal levels[i], with a via stack at every change."""
+        if len(levels) != len(points) - 1:
+            raise ValueError(f"{net}: {len(points)} points need {len(points) - 1} levels")
+        for level, (x0, y0), (x1, y1) in zip(levels, points, points[1:]):
+            self.line(level, x0, y0, x1, y1, net, width if level <= 5 else max(width, STRAP))
+        for index in range(1, len(points) - 1):
+            before, after = levels[index - 1], levels[index]
+            if before != after:
+                horizontal = tuple(level for level, (a, b) in ((before, (points[index - 1], points[index])),
+                                                               (after, (points[index], points[index + 1])))
+                                   if a[1] == b[1] and level <= 5)
+                self.tower(net, *points[index], min(before, after), max(before, after), horizontal)
+
+    def escape(self, block, port, net, to, across=False, level=4):
+        """A wire from a block's port straight out of the block to x (across) or y, on Metal4 unless
+        the port's own trunk is on another metal."""
+        x, y = block.ports[port]
+        end = (to, y) if across else (x, to)
+        start = len(self.wires)
+        self.wire(level, x, y, *end, net)
+        self.escapes += [(block, box) for _, box, _ in self.wires[start:]]
+        return end
+
+    def port(self, net, x, y, level, side):
+        """A pin of the macro: a labelled Metal1 pin stacked up to `level`, with a stub of that metal to
+        the boundary on `side`, which the LEF names."""
+        if level <= 5:
+            self.via(1, level, x, y, net, horizontal=(2, 3, 4))
+            self.box("Metal1.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        else:
+            self.tower(net, x, y, 1, level)
+            self.box("Metal1.pin", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+        self.top.shapes(self.layer("Metal1.text")).insert(db.Text(net, db.Trans(um(x), um(y))))
+        half = WIRE / 2 if level <= 5 else STRAP / 2
+        edge = {"left": (0.0, y - half, x, y + half), "right": (x, y - half, self.right, y + half),
+                "bottom": (x - half, 0.0, x + half, y), "top": (x - half, y, x + half, self.height)}[side]
+        name = METALS[level - 1] if level <= 5 else UPPER[level]
+        self.box(name, *edge, net)
+        self.pins.append((net, name, edge))
+
+    def check(self):
+        """Spacing between different nets of the top cell's own wiring, and no wire of it inside a
+        block but the escapes from the block's ports."""
+        super().check()
+        spacing = {"TopMetal1": 1.64, "TopMetal2": 2.0}
+        for name, gap in spacing.items():
+            shapes = [(box, net) for layer, box, net in self.wires if layer == name]
+            for index, (box, net) in enumerate(shapes):
+                grown = box.enlarged(um(gap) - 1, um(gap) - 1)
+                for other, other_net in shapes[index + 1:]:
+                    if other_net != net and grown.overlaps(other):
+                        raise RuntimeError(f"{self.name}: {net} and {other_net} meet on {name} at {box} and {other}")
+        allowed = {(id(block), box) for block, box in self.escapes}
+        for layer, box, net in self.wires:
+            if layer not in METALS:
+                continue
+            for block in self.blocks:
+                inside = db.Box(um(block.x0), um(block.y0), um(block.x1), um(block.y1))
+                at_port = any(box.contains(db.Point(um(x), um(y))) for x, y in block.ports.values())
+                if inside.overlaps(box) and not at_port and (id(block), box) not in allowed:
+                    raise RuntimeError(f"{self.name}: {net} on {layer} at {box} runs over {block.name}")
+
+    def lef(self):
+        """The abstract: the size, each pin on its own metal, and every other piece of metal under an
+        obstruction on its layer."""
+        lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+                 f"MACRO {self.name}", "  CLASS BLOCK ;", f"  FOREIGN {self.name} 0 0 ;", "  ORIGIN 0 0 ;",
+                 f"  SIZE {self.right:.3f} BY {self.height:.3f} ;"]
+        kinds = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "DOUT": ("OUTPUT", "SIGNAL"), "DOUTB": ("OUTPUT", "SIGNAL")}
+        for net in dict.fromkeys(net for net, _, _ in self.pins):
+            direction, use = kinds.get(net, ("INPUT", "SIGNAL"))
+            lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+            for name, box in [(name, box) for pin, name, box in self.pins if pin == net]:
+                lines += [f"      LAYER {name} ;", "        RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(*box)]
+            lines += ["    END", f"  END {net}"]
+        lines.append("  OBS")
+        for name in LEF_LAYERS:
+            covered = db.Region(self.top.begin_shapes_rec(self.layer(name)))
+            for net, layer, box in self.pins:
+                if layer == name:
+                    covered -= db.Region(db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3])))
+            covered.merge()
+            if covered.is_empty():
+                continue
+            lines.append(f"    LAYER {name} ;")
+            for polygon in covered.each():
+                for piece in polygon.decompose_trapezoids():
+                    box = piece.bbox()
+                    lines.append(f"      RECT {box.left / 1000:.3f} {box.bottom / 1000:.3f} {box.right / 1000:.3f} {box.top / 1000:.3f} ;")
+        lines += ["  END", f"END {self.name}", "", "END LIBRARY", ""]
+        path = ROOT / "build" / "lef" / f"{self.name}.lef"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("\n".join(lines))
+        return path
+
+
+def hopslice():
+    macro = Macro("hopslice")
+    drawn = {name: CELLS[name]() for name in ("hs_tgate", "hs_preamp", "hs_dac", "hs_bias", "hs_latch", "hs_srlatch")}
+    side, bottom_band = 10.6, 9.0
+
+    # FLOORPLAN
+    # The signal runs left to right along the macro's axis. The preamplifier's ports all lie on one
+    # edge, so it is turned to face the latch, and the input wires reach it over the cell.
+    gate = macro.add(drawn["hs_tgate"], rotation=3)
+    preamp = macro.add(drawn["hs_preamp"], rotation=2)
+    latch = macro.add(drawn["hs_latch"], rotation=3)
+    sr = macro.add(drawn["hs_srlatch"], rotation=3)
+    bias = macro.add(drawn["hs_bias"])
+    dac = macro.add(drawn["hs_dac"], rotation=2, mirror=True)
+
+    bias.place(side, bottom=bottom_band)
+    channel = side + gate.width() + 3.0 + preamp.width()
+    dac.place(channel - dac.width(), bottom=bottom_band)
+    if dac.x0 < bias.x1 + 1.0:
+        raise RuntimeError(f"hopslice: hs_dac ({dac.x0:.2f}) overlaps hs_bias ({bias.x1:.2f})")
+    shelf = snap(dac.y1 + 1.2)      # lowest bias line between the bottom row and the top row
+    axis = snap(shelf + 6 * TRACK + 0.35 + 20.4)
+    gate.place(side, axis=axis, pair=("OUTP", "OUTN"))
+    preamp.place(gate.x1 + 3.0, axis=axis, pair=("INP", "INN"))
+    latch.place(channel + 12 * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
+    sr.place(latch.x1 + 3.0, axis=axis, pair=("SN", "RN"))
+    macro.right = snap(sr.x1 + 9.0)
+    macro.height = snap(max(preamp.y1, gate.y1) + 8.5)
+    top_vdd, top_vss = macro.height - 6.5, macro.height - 2.5
+    low_vss, low_vdd = 2.0, 6.0
+
+    def track(index):
+        return snap(channel + TRACK * (index + 1))
+
+    def tracks(*names):
+        return {name: track(index) for index, name in enumerate(names)}
+
+    column = tracks("XN", "XP", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac", "VSS_dac")
+    lane = {net: snap(1.6 + TRACK * index) for index, net in enumerate(
+        ["TRIM_EN", "VCM_shield_a", "VCM", "VCM_shield_b", "IREF", "VSS", "VBP", "VBN", "VBD", "VDD_bias", "VSS_bias"])}
+
+    # SUPPLY STRAPS
+    # TopMetal1 straps run along the top and the bottom edge, joined by TopMetal2 at the right edge.
+    for net, height in (("VDD", top_vdd), ("VSS", top_vss), ("VSS", low_vss), ("VDD", low_vdd)):
+        macro.box("TopMetal1", 0.0, height - STRAP / 2, macro.right, height + STRAP / 2, net)
+    for net, x, heights in (("VDD", macro.right - 6.0, (low_vdd, top_vdd)), ("VSS", macro.right - 2.0, (low_vss, top_vss))):
+        macro.line(7, x, low_vss - 1.0, x, top_vss + 1.0, net, STRAP)
+        for height in heights:
+            macro.box("TopVia2", x - 0.45, height - 0.45, x + 0.45, height + 0.45)
+
+    def drop(net, x, y, height):
+        """A Metal3 riser from (x, y) to a strap, stacked up to its TopMetal1."""
+        macro.wire(3, x, y, x, height, net)
+        macro.tower(net, x, height, 3, 6)
+
+    # INPUTS AND TRIM GATES
+    # The input pins and TRIM_EN come round the left of hs_tgate; GP and GN rise to TopMetal2 beside
+    # the cell and reach the preamplifier's inputs over it, mirrored about the axis.
+    over = gate.y1 + 0.75
+    under = gate.y0 - 0.75
+    end = macro.escape(gate, "INP", "INP", over + 0.6)
+    macro.path("INP", [end, (0.35, end[1])], [3])
+    macro.tower("INP", *end, 3, 4)
+    macro.port("INP", 0.35, end[1], 3, "left")
+    end = macro.escape(gate, "INN", "INN", under - 0.6)
+    macro.path("INN", [end, (0.35, end[1])], [3])
+    macro.tower("INN", *end, 3, 4)
+    macro.port("INN", 0.35, end[1], 3, "left")
+    for net, port, height in (("GP", "OUTP", over), ("GN", "OUTN", under)):
+        end = macro.escape(gate, port, net, height)
+        macro.tower(net, *end, 4, 7)
+        x, y = preamp.ports["INP" if net == "GP" else "INN"]
+        macro.path(net, [end, (end[0], y), (x, y)], [7, 7])
+        macro.tower(net, x, y, 4, 7, horizontal=(4,))
+
+    end = macro.escape(gate, "TRIM_EN", "TRIM_EN", over + 1.2)
+    macro.path("TRIM_EN", [end, (lane["TRIM_EN"], end[1]), (lane["TRIM_EN"], 0.35)], [3, 5])
+    macro.tower("TRIM_EN", *end, 3, 4)
+    macro.port("TRIM_EN", lane["TRIM_EN"], 0.35, 5, "bottom")
+    end = macro.escape(gate, "VDD", "VDD", top_vdd)
+    macro.tower("VDD", *end, 4, 6)
+    end = macro.escape(gate, "VSS", "VSS", top_vss)
+    macro.tower("VSS", *end, 4, 6)
+
+    # BIAS
+    # VBN, VBP and VBD run between VSS shields up the left edge and along the shelf above the bottom
+    # row to the channel beside the preamplifier; VCM rises between two shields of Metal5.
+    shelf_lines = ["VSS", "VBD", "VSS", "VBP", "VSS", "VBN", "VSS"]
+    height = {net: shelf + TRACK * index for index, net in enumerate(shelf_lines) if net != "VSS"}
+    shields = [shelf + TRACK * index for index, net in enumerate(shelf_lines) if net == "VSS"]
+    for net in ("VBD", "VBP", "VBN"):
+        end = macro.escape(bias, net, net, lane[net], across=True)
+        target = column[net]
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        macro.path(net, [end, (lane[net], height[net]), (target, height[net])], [3, 4])
+    for level in shields:
+        macro.path("VSS", [(lane["VSS"], level), (column["VBD"] + 0.6, level)], [4])
+        macro.via(3, 4, lane["VSS"], level, "VSS", horizontal=(4,))
+    drop("VSS", lane["VSS"], shields[-1], low_vss)
+    end = macro.escape(bias, "VCM", "VCM", lane["VCM"], across=True)
+    macro.tower("VCM", *end, 4, 5)
+    vcm_top = gate.y1 + 0.75 - 0.2
+    gate_vcm = macro.escape(gate, "VCM", "VCM", vcm_top)
+    macro.path("VCM", [end, (lane["VCM"], vcm_top), gate_vcm], [5, 3])
+    macro.tower("VCM", *gate_vcm, 3, 4)
+    for name in ("VCM_shield_a", "VCM_shield_b"):
+        macro.path("VSS", [(lane[name], low_vss), (lane[name], vcm_top - TRACK)], [5])
+        macro.tower("VSS", lane[name], low_vss, 5, 6)
+    end = macro.escape(bias, "IREF", "IREF", lane["IREF"], across=True)
+    macro.path("IREF", [end, (lane["IREF"], 0.35)], [3])
+    macro.via(3, 4, *end, "IREF", horizontal=(4,))
+    macro.port("IREF", lane["IREF"], 0.35, 3, "bottom")
+    for port, net, strap in (("VDD", "VDD", low_vdd), ("VSS", "VSS", low_vss)):
+        end = macro.escape(bias, port, net, lane[f"{port}_bias"], across=True)
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        drop(net, *end, strap)
+
+    # PREAMPLIFIER
+    # The feedback gates are tied to the outputs at the ports.
+    for gate_port, output in (("FBP", "OUTP"), ("FBN", "OUTN")):
+        macro.wire(3, *preamp.ports[gate_port], *preamp.ports[output], "YP" if output == "OUTP" else "YN")
+    for net, port in (("XN", "XN"), ("XP", "XP")):
+        end = macro.escape(preamp, port, net, column[net], across=True)
+        target = dac.ports[port]
+        macro.path(net, [end, (end[0], target[1])], [3])
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        bottom = macro.escape(dac, port, net, column[net], across=True)
+        macro.via(3, 4, *bottom, net, horizontal=(4,))
+    for net in ("VBN", "VBP"):
+        end = macro.escape(preamp, net, net, column[net], across=True)
+        macro.path(net, [(column[net], height[net]), end], [3])
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        macro.via(3, 4, column[net], height[net], net, horizontal=(4,))
+    end = macro.escape(dac, "VBN", "VBD", column["VBD"], across=True)
+    macro.path("VBD", [(column["VBD"], height["VBD"]), end], [3])
+    macro.via(3, 4, *end, "VBD", horizontal=(4,))
+    macro.via(3, 4, column["VBD"], height["VBD"], "VBD", horizontal=(4,))
+    # The preamplifier's VDD port sits below the YN route, so it drops to the bottom strap.
+    for net, strap in (("VDD", low_vdd), ("VSS", top_vss)):
+        end = macro.escape(preamp, net, net, column[f"{net}_preamp"], across=True)
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        drop(net, *end, strap)
+    for net, strap in (("VDD", low_vdd), ("VSS", low_vss)):
+        end = macro.escape(dac, net, net, column[f"{net}_dac"], across=True)
+        macro.via(3, 4, *end, net, horizontal=(4,))
+        drop(net, *end, strap)
+
+    # DECISION
+    # YP reaches the latch over it and YN under it, mirrored about the axis, and SN and RN the same
+    # way to the SR latch.
+    for net, port, latch_port, sign in (("YP", "OUTP", "INP", 1), ("YN", "OUTN", "INN", -1)):
+        end = macro.escape(preamp, port, net, column["Y"], across=True)
+        turn = axis + sign * 12.2
+        entry = macro.escape(latch, latch_port, net, turn)
+        macro.path(net, [end, (end[0], turn), entry], [4, 3])
+        macro.tower(net, *entry, 3, 4)
+    for net, sign in (("SN", 1), ("RN", -1)):
+        turn = axis + sign * 15.3
+        start = macro.escape(latch, net, net, turn)
+        entry = macro.escape(sr, net, net, turn)
+        macro.path(net, [start, entry], [3])
+        macro.tower(net, *start, 3, 4)
+        macro.tower(net, *entry, 3, 4)
+    for net, height_out in (("DOUT", axis + 16.1), ("DOUTB", axis + 16.9)):
+        end = macro.escape(sr, net, net, height_out)
+        macro.path(net, [end, (macro.right - 0.35, height_out)], [3])
+        macro.tower(net, *end, 3, 4)
+        macro.port(net, macro.right - 0.35, height_out, 3, "right")
+    end = macro.escape(latch, "CK", "CK", macro.height - 0.35)
+    macro.port("CK", end[0], end[1], 4, "top")
+    for block in (latch, sr):
+        for net, strap in (("VDD", top_vdd), ("VSS", top_vss)):
+            end = macro.escape(block, net, net, strap)
+            macro.tower(net, *end, 4, 6)
+
+    # TRIM CODE
+    for net in ("D0", "D1", "D2", "D3", "D4", "D5", "HALF"):
+        x, y = macro.escape(dac, net, net, 0.35, level=5)
+        macro.port(net, x, y, 5, "bottom")
+
+    # SUPPLY PINS
+    # The label's stack keeps the TopVia1 enclosure from the strap's end.
+    for net, height in (("VSS", low_vss), ("VDD", low_vdd)):
+        macro.tower(net, 0.65, height, 1, 5)
+        macro.box("Metal5", 0.34, height - 0.31, 0.96, height + 0.31, net)
+        macro.box("TopVia1", 0.44, height - 0.21, 0.86, height + 0.21)
+        macro.box("Metal1.pin", 0.55, height - 0.1, 0.75, height + 0.1)
+        macro.top.shapes(macro.layer("Metal1.text")).insert(db.Text(net, db.Trans(um(0.65), um(height))))
+        macro.pins.append((net, "TopMetal1", (0.0, height - STRAP / 2, STRAP, height + STRAP / 2)))
+
+    macro.write()
+    outline = macro.top.bbox()
+    if outline.left < 0 or outline.bottom < 0 or outline.right > um(macro.right) or outline.top > um(macro.height):
+        raise RuntimeError(f"hopslice: the layout {outline} leaves the boundary {macro.right} x {macro.height}")
+    print(f"hopslice: {macro.right:.2f} x {macro.height:.2f} um, {macro.right * macro.height:.0f} um2, axis at {axis:.2f} um")
+    print(f"wrote {macro.lef()}")
+    return macro
+
+
+CELLS["hopslice"] = hopslice
+
+
 def picture(name):
     """A small PNG of a drawn cell for the documents, in the kit's layer colours."""
     import klayout.lay as lay

@@ -16,19 +16,4 @@ xdac VDD VSS VBD XP XN D0 D1 D2 D3 D4 D5 HALF hs_dac
 xlatch VDD VSS CK YP YN SN RN hs_latch
 xsr VDD VSS SN RN DOUT DOUTB hs_srlatch
 
-xwires VDD VSS GP GN XP XN YP YN SN RN VBN VBD hs_wires
 .ends hopslice
-
-* ESTIMATED WIRE LOADS
-.subckt hs_wires VDD VSS GP GN XP XN YP YN SN RN VBN VBD
-cgp GP VSS 4f
-cgn GN VSS 4f
-cxp XP VSS 3f
-cxn XN VSS 3f
-cyp YP VSS 5f
-cyn YN VSS 5f
-csn SN VSS 3f
-crn RN VSS 3f
-cvbn VBN VSS 20f
-cvbd VBD VSS 20f
-.ends hs_wires
