@@ -1227,7 +1227,7 @@ class Macro(Canvas):
 def hopslice():
     macro = Macro("hopslice")
     drawn = {name: CELLS[name]() for name in ("hs_tgate", "hs_preamp", "hs_dac", "hs_bias", "hs_latch", "hs_srlatch")}
-    side, bottom_band = 10.6, 9.0
+    side, bottom_band = 10.6, 4.2
 
     # FLOORPLAN
     # The signal runs left to right along the macro's axis. The preamplifier's ports all lie on one
@@ -1251,9 +1251,9 @@ def hopslice():
     latch.place(channel + 12 * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
     sr.place(latch.x1 + 3.0, axis=axis, pair=("SN", "RN"))
     macro.right = snap(sr.x1 + 9.0)
-    macro.height = snap(max(preamp.y1, gate.y1) + 8.5)
-    top_vdd, top_vss = macro.height - 6.5, macro.height - 2.5
-    low_vss, low_vdd = 2.0, 6.0
+    macro.height = snap(preamp.y1 + 0.8)
+    top_vdd, top_vss = macro.height - 5.8, macro.height - 2.0
+    low_vss, low_vdd = 2.0, snap(bottom_band + 1.6)
 
     def track(index):
         return snap(channel + TRACK * (index + 1))
@@ -1261,12 +1261,13 @@ def hopslice():
     def tracks(*names):
         return {name: track(index) for index, name in enumerate(names)}
 
-    column = tracks("XN", "XP", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac", "VSS_dac")
+    column = tracks("XN", "VSS_x", "XP", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac", "VSS_dac")
     lane = {net: snap(1.6 + TRACK * index) for index, net in enumerate(
         ["TRIM_EN", "VCM_shield_a", "VCM", "VCM_shield_b", "IREF", "VSS", "VBP", "VBN", "VBD", "VDD_bias", "VSS_bias"])}
 
     # SUPPLY STRAPS
-    # TopMetal1 straps run along the top and the bottom edge, joined by TopMetal2 at the right edge.
+    # TopMetal1 straps run along the top and the bottom edge, over the cells where they have no
+    # TopMetal1 of their own, and are joined by TopMetal2 at the right edge.
     for net, height in (("VDD", top_vdd), ("VSS", top_vss), ("VSS", low_vss), ("VDD", low_vdd)):
         macro.box("TopMetal1", 0.0, height - STRAP / 2, macro.right, height + STRAP / 2, net)
     for net, x, heights in (("VDD", macro.right - 6.0, (low_vdd, top_vdd)), ("VSS", macro.right - 2.0, (low_vss, top_vss))):
@@ -1274,8 +1275,14 @@ def hopslice():
         for height in heights:
             macro.box("TopVia2", x - 0.45, height - 0.45, x + 0.45, height + 0.45)
 
-    def drop(net, x, y, height):
-        """A Metal3 riser from (x, y) to a strap, stacked up to its TopMetal1."""
+    def drop(net, x, y, height, level=4):
+        """From the end of a wire on `level` at (x, y) to a strap: a Metal3 riser stacked up to its
+        TopMetal1, or a stack alone where the strap lies over the end."""
+        if abs(y - height) <= 0.35:
+            macro.tower(net, x, y, level, 6)
+            return
+        if level != 3:
+            macro.via(3, level, x, y, net, horizontal=(4,))
         macro.wire(3, x, y, x, height, net)
         macro.tower(net, x, height, 3, 6)
 
@@ -1292,11 +1299,14 @@ def hopslice():
     macro.path("INN", [end, (0.35, end[1])], [3])
     macro.tower("INN", *end, 3, 4)
     macro.port("INN", 0.35, end[1], 3, "left")
-    for net, port, height in (("GP", "OUTP", over), ("GN", "OUTN", under)):
+    # They cross 12 um apart, because the two are driven in opposite phase and 2.5 um apart the
+    # coupling between them came to 9 fF.
+    for net, port, height, sign in (("GP", "OUTP", over, 1), ("GN", "OUTN", under, -1)):
         end = macro.escape(gate, port, net, height)
         macro.tower(net, *end, 4, 7)
         x, y = preamp.ports["INP" if net == "GP" else "INN"]
-        macro.path(net, [end, (end[0], y), (x, y)], [7, 7])
+        cross = axis + sign * 6.0
+        macro.path(net, [end, (end[0], cross), (x, cross), (x, y)], [7, 7, 7])
         macro.tower(net, x, y, 4, 7, horizontal=(4,))
 
     end = macro.escape(gate, "TRIM_EN", "TRIM_EN", over + 1.2)
@@ -1322,7 +1332,7 @@ def hopslice():
     for level in shields:
         macro.path("VSS", [(lane["VSS"], level), (column["VBD"] + 0.6, level)], [4])
         macro.via(3, 4, lane["VSS"], level, "VSS", horizontal=(4,))
-    drop("VSS", lane["VSS"], shields[-1], low_vss)
+    drop("VSS", lane["VSS"], shields[-1], low_vss, level=3)
     end = macro.escape(bias, "VCM", "VCM", lane["VCM"], across=True)
     macro.tower("VCM", *end, 4, 5)
     vcm_top = gate.y1 + 0.75 - 0.2
@@ -1338,13 +1348,14 @@ def hopslice():
     macro.port("IREF", lane["IREF"], 0.35, 3, "bottom")
     for port, net, strap in (("VDD", "VDD", low_vdd), ("VSS", "VSS", low_vss)):
         end = macro.escape(bias, port, net, lane[f"{port}_bias"], across=True)
-        macro.via(3, 4, *end, net, horizontal=(4,))
         drop(net, *end, strap)
 
     # PREAMPLIFIER
     # The feedback gates are tied to the outputs at the ports.
     for gate_port, output in (("FBP", "OUTP"), ("FBN", "OUTN")):
         macro.wire(3, *preamp.ports[gate_port], *preamp.ports[output], "YP" if output == "OUTP" else "YN")
+    # A VSS line between XP and XN keeps them from coupling along the channel.
+    drop("VSS", column["VSS_x"], preamp.ports["XN"][1] + 0.5, low_vss, level=3)
     for net, port in (("XN", "XN"), ("XP", "XP")):
         end = macro.escape(preamp, port, net, column[net], across=True)
         target = dac.ports[port]
@@ -1364,11 +1375,9 @@ def hopslice():
     # The preamplifier's VDD port sits below the YN route, so it drops to the bottom strap.
     for net, strap in (("VDD", low_vdd), ("VSS", top_vss)):
         end = macro.escape(preamp, net, net, column[f"{net}_preamp"], across=True)
-        macro.via(3, 4, *end, net, horizontal=(4,))
         drop(net, *end, strap)
     for net, strap in (("VDD", low_vdd), ("VSS", low_vss)):
         end = macro.escape(dac, net, net, column[f"{net}_dac"], across=True)
-        macro.via(3, 4, *end, net, horizontal=(4,))
         drop(net, *end, strap)
 
     # DECISION
