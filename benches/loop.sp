@@ -1,4 +1,4 @@
-Hopslice preamplifier feedback loop, double injection at both Mf gate wires
+Hopslice preamplifier feedback loop, double injection at both Mf gates
 .include ../spice/hopslice.spice
 .include blocks.inc
 
@@ -9,6 +9,7 @@ vvdd vdd 0 {vdd}
 iref vdd iref 100u
 vck ck 0 0
 vtrim trim_en 0 0
+vhalf half 0 0
 vcode0 d0 0 0
 vcode1 d1 0 0
 vcode2 d2 0 0
@@ -20,16 +21,11 @@ vdatan datan_open 0 {vcm}
 rdatap datap_open inp 50
 rdatan datan_open inn 50
 
-* THE BLOCKS AS IN HOPSLICE, FEEDBACK WIRES OPEN
-xbias vdd 0 iref vbn vbp vcm vbd hs_bias
-xgate vdd 0 inp inn trim_en vcm gp gn hs_tgate
-xpre vdd 0 gp gn vbn vbp xp xn yp yn fbp fbn hs_preamp
-xdac vdd 0 vbd xp xn d0 d1 d2 d3 d4 d5 trim_en hs_dac
-xlatch vdd 0 ck yp yn sn rn hs_latch
-xsr vdd 0 sn rn dout doutb hs_srlatch
+* THE EXTRACTED MACRO, ITS FEEDBACK GATES MOVED TO FBP AND FBN
+* hopslice/loop.py writes hopslice_open from the extracted netlist and runs this deck.
+xdut vdd 0 inp inn ck iref trim_en half d0 d1 d2 d3 d4 d5 dout doutb fbp fbn yp yn hopslice_open
 cdout dout 0 20f
 cdoutb doutb 0 20f
-xwires vdd 0 gp gn xp xn yp yn sn rn vbn vbd hs_wires
 
 * INJECTION: series voltage, then shunt current, both balanced
 vbreakp fbp yp dc 0 ac 0.5
@@ -38,6 +34,7 @@ ibreakp 0 fbp dc 0 ac 0
 ibreakn 0 fbn dc 0 ac 0
 
 .control
+set num_threads=1
 ac dec 40 1meg 100g
 let tv = -(v(yp) - v(yn)) / (v(fbp) - v(fbn))
 alter @vbreakp[acmag] = 0

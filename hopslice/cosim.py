@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .trim import (BELOW_EDGE, BITS, EDGE, FIRST_EDGE, LEAD_IN, PRODUCT, RAMP_STEP, TCLK, Session, measured,
-                   read_decision, rewire)
+                   read_decision, rewire, top_level)
 from .trip import RAMP_POINTS, bisect, staircase_trip
 from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
@@ -82,7 +82,7 @@ def deck(header, netlist, vdd, tclk):
         "* Hopslice trim logic in the circuit, one corner or mismatch sample",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'hopslice.spice'}",
+        *[f".include {schematic}" for schematic in top_level(netlist)],
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p trim=0",
         "",

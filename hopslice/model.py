@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .delay import edge_delays
-from .trim import errors_in, measured, rewire
+from .trim import errors_in, measured, rewire, top_level
 from .waves import MeasureError, command_run, cpu_time, crossings, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,7 +65,7 @@ def blocks_deck(header, netlist, vdd, states):
         "* Hopslice model bench, preamplifier gain, bandwidth, offset and DAC",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'spice' / 'hopslice.spice'}",
+        *[f".include {schematic}" for schematic in top_level(netlist)],
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p vcm={vdd-0.3}",
         ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1",
@@ -109,8 +109,8 @@ def sweep_levels():
 def chain_deck(header, netlist, table, levels=None):
     """The delay bench's deck on the given cells, saving the StrongARM outputs too; with levels, one input level a bit."""
     text = (ROOT / "benches" / "delay.sp").read_text()
-    text = rewire(text, ".include ../spice/hopslice.spice\n",
-                  f".include {header}\n.include {netlist}\n.include {ROOT / 'spice' / 'hopslice.spice'}\n")
+    schematics = "".join(f".include {schematic}\n" for schematic in top_level(netlist))
+    text = rewire(text, ".include ../spice/hopslice.spice\n", f".include {header}\n.include {netlist}\n{schematics}")
     text = rewire(text, ".include blocks.inc\n", "")
     text = rewire(text, ".include fixture.inc\n", f".include {ROOT / 'benches' / 'fixture.inc'}\n")
     text = rewire(text, ".param vdd=1.2\n", "")

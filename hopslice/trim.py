@@ -65,6 +65,15 @@ def schematics_missing(netlist):
     return [ROOT / "spice" / f"{name}.spice" for name in missing]
 
 
+def top_level(netlist):
+    """The schematics that a command bench includes after $SIGNOFF_NETLIST: none where the netlist holds
+    the macro extracted whole, else the blocks that it lacks and the schematic top level."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.I | re.M)}
+    if "hopslice" in defined:
+        return []
+    return schematics_missing(netlist) + [ROOT / "spice" / "hopslice.spice"]
+
+
 def deck(header, netlist, vdd):
     vcm = vdd - 0.3
     fixture = (ROOT / "benches" / "fixture.inc").read_text()
@@ -81,8 +90,7 @@ def deck(header, netlist, vdd):
         "* Hopslice trim bench, one mismatch sample",
         f".include {header}",
         f".include {netlist}",
-        *[f".include {schematic}" for schematic in schematics_missing(netlist)],
-        f".include {ROOT / 'spice' / 'hopslice.spice'}",
+        *[f".include {schematic}" for schematic in top_level(netlist)],
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p",
         ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=0",
