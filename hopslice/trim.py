@@ -67,7 +67,10 @@ def schematics_missing(netlist):
 
 def top_level(netlist):
     """The schematics that a command bench includes after $SIGNOFF_NETLIST: none where the netlist holds
-    the macro extracted whole, else the blocks that it lacks and the schematic top level."""
+    the macro extracted whole, else the blocks that it lacks and the schematic top level. A netlist that
+    is not there gets the top level alone, and the deck's own include of it fails the run."""
+    if not Path(netlist).is_file():
+        return [ROOT / "spice" / "hopslice.spice"]
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.I | re.M)}
     if "hopslice" in defined:
         return []
