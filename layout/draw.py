@@ -1248,7 +1248,7 @@ def hopslice():
     axis = snap(shelf + 6 * TRACK + 0.35 + 20.4)
     gate.place(side, axis=axis, pair=("OUTP", "OUTN"))
     preamp.place(gate.x1 + 3.0, axis=axis, pair=("INP", "INN"))
-    latch.place(channel + 12 * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
+    latch.place(channel + 14 * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
     sr.place(latch.x1 + 3.0, axis=axis, pair=("SN", "RN"))
     macro.right = snap(sr.x1 + 9.0)
     macro.height = snap(preamp.y1 + 0.8)
@@ -1261,7 +1261,8 @@ def hopslice():
     def tracks(*names):
         return {name: track(index) for index, name in enumerate(names)}
 
-    column = tracks("XN", "VSS_x", "XP", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac", "VSS_dac")
+    column = tracks("VSS_xn", "XN", "VSS_x", "XP", "VSS_xp", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac",
+                    "VSS_dac")
     lane = {net: snap(1.6 + TRACK * index) for index, net in enumerate(
         ["TRIM_EN", "VCM_shield_a", "VCM", "VCM_shield_b", "IREF", "VSS", "VBP", "VBN", "VBD", "VDD_bias", "VSS_bias"])}
 
@@ -1354,8 +1355,10 @@ def hopslice():
     # The feedback gates are tied to the outputs at the ports.
     for gate_port, output in (("FBP", "OUTP"), ("FBN", "OUTN")):
         macro.wire(3, *preamp.ports[gate_port], *preamp.ports[output], "YP" if output == "OUTP" else "YN")
-    # A VSS line between XP and XN keeps them from coupling along the channel.
-    drop("VSS", column["VSS_x"], preamp.ports["XN"][1] + 0.5, low_vss, level=3)
+    # VSS lines between XP and XN and beside them keep the two from coupling along the channel and
+    # give each the same neighbours.
+    for name in ("VSS_xn", "VSS_x", "VSS_xp"):
+        drop("VSS", column[name], preamp.ports["XN"][1] + 0.5, low_vss, level=3)
     for net, port in (("XN", "XN"), ("XP", "XP")):
         end = macro.escape(preamp, port, net, column[net], across=True)
         target = dac.ports[port]
