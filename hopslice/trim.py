@@ -485,11 +485,16 @@ def trim_figures(session, vdd):
     }
 
 
+# The end codes' trip points are searched over +/-80 mV in 11 halvings (78 uV), because on the macro
+# extracted whole the code-0 trip at fast_hot lies beyond 40 mV.
+RANGE_SPAN, RANGE_HALVINGS = 80e-3, 11
+
+
 def range_figures(session, vdd):
     """Trip points at the DAC's end codes, which bound the offset that a trim can cancel."""
-    low, transient = bisection(session, vdd, Drive(code=0), 40e-3, 10, "code0")
+    low, transient = bisection(session, vdd, Drive(code=0), RANGE_SPAN, RANGE_HALVINGS, "code0")
     check_temperature(transient, session)
-    high, transient = bisection(session, vdd, Drive(code=63), 40e-3, 10, "code63")
+    high, transient = bisection(session, vdd, Drive(code=63), RANGE_SPAN, RANGE_HALVINGS, "code63")
     check_temperature(transient, session)
     # Code 0 sends every unit to XN, so a positive input is needed to trip: a swapped DAC prints negative figures.
     reach = [low * 1e3, -high * 1e3]
