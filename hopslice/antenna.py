@@ -36,11 +36,22 @@ def violations(report):
     return counts
 
 
+def placed(name):
+    """The blocks that a cell's schematic instantiates, which its drawn top cell places whole."""
+    schematic = ROOT / "spice" / f"{name}.spice"
+    if not schematic.is_file():
+        return []
+    used = re.findall(r"^\s*x\S*\s.*\s(\S+)\s*$", schematic.read_text(), flags=re.I | re.M)
+    return [block for block in dict.fromkeys(used) if (ROOT / "spice" / f"{block}.spice").is_file()]
+
+
 def drawn_cells(netlist):
-    """Subcircuits of the netlist, each of which must have its GDS under build/gds."""
+    """Subcircuits of the netlist and the blocks placed in them, each of which must have its GDS under
+    build/gds, so a top cell is checked with its own wiring and every block alone."""
     names = re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.I | re.M)
     if not names:
         raise MeasureError(f"{netlist} defines no subcircuit")
+    names = list(dict.fromkeys(names + [block for name in names for block in placed(name)]))
     missing = [name for name in names if not (GDS / f"{name}.gds").is_file()]
     if missing:
         raise MeasureError(f"no GDS for {', '.join(missing)} under {GDS}; run make layout")

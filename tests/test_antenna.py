@@ -40,3 +40,8 @@ def test_netlist_without_subcircuit_or_layout_fails(tmp_path):
     undrawn.write_text(".subckt nokit_cell A B\n.ends\n")
     with pytest.raises(MeasureError):
         antenna.drawn_cells(undrawn)
+
+
+def test_top_cell_brings_its_blocks():
+    assert antenna.placed("hopslice") == ["hs_bias", "hs_tgate", "hs_preamp", "hs_dac", "hs_latch", "hs_srlatch"]
+    assert antenna.placed("hs_preamp") == []
