@@ -1399,10 +1399,13 @@ def hopslice():
         macro.path(net, [start, entry], [3])
         macro.tower(net, *start, 3, 4)
         macro.tower(net, *entry, 3, 4)
+    # DOUT's port lies next to SN's, so it leaves the SR latch on Metal5, away from SN's Metal4 wire:
+    # the coupling of DOUT into SN shifted the input offset by several millivolts.
     for net, height_out in (("DOUT", axis + 16.1), ("DOUTB", axis + 16.9)):
-        end = macro.escape(sr, net, net, height_out)
+        macro.tower(net, *sr.ports[net], 4, 5)
+        end = macro.escape(sr, net, net, height_out, level=5)
         macro.path(net, [end, (macro.right - 0.35, height_out)], [3])
-        macro.tower(net, *end, 3, 4)
+        macro.tower(net, *end, 3, 5)
         macro.port(net, macro.right - 0.35, height_out, 3, "right")
     end = macro.escape(latch, "CK", "CK", macro.height - 0.35)
     macro.port("CK", end[0], end[1], 4, "top")
