@@ -1196,7 +1196,8 @@ class Macro(Canvas):
         lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
                  f"MACRO {self.name}", "  CLASS BLOCK ;", f"  FOREIGN {self.name} 0 0 ;", "  ORIGIN 0 0 ;",
                  f"  SIZE {self.right:.3f} BY {self.height:.3f} ;"]
-        kinds = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "DOUT": ("OUTPUT", "SIGNAL"), "DOUTB": ("OUTPUT", "SIGNAL")}
+        kinds = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "DOUT": ("OUTPUT", "SIGNAL"), "DOUTB": ("OUTPUT", "SIGNAL"),
+                 "INP": ("INPUT", "ANALOG"), "INN": ("INPUT", "ANALOG"), "IREF": ("INPUT", "ANALOG")}
         for net in dict.fromkeys(net for net, _, _ in self.pins):
             direction, use = kinds.get(net, ("INPUT", "SIGNAL"))
             lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
