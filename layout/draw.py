@@ -1390,15 +1390,16 @@ def hopslice():
     for net, port, latch_port, sign in (("YP", "OUTP", "INP", 1), ("YN", "OUTN", "INN", -1)):
         end = macro.escape(preamp, port, net, column["Y"], across=True)
         turn = axis + sign * 12.2
-        entry = macro.escape(latch, latch_port, net, turn)
+        entry = macro.escape(latch, latch_port, net, turn, level=2)
         macro.path(net, [end, (end[0], turn), entry], [4, 3])
-        macro.tower(net, *entry, 3, 4)
+        macro.tower(net, *entry, 2, 3)
+    # SN and RN leave the latch on Metal3 and YP and YN on Metal2, because on Metal4 SN's and YP's wires
+    # ran beside the CK and VSS trunks that reach the latch's risers, which RN and YN have no twins of.
     for net, sign in (("SN", 1), ("RN", -1)):
         turn = axis + sign * 15.3
-        start = macro.escape(latch, net, net, turn)
+        start = macro.escape(latch, net, net, turn, level=3)
         entry = macro.escape(sr, net, net, turn)
         macro.path(net, [start, entry], [3])
-        macro.tower(net, *start, 3, 4)
         macro.tower(net, *entry, 3, 4)
     # DOUT's port lies next to SN's, so it leaves the SR latch on Metal5, away from SN's Metal4 wire:
     # the coupling of DOUT into SN shifted the input offset by several millivolts.
