@@ -1041,13 +1041,11 @@ CELLS["hs_dac"] = hs_dac
 
 
 # HOPSLICE
-# The six drawn cells are placed as instances, and the routes between them are straight wires. In
-# the channels Metal4 runs across and Metal3 along, so two nets only ever meet where they change
-# metal; Metal5 takes the few lines that cross both, and TopMetal1 and TopMetal2 carry the supply
-# straps and the two input wires over the preamplifier.
+# In the channels Metal4 runs across and Metal3 along, so two nets meet only where one of them changes
+# metal. Metal5 takes the few lines that cross both.
 LAYER.update(TopVia2=(133, 0), TopMetal2=(134, 0))
 UPPER = {6: "TopMetal1", 7: "TopMetal2"}
-LEF_LAYERS = {"Metal1": 1, "Metal2": 2, "Metal3": 3, "Metal4": 4, "Metal5": 5, "TopMetal1": 6, "TopMetal2": 7}
+LEF_LAYERS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 STRAP = 2.0                 # supply straps on TopMetal1 and TopMetal2
 TRACK = 0.8                 # pitch of the routing tracks in the channels
 
@@ -1231,8 +1229,8 @@ def hopslice():
     side, bottom_band = 10.6, 4.2
 
     # FLOORPLAN
-    # The signal runs left to right along the macro's axis. The preamplifier's ports all lie on one
-    # edge, so it is turned to face the latch, and the input wires reach it over the cell.
+    # The preamplifier's ports all lie on one edge, so it is turned to face the latch, and GP and GN
+    # reach it over the cell.
     gate = macro.add(drawn["hs_tgate"], rotation=3)
     preamp = macro.add(drawn["hs_preamp"], rotation=2)
     latch = macro.add(drawn["hs_latch"], rotation=3)
@@ -1268,8 +1266,6 @@ def hopslice():
         ["TRIM_EN", "VCM_shield_a", "VCM", "VCM_shield_b", "IREF", "VSS", "VBP", "VBN", "VBD", "VDD_bias", "VSS_bias"])}
 
     # SUPPLY STRAPS
-    # TopMetal1 straps run along the top and the bottom edge, over the cells where they have no
-    # TopMetal1 of their own, and are joined by TopMetal2 at the right edge.
     for net, height in (("VDD", top_vdd), ("VSS", top_vss), ("VSS", low_vss), ("VDD", low_vdd)):
         macro.box("TopMetal1", 0.0, height - STRAP / 2, macro.right, height + STRAP / 2, net)
     for net, x, heights in (("VDD", macro.right - 6.0, (low_vdd, top_vdd)), ("VSS", macro.right - 2.0, (low_vss, top_vss))):
@@ -1289,8 +1285,6 @@ def hopslice():
         macro.tower(net, x, height, 3, 6)
 
     # INPUTS AND TRIM GATES
-    # The input pins and TRIM_EN come round the left of hs_tgate; GP and GN rise to TopMetal2 beside
-    # the cell and reach the preamplifier's inputs over it, mirrored about the axis.
     over = gate.y1 + 0.75
     under = gate.y0 - 0.75
     end = macro.escape(gate, "INP", "INP", over + 0.6)
@@ -1320,9 +1314,7 @@ def hopslice():
     end = macro.escape(gate, "VSS", "VSS", top_vss)
     macro.tower("VSS", *end, 4, 6)
 
-    # BIAS
-    # VBN, VBP and VBD run between VSS shields up the left edge and along the shelf above the bottom
-    # row to the channel beside the preamplifier; VCM rises between two shields of Metal5.
+    # BIAS LINES BETWEEN VSS SHIELDS
     shelf_lines = ["VSS", "VBD", "VSS", "VBP", "VSS", "VBN", "VSS"]
     height = {net: shelf + TRACK * index for index, net in enumerate(shelf_lines) if net != "VSS"}
     shields = [shelf + TRACK * index for index, net in enumerate(shelf_lines) if net == "VSS"]
@@ -1353,7 +1345,6 @@ def hopslice():
         drop(net, *end, strap)
 
     # PREAMPLIFIER
-    # The feedback gates are tied to the outputs at the ports.
     for gate_port, output in (("FBP", "OUTP"), ("FBN", "OUTN")):
         macro.wire(3, *preamp.ports[gate_port], *preamp.ports[output], "YP" if output == "OUTP" else "YN")
     # VSS lines between XP and XN and beside them keep the two from coupling along the channel and
@@ -1385,24 +1376,22 @@ def hopslice():
         drop(net, *end, strap)
 
     # DECISION
-    # YP reaches the latch over it and YN under it, mirrored about the axis, and SN and RN the same
-    # way to the SR latch.
     for net, port, latch_port, sign in (("YP", "OUTP", "INP", 1), ("YN", "OUTN", "INN", -1)):
         end = macro.escape(preamp, port, net, column["Y"], across=True)
         turn = axis + sign * 12.2
         entry = macro.escape(latch, latch_port, net, turn, level=2)
         macro.path(net, [end, (end[0], turn), entry], [4, 3])
         macro.tower(net, *entry, 2, 3)
-    # SN and RN leave the latch on Metal3 and YP and YN on Metal2, because on Metal4 SN's and YP's wires
-    # ran beside the CK and VSS trunks that reach the latch's risers, which RN and YN have no twins of.
+    # SN and RN leave the latch on Metal3, and YP and YN on Metal2. On Metal4 SN's wire ran beside the
+    # CK trunk that reaches the latch's riser, which RN has no twin of, and it shifted the offset.
     for net, sign in (("SN", 1), ("RN", -1)):
         turn = axis + sign * 15.3
         start = macro.escape(latch, net, net, turn, level=3)
         entry = macro.escape(sr, net, net, turn)
         macro.path(net, [start, entry], [3])
         macro.tower(net, *entry, 3, 4)
-    # DOUT's port lies next to SN's, so it leaves the SR latch on Metal5, away from SN's Metal4 wire:
-    # the coupling of DOUT into SN shifted the input offset by several millivolts.
+    # DOUT's port lies next to SN's, so it leaves the SR latch on Metal5, away from SN's wire. Their
+    # coupling shifted the input offset by millivolts.
     for net, height_out in (("DOUT", axis + 16.1), ("DOUTB", axis + 16.9)):
         macro.tower(net, *sr.ports[net], 4, 5)
         end = macro.escape(sr, net, net, height_out, level=5)
