@@ -1228,6 +1228,11 @@ def hopslice():
     drawn = {name: CELLS[name]() for name in ("hs_tgate", "hs_preamp", "hs_dac", "hs_bias", "hs_latch", "hs_srlatch")}
     side, bottom_band = 10.6, 4.2
 
+    # Tracks of the channel beside the preamplifier's ports. XP and XN lie three tracks from the VSS
+    # shields beside them, so the shields load them little.
+    names = ["VSS_xn", "", "", "XN", "", "", "VSS_x", "", "", "XP", "", "", "VSS_xp", "VBN", "Y", "VBP", "VBD", "VDD_preamp",
+             "VSS_preamp", "VDD_dac", "VSS_dac"]
+
     # FLOORPLAN
     # The preamplifier's ports all lie on one edge, so it is turned to face the latch, and GP and GN
     # reach it over the cell.
@@ -1247,21 +1252,14 @@ def hopslice():
     axis = snap(shelf + 6 * TRACK + 0.35 + 20.4)
     gate.place(side, axis=axis, pair=("OUTP", "OUTN"))
     preamp.place(gate.x1 + 3.0, axis=axis, pair=("INP", "INN"))
-    latch.place(channel + 14 * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
+    latch.place(channel + (len(names) + 1) * TRACK + 0.6, axis=axis, pair=("INP", "INN"))
     sr.place(latch.x1 + 3.0, axis=axis, pair=("SN", "RN"))
     macro.right = snap(sr.x1 + 9.0)
     macro.height = snap(preamp.y1 + 0.8)
     top_vdd, top_vss = macro.height - 5.8, macro.height - 2.0
     low_vss, low_vdd = 2.0, snap(bottom_band + 1.6)
 
-    def track(index):
-        return snap(channel + TRACK * (index + 1))
-
-    def tracks(*names):
-        return {name: track(index) for index, name in enumerate(names)}
-
-    column = tracks("VSS_xn", "XN", "VSS_x", "XP", "VSS_xp", "VBN", "Y", "VBP", "VBD", "VDD_preamp", "VSS_preamp", "VDD_dac",
-                    "VSS_dac")
+    column = {name: snap(channel + TRACK * (index + 1)) for index, name in enumerate(names) if name}
     lane = {net: snap(1.6 + TRACK * index) for index, net in enumerate(
         ["TRIM_EN", "VCM_shield_a", "VCM", "VCM_shield_b", "IREF", "VSS", "VBP", "VBN", "VBD", "VDD_bias", "VSS_bias"])}
 
