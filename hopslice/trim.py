@@ -68,6 +68,18 @@ def schematics_missing(netlist):
     return [ROOT / "spice" / f"{name}.spice" for name in missing]
 
 
+def top_level(netlist):
+    """The schematics that a command bench includes after $SIGNOFF_NETLIST: none where the netlist holds
+    the macro extracted whole, else the blocks that it lacks and the schematic top level. A netlist that
+    is not there gets the top level alone, and the deck's own include of it fails the run."""
+    if not Path(netlist).is_file():
+        return [ROOT / "spice" / "hopslice.spice"]
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), flags=re.I | re.M)}
+    if "hopslice" in defined:
+        return []
+    return schematics_missing(netlist) + [ROOT / "spice" / "hopslice.spice"]
+
+
 def deck(header, netlist, vdd):
     vcm = vdd - 0.3
     fixture = (ROOT / "benches" / "fixture.inc").read_text()
@@ -84,8 +96,7 @@ def deck(header, netlist, vdd):
         "* Hopslice trim bench, one mismatch sample",
         f".include {header}",
         f".include {netlist}",
-        *[f".include {schematic}" for schematic in schematics_missing(netlist)],
-        f".include {ROOT / 'spice' / 'hopslice.spice'}",
+        *[f".include {schematic}" for schematic in top_level(netlist)],
         fixture,
         ".param rate=1.25g edge=40p clock_delay=375p",
         ".param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=0",
@@ -485,11 +496,16 @@ def trim_figures(session, vdd):
     }
 
 
+# The end codes' trip points are searched over +/-80 mV in 11 halvings (78 uV), because on the macro
+# extracted whole the code-0 trip at fast_hot lies beyond 40 mV.
+RANGE_SPAN, RANGE_HALVINGS = 80e-3, 11
+
+
 def range_figures(session, vdd):
     """Trip points at the DAC's end codes, which bound the offset that a trim can cancel."""
-    low, transient = bisection(session, vdd, Drive(code=0), 40e-3, 10, "code0")
+    low, transient = bisection(session, vdd, Drive(code=0), RANGE_SPAN, RANGE_HALVINGS, "code0")
     check_temperature(transient, session)
-    high, transient = bisection(session, vdd, Drive(code=63), 40e-3, 10, "code63")
+    high, transient = bisection(session, vdd, Drive(code=63), RANGE_SPAN, RANGE_HALVINGS, "code63")
     check_temperature(transient, session)
     # Code 0 sends every unit to XN, so a positive input is needed to trip: a swapped DAC prints negative figures.
     reach = [low * 1e3, -high * 1e3]
