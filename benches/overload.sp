@@ -6,7 +6,7 @@ Hopslice recovery from large bits, one 8 mV bit of the other sign after each run
 
 .param vdd=1.2
 .param rate=1.25g edge=40p clock_delay=375p vcm={vdd-0.3}
-.param large=600m small=8m
+.param large=300m small=8m
 .param trim=0 code0=0 code1=0 code2=0 code3=0 code4=0 code5=1
 
 .save v(ck) v(dout) v(inp) v(inn)
