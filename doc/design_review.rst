@@ -13,7 +13,11 @@ neutralization pair, added after the review, is gone again), the SR latch with t
 DAC reference VBD copied from the first tail, and the merging of extracted fingers
 (``layout/merge.py``). The design notes give the reasons for each. The trim logic, its pins and the tester procedure
 were read in the same way, with small Icarus scripts around the model, by a reviewer who had no part in
-them, which gave T-1 to T-7. The table keeps the failing case, how bad it was, the fix, and the
+them, which gave T-1 to T-7. The plan for drawing the macro whole, and the modes after it, were reviewed in
+the same way, which gave R4-1 to R4-5. The changes made while drawing the macro have not been reviewed
+by anyone outside their design: the overload clamps across X and Y in the preamplifier, each DAC bit as
+one device of summed width, the latch input pair in ABAB and BABA rows, and the bench changes for CPU
+time (the product-rate bisection ahead of each staircase, 10 ps staircases, the delay deck at 5 ps). The table keeps the failing case, how bad it was, the fix, and the
 test or run that now covers it. "Covered" means that test or run exists and runs in CI now, "not yet"
 names what is missing, and the missing part stands in ``signoff/pending``.
 
@@ -181,6 +185,47 @@ names what is missing, and the missing part stands in ``signoff/pending``.
        separately drawn cells keep their estimated loads in ``hs_wires``.
      - Covered: delay row on the extracted latch and SR latch at every corner, in ``signoff/hopslice.toml``,
        ``signoff/hs_latch.toml`` and ``signoff/hs_srlatch.toml``.
+   * - R4-1
+     - Wake-up from power-down at slow_cold with a part trimmed near full scale: VBD, pulled to VSS in
+       power-down, drives about 4.5 pF of unit gates from 25.5 uA, so it slews for 70 to 100 ns and VBN
+       settles behind 2 kohm in about 28 ns. At 100 ns the unit current is 0.35 to 0.72 of final, and a
+       wake-up row at FUSE 000000 passes with the DAC dead.
+     - blocks the planned wake-up row
+     - VBD kept charged through power-down with the units cut off by their steering switches, or another
+       way shown; wake-up budget 200 ns; the row runs at codes 0 and 63 with the offset each cancels.
+     - Not yet, next step: power-down is not built.
+   * - R4-2
+     - Two full preamplifiers behind one hs_tgate halve the input pole at slow_hot from about 6.7 to
+       3.35 GHz, which gives 2.38 to 2.63 GHz from the pins.
+     - blocks the two-channel bandwidth
+     - The input capacitance on each pin is budgeted so that the pole stays near 6.7 GHz.
+     - Not yet, next step: the two-channel version is not built.
+   * - R4-3
+     - The CI budget did not add up: 20 samples at the fewest trim decisions seen cost 53 CPU minutes, and
+       the macro's rows and three more cell configurations add more, about 90 to 113 minutes on 2 cores.
+     - CI over its time on a 2-core machine
+     - Cheaper decisions and fewer: each DAC bit as one device of summed width, shorted dummies left out
+       of the merged netlists, each residual staircase behind a bisection at the product rate so that it
+       no longer retries, staircases at 10 ps and the delay deck at 5 ps. The budget is a ratio to commit
+       135f9d1 measured on one machine.
+     - Covered: the README's per-bench CPU table and the two clean-clone runs beside each other.
+   * - R4-4
+     - A power-down row that averages the bench's vdd source counts IREF's 100 uA whatever the macro does,
+       and a macro that opens every path from IREF leaves the ideal source with no DC path.
+     - row unmeetable, or a void run
+     - The macro's own VDD pin measured through a 0 V source apart from IREF's source; IREF keeps a
+       defined path in power-down at a stated pin voltage.
+     - Not yet, next step: power-down is not built.
+   * - R4-5
+     - Once the top cell is listed with its layout, the flat extraction renames sub-cell nets (xpre/s1
+       becomes xpre_s1), so probes of inner nets fail and the ac bench gives no gain or bandwidth.
+     - blocks gain and bandwidth on the macro
+     - Every probe of an inner net follows the extracted macro's names. signoff renames a deck's
+       v(xdut.xpre.s1) to v(xdut.xpre_s1) when the top cell is listed, the command benches probe only
+       top-level nets, and the loop bench moves the feedback pair's gates to their own nets in a copy of
+       the extracted macro.
+     - Covered: every bench of ``signoff/hopslice.toml`` runs on the extracted macro in CI; a probe of a
+       net that is not there voids the run (tried with a bench that probes a missing net).
    * - T-1
      - A tester that raises START just after a TCLK edge and waits 124 cycles from there reads before the
        logic's edge 124, which counts from the first edge that samples START. It gets DONE = 0 and CODE =
