@@ -476,3 +476,75 @@ in device evaluation, so the cost of a decision follows the device count and the
 - Each bit of the DAC as one device (above) and the shorted dummies left out of the merged netlists
   cut the devices of every transient from 172 to 116.
 - On one nominal trim run at tt the decisions went from 230 to 165 and the CPU from 342 s to 154 s.
+
+Drawing the gates, the bias and the DAC
+---------------------------------------
+
+- hs_bias first failed the latch-up rule LU.b: N+ active in the middle of the 29 um tail rows lay more
+  than 20 um from any tie. Fix: a ptap strip the full width between the two tail rows.
+- That strip's stub then landed 0.02 um from a dummy's gate stub on the same net (M3.b). Fix: the strip's
+  column aligned with the dummy's gate column.
+- The dummies' gate stubs in the NMOS cascode row ran 17 um down on Metal5 and met ``dac_copy``, which the
+  script's own route check caught. Fix: that row has no dummies, and a VSS trunk above the tail rows takes
+  the other dummies' gates.
+- With the ties moved to each row's own end, one PMOS row's tie fell inside the shared well's pSD and
+  formed a P+ emitter, which LVS reported as a parasitic pnp. Fix: the ties of both PMOS rows on one x.
+- A capacitor terminal took a vertical Metal4 pad 0.5 um from the VBP trunk. Fix: the capacitors draw
+  their own vias.
+- The first pole deck was cut from an ac run's deck and lost the supply parameter that signoff appends,
+  so it ran at 1.2 V at slow_hot (7.68 GHz against 6.74). Fix: the input pole is a bench of its own
+  (``benches/pole.sp``), run through signoff.
+- In the first DAC drawing XP and XN ran 45 um next to a VDD trunk and a VSS trunk at 0.24 um and took
+  24.0 and 31.7 fF of wiring. Fix: the dump switch's VDD below the switch row, XP and XN 2 um apart with a
+  VSS trunk 1.5 um outside each: 12.4 and 13.7 fF, of which 0.75 fF on XN is the half-step switch.
+- A configuration that lists hs_dac alone gave the range bench a netlist without the other blocks.
+  Fix: the deck includes the schematic of every block the netlist does not define.
+
+Recovery from a large input
+---------------------------
+
+On the extracted chain at slow_hot an 8 mV bit after two or more 300 mV bits of the other sign was
+decided wrong, 12 of the 14 small bits of the overload bench, while the schematic decided all of them
+right.
+
+- Cause: the preamplifier clipped X to -665 mV and Y to +880 mV (YN at 0.20 V, M2 and its tail in
+  triode), and S2 kept sinking over a second large bit (0.184 V after one, 0.147 V after two, against
+  0.226 V at rest). With Y clipped the feedback loop is open, so X relaxed at its open-loop speed, and Y
+  crossed zero 455 ps after the bit boundary, 57 ps after the CK edge, with +111 mV of the wrong sign at
+  the edge. The extracted X and Y wiring (53.5 and 35 fF) gave the last 25 ps: the schematic crossed at
+  430 ps. The input pole, VBN and VBP (under 1 and 3.5 mV), the DAC cells and the series gates were ruled
+  out, and with one cell at a time schematic only the preamplifier removed the errors.
+- Fix: an NMOS with its gate at VDD across X and one across Y (10 um, 0.13 um, four fingers). X and Y sit
+  about 0.3 V below VDD at every corner, so the clamps are off in normal use and conduct only when one
+  side falls far below its level. Y then crosses at 365 to 370 ps, with 41 to 50 mV of the right sign at
+  the edge, whatever the run length. PMOS diodes, NMOS diodes and PMOS switches gated from VBP gave 25 ps
+  or less.
+- The clamps cost bandwidth: 2.88 to 2.65 GHz at slow_hot with the cells extracted, 2.56 GHz on the
+  macro, and gain at fast_hot 12.57 to 12.50 dB. A first drawing with single-finger halves made the pair
+  rows taller and gave 2.557 GHz; four fingers keep the rows' height.
+- At 600 mV the cells extracted decided every small bit right with 0 to 8 ps to spare at slow_hot, and
+  the macro extracted decided one wrong (overload bench at 600 mV, slow_hot). The bench and the
+  datasheet's input range stop at 300 mV, where the cells gave 28 to 33 ps to spare.
+
+The top cell
+------------
+
+- GP and GN crossed the preamplifier 2.5 um apart on TopMetal2 and coupled by 9.4 fF, which took GP to
+  54 fF. Fix: 12 um apart, mirrored about the axis: 43 fF.
+- XP and XN on adjacent tracks over about 90 um coupled by 6 fF and reached 96 fF. Fix: VSS lines between
+  and beside them, three tracks away: 87.9 and 88.1 fF, and the bandwidth at slow_hot from 2.72 to
+  2.75 GHz before the clamps.
+- YP's Metal3 run crossed VBN's riser, which the script's route check caught. Fix: the channel tracks
+  reordered and the preamplifier's VDD dropped to the bottom strap.
+- Three DRC errors (M4.b beside FBP's port, TV1.c at the supply label stack, V3/M4.c1 where a supply drop
+  landed inside a strap). Fix: the pad turned, a 0.62 um pad, and one stack there.
+- The top schematic alone lacked the block subcircuits for LVS. Fix: the configuration lists the six block
+  files with it.
+- On the macro the code-0 trip at fast_hot lay beyond the range bench's 40 mV, so the bench gave no
+  figure. Fix: the end codes are bisected over +/-80 mV.
+- The first cut put the offset midpoint at fast_hot at +9.4 mV against +5.2 mV with the cells alone,
+  because DOUT's route ran beside SN's and SN's route ran beside the CK trunk. Fix: DOUT and DOUTB leave
+  on Metal5 and SN and RN on Metal3.
+- The macro is 0.036 mm2 against the plan's 0.02 mm2. The cells alone take 0.019 mm2, and the row of
+  gates, preamplifier, latch and SR latch sets a width of about 210 um. X and Y take 88 and 61 fF against
+  the plan's 63 and 39 fF, which the cells alone already exceed (78 and 54 fF).
