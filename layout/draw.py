@@ -1412,21 +1412,37 @@ def hopslice():
         macro.path(net, [end, (end[0], turn), entry], [4, 3])
         macro.tower(net, *entry, 2, 3)
     # SN and RN leave the latch on Metal3, and YP and YN on Metal2. On Metal4 SN's wire ran beside the
-    # CK trunk that reaches the latch's riser, which RN has no twin of, and it shifted the offset.
+    # CK trunk that reaches the latch's riser, which RN has no twin of, and it shifted the offset. They
+    # reach the SR latch on Metal3 too, two metals from DOUT's riser.
     for net, sign in (("SN", 1), ("RN", -1)):
-        turn = axis + sign * 15.3
+        turn = axis + sign * 14.2
         start = macro.escape(latch, net, net, turn, level=3)
-        entry = macro.escape(sr, net, net, turn)
+        entry = macro.escape(sr, net, net, turn, level=3)
         macro.path(net, [start, entry], [3])
-        macro.tower(net, *entry, 3, 4)
+    # The latch's VDD and the SR latch's VSS rise across SN's wire to the upper straps. Their mirror
+    # images drop across RN's wire to the lower straps, so that RN sees the same crossings.
+    for net, block, strap in (("VDD", latch, low_vdd), ("VSS", sr, low_vss)):
+        x = block.ports[net][0]
+        macro.path(net, [(x, min(block.y0, 2 * axis - block.y1) - 0.2), (x, strap)], [4])
+        macro.tower(net, x, strap, 4, 6)
     # DOUT's port lies next to SN's, so it leaves the SR latch on Metal5, away from SN's wire. Their
-    # coupling shifted the input offset by millivolts.
+    # coupling shifted the input offset by millivolts. Each output also runs from the SR latch's mirrored
+    # pin stack past RN, a dead-ended copy of its route, so that RN meets DOUT and DOUTB as SN does.
     for net, height_out in (("DOUT", axis + 16.1), ("DOUTB", axis + 16.9)):
         macro.tower(net, *sr.ports[net], 4, 5)
         end = macro.escape(sr, net, net, height_out, level=5)
         macro.path(net, [end, (macro.right - 0.35, height_out)], [3])
         macro.tower(net, *end, 3, 5)
         macro.port(net, macro.right - 0.35, height_out, 3, "right")
+
+        x, y = sr.ports[net]
+        y, low = 2 * axis - y, 2 * axis - height_out
+        start = len(macro.wires)
+        macro.tower(net, x, y, 4, 5)
+        macro.wire(5, x, y, x, low, net)
+        macro.escapes += [(sr, box) for _, box, _ in macro.wires[start:]]
+        macro.path(net, [(x, low), (macro.right - 0.35, low)], [3])
+        macro.tower(net, x, low, 3, 5)
     end = macro.escape(latch, "CK", "CK", macro.height - 0.35)
     macro.port("CK", end[0], end[1], 4, "top")
     for block in (latch, sr):
