@@ -1324,13 +1324,14 @@ def hopslice():
     macro.path("INN", [end, (0.35, end[1])], [3])
     macro.tower("INN", *end, 3, 4)
     macro.port("INN", 0.35, end[1], 3, "left")
-    # They cross 12 um apart, because the two are driven in opposite phase and 2.5 um apart the
-    # coupling between them came to 9 fF.
+    # They cross 24 um apart, because the two are driven in opposite phase and 2.5 um apart the
+    # coupling between them came to 9 fF. Nearer the axis GN passed over more of the preamplifier's VDD
+    # and VBP wiring than GP did.
     for net, port, height, sign in (("GP", "OUTP", over, 1), ("GN", "OUTN", under, -1)):
         end = macro.escape(gate, port, net, height)
         macro.tower(net, *end, 4, 7)
         x, y = preamp.ports["INP" if net == "GP" else "INN"]
-        cross = axis + sign * 6.0
+        cross = axis + sign * 12.0
         macro.path(net, [end, (end[0], cross), (x, cross), (x, y)], [7, 7, 7])
         macro.tower(net, x, y, 4, 7, horizontal=(4,))
 
@@ -1380,6 +1381,18 @@ def hopslice():
     # give each the same neighbours.
     for name in ("VSS_xn", "VSS_x", "VSS_xp"):
         drop("VSS", column[name], preamp.ports["XN"][1] + 0.5, low_vss, level=3)
+
+    # X AND Y BALANCE
+    # The preamplifier and the DAC load XN by 2 fF more than XP, and YN by 1 fF more than YP. Short VSS
+    # lines beside XP's column and beside YP's route make this up, which the extracted pairs showed to
+    # within 0.3 %. Their lengths follow from that extraction.
+    balance_x, balance_low = column["XP"] + TRACK, 30.0
+    macro.path("VSS", [(balance_x, balance_low + 31.0), (balance_x, balance_low), (column["VSS_xp"], balance_low)], [3, 4])
+    macro.via(3, 4, column["VSS_xp"], balance_low, "VSS", horizontal=(4,))
+    balance_y = preamp.ports["OUTP"][1] + 1.0 + TRACK
+    macro.wire(3, column["VSS_xp"], preamp.ports["XN"][1] + 0.5, column["VSS_xp"], balance_y, "VSS")
+    macro.path("VSS", [(column["VSS_xp"] - 10.0, balance_y), (column["VSS_xp"], balance_y)], [4])
+    macro.via(3, 4, column["VSS_xp"], balance_y, "VSS", horizontal=(4,))
     for net, port in (("XN", "XN"), ("XP", "XP")):
         end = macro.escape(preamp, port, net, column[net], across=True)
         target = dac.ports[port]
@@ -1405,17 +1418,25 @@ def hopslice():
         drop(net, *end, strap)
 
     # DECISION
+    # Past the preamplifier's edge YP and YN step 1 um out from the axis, away from the X routes that
+    # leave between them. Beside YN the longer XP route coupled 0.8 fF more than XN did beside YP.
     for net, port, latch_port, sign in (("YP", "OUTP", "INP", 1), ("YN", "OUTN", "INN", -1)):
-        end = macro.escape(preamp, port, net, column["Y"], across=True)
+        end = macro.escape(preamp, port, net, preamp.x1 + 0.4, across=True)
+        side = end[1] + sign * 1.0
         turn = axis + sign * 12.2
         entry = macro.escape(latch, latch_port, net, turn, level=2)
-        macro.path(net, [end, (end[0], turn), entry], [4, 3])
+        macro.path(net, [end, (end[0], side), (column["Y"], side), (column["Y"], turn), entry], [4, 4, 4, 3])
         macro.tower(net, *entry, 2, 3)
+    riser = latch.ports["VSS"][0]
+    macro.path("VSS", [(riser + 8.0, axis + 12.2 + TRACK), (column["Y"] + 0.6, axis + 12.2 + TRACK)], [3])
+    macro.via(3, 4, riser, axis + 12.2 + TRACK, "VSS", horizontal=(3,))
     # SN and RN leave the latch on Metal3, and YP and YN on Metal2. On Metal4 SN's wire ran beside the
     # CK trunk that reaches the latch's riser, which RN has no twin of, and it shifted the offset. They
     # reach the SR latch on Metal3 too, two metals from DOUT's riser.
-    for net, sign in (("SN", 1), ("RN", -1)):
-        turn = axis + sign * 14.2
+    # RN's wire turns 1 um further out, which makes up for the CK trunk and the latch's own wiring
+    # beside SN.
+    for net, sign, extra in (("SN", 1, 0.0), ("RN", -1, 1.0)):
+        turn = axis + sign * (14.2 + extra)
         start = macro.escape(latch, net, net, turn, level=3)
         entry = macro.escape(sr, net, net, turn, level=3)
         macro.path(net, [start, entry], [3])
