@@ -1384,8 +1384,8 @@ def hopslice():
 
     # X AND Y BALANCE
     # The preamplifier and the DAC load XN by 2 fF more than XP, and YN by 1 fF more than YP. Short VSS
-    # lines beside XP's column and beside YP's route make this up, which the extracted pairs showed to
-    # within 0.3 %. Their lengths follow from that extraction.
+    # lines beside XP's column and beside YP's route make up the difference. Their lengths were set from
+    # the extracted macro, where the pairs then agree within 0.3 %.
     balance_x, balance_low = column["XP"] + TRACK, 30.0
     macro.path("VSS", [(balance_x, balance_low + 31.0), (balance_x, balance_low), (column["VSS_xp"], balance_low)], [3, 4])
     macro.via(3, 4, column["VSS_xp"], balance_low, "VSS", horizontal=(4,))
@@ -1427,6 +1427,7 @@ def hopslice():
         entry = macro.escape(latch, latch_port, net, turn, level=2)
         macro.path(net, [end, (end[0], side), (column["Y"], side), (column["Y"], turn), entry], [4, 4, 4, 3])
         macro.tower(net, *entry, 2, 3)
+    # VSS line from the latch's riser along YP, the rest of YP's balance
     riser = latch.ports["VSS"][0]
     macro.path("VSS", [(riser + 8.0, axis + 12.2 + TRACK), (column["Y"] + 0.6, axis + 12.2 + TRACK)], [3])
     macro.via(3, 4, riser, axis + 12.2 + TRACK, "VSS", horizontal=(3,))
