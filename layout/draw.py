@@ -1433,9 +1433,8 @@ def hopslice():
     macro.via(3, 4, riser, axis + 12.2 + TRACK, "VSS", horizontal=(3,))
     # SN and RN leave the latch on Metal3, and YP and YN on Metal2. On Metal4 SN's wire ran beside the
     # CK trunk that reaches the latch's riser, which RN has no twin of, and it shifted the offset. They
-    # reach the SR latch on Metal3 too, two metals from DOUT's riser.
-    # RN's wire turns 1 um further out, which makes up for the CK trunk and the latch's own wiring
-    # beside SN.
+    # reach the SR latch on Metal3 too, two metals from DOUT's riser. RN's wire turns 1 um further out,
+    # which makes up for the CK trunk and the latch's own wiring beside SN.
     for net, sign, extra in (("SN", 1, 0.0), ("RN", -1, 1.0)):
         turn = axis + sign * (14.2 + extra)
         start = macro.escape(latch, net, net, turn, level=3)
