@@ -85,6 +85,54 @@ Pins
      -
      - supply
 
+Outline
+-------
+
+The macro is 231.25 um wide and 156.00 um high (0.036 mm2), drawn on Metal1 to TopMetal2. The signal runs
+from left to right along the macro's horizontal axis: the series gates, the preamplifier, the StrongARM
+latch and the SR latch, with the DAC under the preamplifier's X nodes and the bias beside it. VDD and VSS
+are TopMetal1 straps along the top and bottom edges. Every pin sits on the boundary, and ``layout/draw.py``
+writes the LEF abstract with the layout (``make layout``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - position (um from the lower left corner)
+     - layer
+   * - INP, INN
+     - left
+     - y = 132.88 and 92.70
+     - Metal3
+   * - CK
+     - top
+     - x = 185.62
+     - Metal4
+   * - DOUT, DOUTB
+     - right
+     - y = 128.89 and 129.69
+     - Metal3
+   * - TRIM_EN, IREF
+     - bottom
+     - x = 1.60 and 4.80
+     - Metal5, Metal3
+   * - HALF, D5, D4, D3, D2, D1, D0
+     - bottom
+     - x = 110.81, 122.57, 130.25, 136.25, 142.25, 148.25, 154.25
+     - Metal5
+   * - VDD, VSS
+     - top and bottom straps
+     - the full width
+     - TopMetal1
+
+The trim logic (TCLK, RST_N, START, FUSE, CODE, DONE) is synthesised apart and drives D0 to D5 and HALF.
+
+The CK pin loads the clock driver with 87.6 fF for each edge at tt, the charge that a 40 ps edge through
+50 ohm delivers divided by the 1.2 V swing, and with 58.9 fF small-signal at CK low and 1 GHz (``signoff sim
+benches/ck.toml ck_load --corner tt`` on the extracted macro). The delay row assumes that edge: 40 ps
+through 50 ohm.
+
 Operating conditions
 --------------------
 
@@ -100,7 +148,7 @@ Operating conditions
    * - data rate
      - 1.25 Gb/s (2 Gb/s shown as a stretch figure)
    * - input amplitude
-     - 8 mV peak differential or more, from 50 ohm sources with 40 ps edges
+     - 8 to 300 mV peak differential, from 50 ohm sources with 40 ps edges
    * - input common mode
      - VDD - 0.3 V
    * - reference current
@@ -114,6 +162,11 @@ The five corners of every figure below are tt (1.20 V, 27 C), slow_cold (ss, 1.0
 1.08 V, 105 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.32 V, 105 C), with worst-case resistors
 and capacitors at the slow corners and best-case ones at the fast corners. Mismatch figures are fixed-seed
 samples at tt.
+
+The input range is 8 to 300 mV peak differential at the common mode of VDD - 0.3 V. An 8 mV bit that
+follows a run of 1 to 16 bits of 300 mV of the other sign is decided right at every corner (the overload
+bench). On large inputs the preamplifier clamps X and Y, so a large bit leaves no memory in the chain.
+At 600 mV the extracted macro decided one such small bit wrong at slow_hot.
 
 Results
 -------
@@ -326,17 +379,12 @@ mean of 0.007 mV and a sigma of 0.29 mV, the worst is 0.87 mV, and no trim left 
 Layout
 ~~~~~~
 
-.. list-table::
+.. image:: layout_hopslice.png
+   :width: 100 %
 
-   * - .. image:: layout_hs_preamp.png
-          :width: 100 %
-     - .. image:: layout_hs_latch.png
-          :width: 100 %
-     - .. image:: layout_hs_srlatch.png
-          :width: 100 %
-
-The preamplifier, the StrongARM latch and the SR latch as drawn by ``layout/draw.py`` (``make
-layout-png``). DRC and LVS are clean on all three (R20).
+The macro as drawn by ``layout/draw.py`` (``make layout-png``): the six cells placed as instances with
+straight routes, every differential route mirrored about the horizontal axis. DRC, LVS and the LEF check
+are clean on the macro and DRC and LVS on each cell.
 
 Trim procedure
 --------------
