@@ -128,8 +128,8 @@ writes the LEF abstract with the layout (``make layout``).
 
 The trim logic (TCLK, RST_N, START, FUSE, CODE, DONE) is synthesised apart and drives D0 to D5 and HALF.
 
-The CK pin loads the clock driver with 87.6 fF for each edge at tt, the charge that a 40 ps edge through
-50 ohm delivers divided by the 1.2 V swing, and with 58.9 fF small-signal at CK low and 1 GHz (``signoff sim
+The CK pin loads the clock driver with 97.9 fF for each edge at tt, the charge that a 40 ps edge through
+50 ohm delivers divided by the 1.2 V swing, and with 66.2 fF small-signal at CK low and 1 GHz (``signoff sim
 benches/ck.toml ck_load --corner tt`` on the extracted macro). The delay row assumes that edge: 40 ps
 through 50 ohm.
 
