@@ -548,3 +548,15 @@ The top cell
 - The macro is 0.036 mm2 against the plan's 0.02 mm2. The cells alone take 0.019 mm2, and the row of
   gates, preamplifier, latch and SR latch sets a width of about 210 um. X and Y take 88 and 61 fF against
   the plan's 63 and 39 fF, which the cells alone already exceed (78 and 54 fF).
+- With the latch and SR latch mended, the macro still read +0.79 mV untrimmed at fast_hot (range bench),
+  against -0.36 mV with the cells alone, and its pairs differed by 1.1 to 3.6 %: the DOUT route passed
+  SN and RN while DOUTB passed neither (SN-DOUT 1.18 fF against RN-DOUTB 0.20 fF), YN took more from VDD,
+  VBP and XP than YP did, and GN crossed more of the preamplifier's VDD and VBP wiring than GP. The
+  preamplifier and the DAC extracted alone also carry more on XN, YN and GN (2.0, 1.0 and 0.8 fF), so
+  mirroring the routes alone could not reach 1 %. Fix: RN meets mirrored copies of the supply risers and
+  of the output routes that cross SN, the Y routes step 1 um away from the X routes, short VSS lines on
+  the P side make up the cells' excess, and GP and GN cross 12 um from the axis. Every pair then agrees
+  within 0.5 % (SN/RN -0.09 %, YP/YN -0.29 %, XP/XN -0.08 %, GP/GN -0.49 %), and the untrimmed offset is
+  -0.19 to -0.32 mV over the corners. SN against RN moves the offset by about 2 mV a femtofarad.
+- The route fault (the latch's SN trunk 1.1 um past its twin, +0.45 fF on SN) reads +2.67 mV untrimmed at
+  fast_hot on the macro and fails ``offset_nominal``. LVS still matches.

@@ -136,73 +136,93 @@ bandwidth at the five corners.
 |---|---|---|
 | hs_bias | `spice/hs_bias.spice` | low-voltage cascode reference from IREF giving VBN for the preamplifier tails, VBD for the DAC units from a copy of the first tail, VBP for the bleeders from a PMOS low-voltage cascode, and VCM = VDD - 0.3 V |
 | hs_tgate | `spice/hs_tgate.spice` | PMOS series gates from the pins, open in trim mode, and shunt gates to VCM |
-| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback, PMOS bleeders at X and Y; FBP and FBN are the feedback gates, tied to the outputs at the top level; drawn |
-| hs_dac | `spice/hs_dac.spice` | 63 binary-weighted unit cells steered to XP or XN, half-step cell for trim mode |
-| hs_latch | `spice/hs_latch.spice` | StrongARM latch, tail and precharge driven from CK; drawn |
-| hs_srlatch | `spice/hs_srlatch.spice` | SR latch with two gates to DOUT on both edges and a minimum keeper; drawn |
-| hopslice | `spice/hopslice.spice` | analog top level and estimated loads of the routes between cells; D5..D0 and HALF are its pins from hs_trim |
+| hs_preamp | `spice/hs_preamp.spice` | Cherry-Hooper amplifier, common-source active feedback, PMOS bleeders at X and Y, overload clamps across X and across Y; FBP and FBN are the feedback gates, tied to the outputs at the top level |
+| hs_dac | `spice/hs_dac.spice` | six binary-weighted bits steered to XP or XN, each written as one device of summed width (the drawn units merged), half-step cell for trim mode |
+| hs_latch | `spice/hs_latch.spice` | StrongARM latch, tail and precharge driven from CK |
+| hs_srlatch | `spice/hs_srlatch.spice` | SR latch with two gates to DOUT on both edges and a minimum keeper |
+| hopslice | `spice/hopslice.spice` | analog top level, the LVS reference of the drawn macro; D5..D0 and HALF are its pins from hs_trim |
 | hs_trim | `rtl/hs_trim.sv` | SAR trim search with a 16-sample majority a bit, DOUT and START synchronisers, CODE = trial XOR 100000, DAC = FUSE XOR 100000 in normal mode; placed and routed by the kit's stock OpenROAD flow (`flow/`) |
 | hs_model | `model/hs_model.sv` | real-number model of the macro, one parameter set a corner under `model/corners/`, fitted by the model bench |
 
 ## Layout
 
-`layout/draw.py` draws hs_preamp, hs_latch and hs_srlatch with the kit's PCells and straight wires, run
-by `make layout` in the Python that carries the klayout module ($PYTHON_EXE). The GDS stays under
-`build/gds/`. Devices sit in rows, each terminal is taken by a straight stub to a Metal4 trunk in the
-channel between rows, and the two rows around a channel take their stubs on Metal3 and Metal5.
+`layout/draw.py` draws the six analog cells and the top cell hopslice with the kit's PCells and straight
+wires, run by `make layout` in the Python that carries the klayout module ($PYTHON_EXE), and writes the
+macro's LEF abstract beside the GDS under `build/`. Devices sit in rows, each terminal is taken by a
+straight stub to a Metal4 trunk in the channel between rows, and the two rows around a channel take their
+stubs on Metal3 and Metal5.
 
 - The preamplifier's M1, M2 and Mf pairs are cross-quads of halves, with a dummy finger at each end of
   the M1 rows. The bleeders are cross-quads in two PMOS rows above them, and R1 and R2 of both sides
-  interleave between two dummy bars. The trunks of each signal phase lie together, 1.5 um from those of
-  the other phase.
-- The StrongARM's input pair is drawn as quarters in ABBA and BAAB rows with a dummy finger at each
-  end. The latch and the SR latch are mirrored about one axis, and CK runs between SN and RN.
-- Every port is a labelled Metal1 pin in the top cell. Gate-connected metal on the input pairs is one
-  stub and one trunk (section 7.6 of the BASIC dissertation), and the kit's antenna deck runs on all
-  three cells (`antenna` bench).
+  interleave between two dummy bars.
+- The StrongARM's input pair is drawn as quarters in ABAB and BABA rows with a dummy finger at each
+  end. The latch and the SR latch are mirrored about one axis, and CK runs between SN and RN with CK
+  shields above SN and below RN.
+- The DAC's 64 units (63 and the half-step unit) form an 8 x 8 common-centroid array inside a ring of
+  dummy units, every bit point-symmetric about the centre but bit 0 and the half step, which sit beside
+  it as mirror images. XP and XN leave on trunks of equal span between VSS shields.
+- The series gates of the two sides are mirrored, the shunt gates beside them. In the bias the reference
+  device and the tail copies are single fingers interleaved between dummies, each cascode in a row of
+  its own, and the MIM capacitors lie over the resistors and ties.
+- The macro (231.25 by 156.00 um, 0.036 mm2) carries the signal from left to right along its horizontal
+  axis: gates, preamplifier (turned so that its ports face the latch), latch and SR latch, with the DAC
+  under the X nodes and the bias beside it. Every differential route is mirrored about the axis, the
+  bias lines run between VSS shields, VDD and VSS are TopMetal1 straps at the top and bottom edges, and
+  every pin sits on the boundary. Each differential pair of the extracted macro agrees within 0.5 %.
 
-Magic writes every finger as a device of its own, with the diffusion of a single finger.
-`layout/merge.py` joins the fingers of each device again and the benches simulate that netlist, which
-signoff checks against the schematic and Magic's capacitance (capacitance only). The DAC, bias and gates
-stay schematic, and the routes between cells keep their estimated loads (`hs_wires`).
+Magic writes every finger as a device of its own. `layout/merge.py` joins the fingers of each device again
+and leaves out dummies shorted on one net, and the benches simulate that netlist, which signoff checks
+against the schematic and Magic's capacitance (capacitance only). `python3 layout/pairs.py` prints the
+extracted capacitance of each differential pair of the cells.
 
-| hs_preamp | hs_latch | hs_srlatch |
-|---|---|---|
-| ![hs_preamp](doc/layout_hs_preamp.png) | ![hs_latch](doc/layout_hs_latch.png) | ![hs_srlatch](doc/layout_hs_srlatch.png) |
+![hopslice](doc/layout_hopslice.png)
+
+| hs_tgate | hs_preamp | hs_dac | hs_latch | hs_srlatch | hs_bias |
+|---|---|---|---|---|---|
+| ![hs_tgate](doc/layout_hs_tgate.png) | ![hs_preamp](doc/layout_hs_preamp.png) | ![hs_dac](doc/layout_hs_dac.png) | ![hs_latch](doc/layout_hs_latch.png) | ![hs_srlatch](doc/layout_hs_srlatch.png) | ![hs_bias](doc/layout_hs_bias.png) |
 
 The pictures are written by `make layout-png`.
 
 ## Verification
 
-The benches are plain ngspice decks in `benches/`, and the trim, range and antenna benches are command
-benches in `hopslice/`. Every row of the specification, and the rows of our own, is held by `signoff`,
-the project's sign-off command. It is a tool this project needs on the machine (it is not in the
-repository). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`, with its reason.
+The benches are plain ngspice decks in `benches/`, and the trim, range, model, cosimulation, logic, reset,
+flow and antenna benches are command benches in `hopslice/`. Every row of the specification, and the rows
+of our own, is held by `signoff`, the project's sign-off command. It is a tool this project needs on the
+machine (it is not in the repository). Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, with its reason.
 
 | configuration | kind | what it holds |
 |---|---|---|
-| `signoff/hopslice.toml` | models | every locked row of the whole circuit, with the three drawn cells extracted, the model, the trim logic's benches and flow, the own rows, the feedback fault, the model's latch fault and the majority fault |
-| `signoff/hs_preamp.toml` | analog | DRC, LVS, and gain and bandwidth on the extracted preamplifier with the other blocks as schematics; the layout fault |
+| `signoff/hopslice.toml` | models | every locked row of the whole circuit on the macro extracted whole, the model, the trim logic's benches and flow, the own rows, the feedback fault, the model's latch fault, the route fault and the majority fault |
+| `signoff/hopslice_macro.toml` | analog | DRC, LVS and the LEF check of the macro, and the errors and bits rows on it at every corner |
+| `signoff/hs_tgate.toml`, `signoff/hs_bias.toml` | analog | DRC, LVS, and gain and bandwidth with that cell extracted and the other blocks as schematics; the input pole and the bias levels are printed |
+| `signoff/hs_preamp.toml` | analog | DRC, LVS, and gain and bandwidth on the extracted preamplifier; the layout fault |
+| `signoff/hs_dac.toml` | analog | DRC, LVS, and the DAC's reach through the range bench on the extracted DAC |
 | `signoff/hs_latch.toml` | analog | DRC, LVS, and the delay on the extracted latch; the latch fault |
 | `signoff/hs_srlatch.toml` | analog | DRC, LVS, and the delay on the extracted SR latch |
 
 | bench | rows | what it does |
 |---|---|---|
 | ac | gain, bandwidth | from the pins through the series gates, latch in reset as load; prints the levels of S1, S2, SF, X and Y, and `hopslice/headroom.py` takes the smallest Vds - Vdsat against `benches/vdsat.csv` (schematic Vdsat figures with their generator) |
-| loop | stability | both feedback gate wires broken, balanced double injection, sign of T(0) first |
+| loop | stability | both feedback gate wires broken, balanced double injection, sign of T(0) first; on the macro `hopslice/loop.py` moves the feedback pair's gates to their own nets in a copy of the extracted netlist |
 | noise | noise | preamplifier output noise to 20 GHz over the DC gain, plus the latch pair's noise at its evaluation bias over the preamplifier gain, from a generated schematic copy of the latch (`benches/hs_latch_schematic.inc`); an estimate, because ngspice devices are silent in transient |
 | prbs, prbs2g | function_typical, errors, bits and the 2 Gb/s stretch rows | whole circuit, 10-bit lead-in and 127 bits of PRBS7 at 8 mV, compared bit by bit |
+| overload | overload_errors, overload_small_bits | runs of 1, 2, 3, 4, 6, 8 and 16 bits of 300 mV of each sign, each followed by one 8 mV bit of the other sign (`hopslice/overload.py` writes the stimulus and counts) |
 | delay | delay | CK to DOUT with 8 mV held and flipped every bit, the worse edge; a CK edge that gets no DOUT edge before the next one counts as one period, a lower bound, and is counted in `delay.missed_edges` |
 | power | power | PRBS7 at tt, DAC at full scale |
-| trim | offset_before, residual, drift, decision_memory, trim_isolation | one ngspice session a mismatch sample, driven step by step: the offset by bisection, the SAR search in trim mode with CK at 250 MHz (one decision a bit, and again with 5 mV held by the driver), then the residual on a slow staircase in normal mode at 1.25 GHz at 27, -40 and 105 C; a staircase that does not start at two 0s and end at two 1s doubles its step and runs again, at most three times |
-| range | trim_range | trip points at DAC codes 0 and 63 at every corner |
-| antenna | antenna | the kit's antenna deck on the three drawn cells |
+| trim | offset_before, residual, drift, decision_memory, trim_isolation | one ngspice session a mismatch sample, driven step by step: the offset by bisection, the SAR search in trim mode with CK at 250 MHz (one decision a bit, and again with 5 mV held by the driver), then at 27, -40 and 105 C a bisection at 1.25 GHz for the lower edge of the trip point and the residual on a slow staircase from 0.4 mV below it; a staircase that does not start at two 0s and end at two 1s doubles its step and runs again, at most three times |
+| range | trim_range, offset_nominal | trip points at DAC codes 0 and 63, and the untrimmed offset at code 100000, at every corner |
+| pole, bias | printed only | the input pole from the source to the preamplifier gates, and the four bias levels |
+| antenna | antenna | the kit's antenna deck on the top cell and the six drawn cells |
 | model | model_delay, model_predicted_delay | block runs at the corner (Y against input and DAC code, the chain's delay over 2 to 32 mV in one transient), a fit of gain, bandwidth, offset, DAC step, half step, the StrongARM's t0, tau and saturation and the SR latch delays, then the model in Icarus against the transistor chain's delay at 8 mV from the delay deck |
 | logic | logic_failures, logic_cases | hs_trim around the model at tt in Icarus, CK at the TCLK rate, 0.36 mV rms seeded noise: 120 noisy and 24 noiseless searches over +/-20 mV, exactly 8 and exactly 9 ones on every bit, three restarts and a reset mid-search; code, DONE at edge 124, CODE and the normal-mode DAC with FUSE = CODE checked on every search |
 | reset | reset_unknown, reset_outputs | hs_trim in Icarus with RST_N low and X on every other input, TCLK stopped, unknown and running; the 14 output bits must be known |
 | flow | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | the kit's stock OpenROAD flow on hs_trim at 4 ns, slow and fast corners, 5 % derate, read from the flow's own reports |
 | cosim | cosim_done, cosim_residual, cosim_residual_mismatch | hs_trim through d_cosim in ngspice on the transistor circuit, CK at the TCLK rate: DONE's count, then the normal-mode offset at FUSE = CODE on the trim bench's staircase (a second session, see the design notes) |
+
+Every deck prints the CPU time of its ngspice, and every command bench its `cpu_s`, so
+`python3 -m hopslice.runtime build/signoff --total-cpu-s N` writes the run-time table below from a
+sign-off run.
 
 The planted faults are patches under `tests/faults/`, applied by signoff to a copy, whose build remakes
 the layout:
@@ -213,12 +233,14 @@ the layout:
 | `latch_cross_pair_quarter.patch`: the StrongARM's cross-coupled NMOS pair at a quarter of its width, in the schematic and the layout | hs_latch | delay |
 | `layout_gate_swap.patch`: the gate connections of the input pair swapped in the layout | hs_preamp | lvs |
 | `latch_cross_pair_quarter.patch`, second entry | hopslice | model_predicted_delay |
+| `layout_route_asymmetry.patch`: the latch's SN trunk drawn 1.1 um past its twin, +0.45 fF on SN, a slip that LVS does not see | hopslice | offset_nominal |
 | `majority_8_of_16.patch`: the bit cleared on 8 or more ones of 16 | hopslice | logic_failures |
 
 Every bias is mirrored from IREF, so there is no self-biased block and no start-up row. The preamplifier's
 feedback loop is the only feedback amplifier, and the loop bench shows its margin at every corner.
 The crossings of process, supply, temperature and passives that the locked corners leave out are in
-`benches/crossed.toml` and run outside CI by `make crossed`; their results are in the design notes.
+`benches/crossed.toml` and run outside CI by `make crossed`; their results in the design notes are from
+the circuit before the macro was drawn whole and have not been rerun on it.
 
 ## Use
 
@@ -234,6 +256,7 @@ make model-record    # 10,000 trims of hs_trim around the model at tt, doc/model
 make model-plot      # delay against input amplitude at tt, transistors and model
 make gain-plot       # gain against frequency at the five corners
 python3 -m sizing --extracted   # sizing, then its bandwidth with the extracted X and Y wiring
+signoff sim benches/ck.toml ck_load --corner tt   # the CK pin's load on the extracted macro
 ```
 
 `bash .ci/run` is what CI runs: it installs the system and Python packages and then runs `make check`.
