@@ -5,7 +5,7 @@ from pathlib import Path
 from .loopgain import combine, phase_margin
 from .model import ngspice
 from .trim import rewire
-from .waves import MeasureError, command_run, post, read_table
+from .waves import MeasureError, command_run, cpu_time, post, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -53,6 +53,7 @@ def deck(header, netlist):
 
 def main():
     def measure():
+        start = cpu_time()
         run = command_run("loop")
         opened = run.folder / "hopslice_open.spice"
         opened.write_text(open_feedback(Path(run.netlist).read_text()))
@@ -60,7 +61,8 @@ def main():
         table = read_table(run.folder / "loop.txt", ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
         gains = [combine(complex(a, b), complex(c, d)) for a, b, c, d in
                  zip(table["tv_re"], table["tv_im"], table["ti_re"], table["ti_im"])]
-        return {"loop_gain_dc": f"{gains[0].real:.4g}", "phase_margin_deg": f"{phase_margin(table['frequency'], gains):.2f}"}
+        return {"loop_gain_dc": f"{gains[0].real:.4g}", "phase_margin_deg": f"{phase_margin(table['frequency'], gains):.2f}",
+                "cpu_s": f"{cpu_time() - start:.1f}"}
 
     return post(measure)
 

@@ -33,8 +33,12 @@ def run_seconds(folder, tick=None):
     raise MeasureError(f"{folder} holds neither a command log nor a deck log")
 
 
-def bench_table(root, tick=None):
-    """{(configuration, bench, fault): [CPU seconds, runs, decisions]} over signoff's run folders under root."""
+def bench_table(root, tick=None, unmeasured=()):
+    """{(configuration, bench, fault): [CPU seconds, runs, decisions]} over signoff's run folders under root.
+
+    Runs of a bench named in unmeasured that print no CPU time count with no seconds (None), so that a
+    run made before that bench printed its CPU time still gives a table, with those runs in the rest.
+    """
     root = Path(root)
     table = defaultdict(lambda: [0.0, 0, 0])
     places = [(path, "") for path in root.glob("*/spec/*/*")]
@@ -43,9 +47,14 @@ def bench_table(root, tick=None):
         if not folder.is_dir():
             continue
         configuration = folder.relative_to(root).parts[0]
-        seconds, decisions = run_seconds(folder, tick)
+        try:
+            seconds, decisions = run_seconds(folder, tick)
+        except MeasureError:
+            if folder.parts[-2] not in unmeasured:
+                raise
+            seconds, decisions = None, None
         row = table[(configuration, folder.parts[-2], fault)]
-        row[0] += seconds
+        row[0] = None if seconds is None or row[0] is None else row[0] + seconds
         row[1] += 1
         row[2] += decisions or 0
     if not table:
@@ -55,10 +64,11 @@ def bench_table(root, tick=None):
 
 def markdown(table, total=None):
     lines = ["| configuration | bench | runs | decisions | CPU min |", "|---|---|---|---|---|"]
-    for (configuration, bench, fault), (seconds, runs, decisions) in sorted(table.items(), key=lambda item: -item[1][0]):
+    for (configuration, bench, fault), (seconds, runs, decisions) in sorted(table.items(), key=lambda item: -(item[1][0] or 0)):
         name = f"{bench} under the fault {fault}" if fault else bench
-        lines.append(f"| {configuration} | {name} | {runs} | {decisions or ''} | {seconds / 60:.1f} |")
-    benches = sum(row[0] for row in table.values())
+        cpu = "not printed, in the rest" if seconds is None else f"{seconds / 60:.1f}"
+        lines.append(f"| {configuration} | {name} | {runs} | {decisions or ''} | {cpu} |")
+    benches = sum(row[0] for row in table.values() if row[0] is not None)
     if total is not None:
         if total < benches:
             raise MeasureError(f"the measured total of {total:.0f} s is less than the benches' {benches:.0f} s")
@@ -74,9 +84,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="CPU time of every bench of a sign-off run, as a README table.")
     parser.add_argument("folder", help="signoff's output folder, build/signoff")
     parser.add_argument("--total-cpu-s", type=float, help="CPU seconds of the whole run, user and system")
+    parser.add_argument("--unmeasured", action="append", default=[], help="a bench whose runs may lack a CPU figure")
     args = parser.parse_args(argv)
     try:
-        print(markdown(bench_table(args.folder), args.total_cpu_s))
+        print(markdown(bench_table(args.folder, unmeasured=args.unmeasured), args.total_cpu_s))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

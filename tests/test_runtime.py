@@ -48,3 +48,15 @@ def test_total_below_the_benches_fails(tmp_path):
     run(tmp_path, "hopslice", "trim", "tt_sample_1", "command.log", "cpu_s = 120\n")
     with pytest.raises(MeasureError):
         runtime.markdown(runtime.bench_table(tmp_path, tick=100), total=60.0)
+
+
+def test_a_bench_named_unmeasured_counts_its_runs_without_seconds(tmp_path):
+    run(tmp_path, "hopslice", "loop", "tt", "command.log", "phase_margin_deg = 60\n")
+    run(tmp_path, "hopslice", "prbs", "tt", "run.log", "ngspice cpu ticks 600 0\n")
+    table = runtime.bench_table(tmp_path, tick=100, unmeasured=["loop"])
+    assert table[("hopslice", "loop", "")] == [None, 1, 0]
+    rows = runtime.markdown(table, total=60.0).splitlines()
+    assert "| hopslice | loop | 1 |  | not printed, in the rest |" in rows
+    assert rows[-2].endswith("| 0.9 |")
+    with pytest.raises(MeasureError):
+        runtime.bench_table(tmp_path, tick=100)
