@@ -16,10 +16,11 @@ each decision for a whole clock period. The preamplifier's bias, the DAC unit re
 common mode VCM are mirrored from the 100 uA reference by cascode mirrors (hs_bias), so the macro has no
 self-biased block.
 
-The offset DAC (hs_dac) has six binary-weighted bits of NMOS unit current sources, each unit its own
-device. Code c sends c units to the drain of the INP-side input device (XP) and 63 - c units to XN, so
-the input-referred shift is (2c - 63) Iu/gm1, rising with c. A code moves the input by 0.79 to 1.09 mV
-over the corners (0.91 mV at tt, run R17), and codes 0 and 63 reach at least 21.8 mV (run R20). We
+The offset DAC (hs_dac) has six binary-weighted bits of NMOS unit current sources, each unit drawn as
+its own device in a common-centroid array. Code c sends c units to the drain of the INP-side input device
+(XP) and 63 - c units to XN, so the input-referred shift is (2c - 63) Iu/gm1, rising with c. A code moves
+the input by 0.79 to 1.08 mV over the corners (0.91 mV at tt, run R29), and codes 0 and 63 reach at
+least 22.6 mV (run R29). We
 inject at X, the output of the preamplifier's input transconductor, and not at its output Y. At X the
 shift is Iu/gm1, and Iu is mirrored from the first-stage tail, so the correction tracks gm1 over process
 and temperature. At Y the shift would be Iu/(gm1 gm2 R1), which moves by about 40 % over temperature and
@@ -171,16 +172,14 @@ At 600 mV the extracted macro decided one such small bit wrong at slow_hot.
 Results
 -------
 
-Each figure names its view and its run. The drawn cells (preamplifier, StrongARM latch and SR latch)
-are simulated from their extracted layout, capacitance only, and the DAC, bias and gates from their
-schematics with estimated wire loads. The runs:
+Each figure names its view and its run. Every figure of the whole circuit comes from the macro drawn
+whole and extracted, capacitance only. The runs:
 
-- R20: the CI run, ``bash .ci/run`` on a clean clone of commit 1e0e9f7 (run R15 on commit adbd41a
-  gave the same figures).
-- R16: ``make gain-plot`` on commit 0c74a31.
-- R17: ``make model-corners`` on commit ad47e32.
-- R18: ``make model-record`` on commit 110df02.
-- R19: ``make model-plot`` on the work tree of commit 110df02.
+- R29: the CI run, ``bash .ci/run`` on a clean clone of commit ca2ad16.
+- R24: ``make model-corners`` on commit 2ae9384.
+- R25: ``make gain-plot`` on commit 2ae9384.
+- R27: ``make model-plot`` on commit e991af9.
+- R28: ``make model-record`` on commit 685bc87.
 
 Transistors
 ~~~~~~~~~~~
@@ -196,88 +195,99 @@ Transistors
    * - preamplifier gain
      - >= 12 dB
      - 13.35 dB
-     - 12.57 dB (fast_hot)
-     - R20
+     - 12.50 dB (fast_hot)
+     - R29
    * - preamplifier -3 dB bandwidth
      - >= 2.5 GHz
-     - 3.46 GHz
-     - 2.86 GHz (slow_hot)
-     - R20
+     - 3.10 GHz
+     - 2.56 GHz (slow_hot)
+     - R29
    * - phase margin of the feedback loop
      - >= 45 deg
-     - 58.5 deg
-     - 47.4 deg (slow_cold)
-     - R20
+     - 59.1 deg
+     - 47.5 deg (slow_cold)
+     - R29
    * - input-referred noise, an estimate from .noise
      - <= 0.6 mV rms
-     - 0.31 mV
-     - 0.36 mV (slow_hot)
-     - R20
+     - 0.29 mV
+     - 0.34 mV (slow_hot)
+     - R29
    * - decision errors, PRBS7 at 1.25 Gb/s and 8 mV
      - 0
      - 0 of 127
      - 0 of 127 at every corner
-     - R20
+     - R29
    * - decision errors at 2 Gb/s (stretch)
      - printed only
      - 0 of 127
      - 0 of 127 at every corner
-     - R20
+     - R29
+   * - an 8 mV bit after 1 to 16 bits of 300 mV of the other sign
+     - 0 errors
+     - 0 of 14
+     - 0 of 14 at every corner
+     - R29
    * - clock to output delay at 8 mV
      - <= 300 ps
-     - 158 ps
-     - 235 ps (slow_hot)
-     - R20
+     - 149 ps
+     - 226 ps (slow_hot)
+     - R29
    * - power, DAC at full scale
      - <= 8 mW at tt
-     - 3.82 mW
-     -
-     - R20
+     - 3.83 mW
+     - 
+     - R29
+   * - offset of the untrimmed part, half a step included
+     - <= 0.5 mV
+     - 0.21 mV
+     - 0.32 mV (slow_hot)
+     - R29
    * - offset before trim, 20 samples
      - <= 20 mV
-     -
-     - 7.20 mV
-     - R20
+     - 
+     - 6.91 mV
+     - R29
    * - residual offset after trim, 20 samples
      - <= 1.0 mV
-     -
-     - 0.64 mV
-     - R20
+     - 
+     - 0.65 mV
+     - R29
    * - drift of the trimmed offset to -40 and 105 C, 20 samples
      - <= 3.0 mV
-     -
-     - 1.83 mV
-     - R20
+     - 
+     - 1.55 mV
+     - R29
    * - DAC reach at codes 0 and 63
      - >= 20 mV
-     - 23.8 mV
-     - 21.8 mV (slow_cold)
-     - R20
+     - 26.4 mV
+     - 22.6 mV (slow_cold)
+     - R29
    * - search in the circuit, hs_trim through d_cosim: DONE
      - <= 124 TCLK cycles
      - 124
      - 124 at every corner
-     - R20
+     - R29
    * - residual at the code that search blows
      - <= 1.0 mV
-     - 0.22 mV
-     - 0.62 mV (slow_cold); 0.11 mV on three samples
-     - R20
+     - 0.25 mV
+     - 0.25 mV (tt); 0.35 mV on three samples
+     - R29
 
-At the slow corners the residual read on the staircase at 1.25 GHz includes the window in which the
-StrongARM has not resolved before the next precharge, about 0.5 mV at slow_cold.
+The untrimmed part sits half a DAC step off by design (0.36 to 0.52 mV over the corners), and that half
+step is part of the figure. At the slow corners the residual read on the staircase at 1.25 GHz includes
+the window in which the StrongARM has not resolved before the next precharge.
 
 .. image:: gain_frequency.png
    :width: 70 %
 
-Gain against frequency from the pins, loaded by the latch, at the five corners (R16, with the figures of
-R20).
+Gain against frequency from the pins, loaded by the latch, at the five corners (R25, with the figures of
+R29).
 
 Model
 ~~~~~
 
 The real-number model (``model/hs_model.sv``) is fitted at each corner from block simulations of the
-extracted circuit: the preamplifier's gain and bandwidth as one pole, the input offset, the DAC step and
+extracted macro: the preamplifier's gain and bandwidth as one pole, the input offset, the DAC step and
 the half step, the StrongARM's delay as t0 - tau ln tanh(abs(y)/saturation) of the sampled level y at the
 latch, and the SR latch and buffer delays of each DOUT edge.
 
@@ -292,50 +302,49 @@ latch, and the SR latch and buffer delays of each DOUT edge.
      - DAC step
      - offset of the untrimmed chain
    * - tt
-     - 147.1 ps
-     - 158.2 ps
-     - 7.0 %
-     - 31.4 / 66.8 ps
+     - 141.6 ps
+     - 149.5 ps
+     - 5.3 %
+     - 32.0 / 62.7 ps
      - 0.91 mV
-     - -2.9 mV
+     - -0.17 mV
    * - slow_cold
-     - 211.9 ps
-     - 229.0 ps
-     - 7.5 %
-     - 67.0 / 159.1 ps
+     - 212.6 ps
+     - 223.1 ps
+     - 4.7 %
+     - 62.0 / 121.9 ps
      - 0.79 mV
-     - -1.3 mV
+     - +0.11 mV
    * - slow_hot
-     - 230.2 ps
-     - 235.1 ps
-     - 2.1 %
-     - 51.6 / 85.0 ps
+     - 219.4 ps
+     - 226.1 ps
+     - 3.0 %
+     - 51.3 / 87.0 ps
      - 1.00 mV
-     - -2.3 mV
+     - -0.40 mV
    * - fast_cold
-     - 97.5 ps
-     - 110.5 ps
-     - 11.8 %
-     - 19.4 / 29.8 ps
+     - 98.2 ps
+     - 105.3 ps
+     - 6.7 %
+     - 20.9 / 40.3 ps
      - 0.88 mV
-     - -3.9 mV
+     - -0.01 mV
    * - fast_hot
-     - 114.2 ps
-     - 116.8 ps
-     - 2.2 %
-     - 18.0 / 27.5 ps
-     - 1.09 mV
-     - -4.8 mV
+     - 107.6 ps
+     - 114.4 ps
+     - 6.0 %
+     - 18.0 / 31.8 ps
+     - 1.08 mV
+     - -0.31 mV
 
-The delays and their differences are from R20, and the fitted parameters from R17, which gave the same
-delays. The untrimmed chain favours INN by the offset in the last column, which the trim cancels.
+The delays, their differences and the fitted parameters are from R29, and R24 fitted the parameter sets
+under ``model/corners/`` on the same layout. The offset of the untrimmed chain in the last column
+includes the half step.
 
 .. image:: model_delay.png
    :width: 60 %
 
-Delay against input amplitude at tt, transistors and model (R19). Below 8 mV the untrimmed offset of
--2.9 mV makes the effective input unequal on the two edges, and at 2 mV one edge decides against the
-input, so the worse decided edge is plotted.
+Delay against input amplitude at tt, transistors and model (R27).
 
 Trim logic
 ~~~~~~~~~~
@@ -350,28 +359,28 @@ Trim logic
    * - failed checks of the logic bench, around the model at tt with 0.36 mV rms noise
      - 0
      - 0
-     - R20
+     - R29
    * - searches checked
      - >= 100
      - 163
-     - R20
+     - R29
    * - output bits unknown after reset, X on every other input
      - 0 of >= 13
      - 0 of 14
-     - R20
+     - R29
    * - routing and antenna violations, stock OpenROAD flow
      - 0
      - 0
-     - R20
+     - R29
    * - worst slack at 4 ns, slow and fast corners, 5 % derate
      - >= 0 ns
      - 0.28 ns (slow), 0.12 ns (fast), both hold
-     - R20
+     - R29
 
-The record of 10,000 trims (R18) runs hs_trim around the model at tt with 0.36 mV rms of noise, the
-noise row's worst figure, and part offsets uniform over +/-20 mV. The residual at the blown code has a
-mean of 0.007 mV and a sigma of 0.29 mV, the worst is 0.87 mV, and no trim left more than 1.0 mV. In
-959 trims a wrong vote left the residual outside half a DAC step.
+The record of 10,000 trims (R28) runs hs_trim around the model at tt with 0.36 mV rms of noise, the
+noise row's worst figure of an earlier run, and part offsets uniform over +/-20 mV. The residual at the
+blown code has a mean of 0.007 mV and a sigma of 0.29 mV, the worst is 0.87 mV, and no trim left more
+than 1.0 mV.
 
 .. image:: model_record.png
    :width: 60 %

@@ -546,8 +546,9 @@ The top cell
   because DOUT's route ran beside SN's and SN's route ran beside the CK trunk. Fix: DOUT and DOUTB leave
   on Metal5 and SN and RN on Metal3.
 - The macro is 0.036 mm2 against the plan's 0.02 mm2. The cells alone take 0.019 mm2, and the row of
-  gates, preamplifier, latch and SR latch sets a width of about 210 um. X and Y take 88 and 61 fF against
-  the plan's 63 and 39 fF, which the cells alone already exceed (78 and 54 fF).
+  gates, preamplifier, latch and SR latch sets a width of about 210 um. X and Y take 96 and 66 fF on the
+  macro (coupling to the other side counted twice) against the plan's 63 and 39 fF, which the
+  preamplifier alone already exceeds with its overload clamps (71 and 46 fF).
 - With the latch and SR latch mended, the macro still read +0.79 mV untrimmed at fast_hot (range bench),
   against -0.36 mV with the cells alone, and its pairs differed by 1.1 to 3.6 %: the DOUT route passed
   SN and RN while DOUTB passed neither (SN-DOUT 1.18 fF against RN-DOUTB 0.20 fF), YN took more from VDD,

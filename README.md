@@ -23,10 +23,80 @@ IREF --> hs_bias (cascode mirrors: preamp tails and bleeders, DAC unit reference
 
 ## Results
 
-hs_preamp, hs_latch and hs_srlatch are drawn, and every bench simulates their extraction (capacitance
-only, fingers merged) with hs_bias, hs_tgate and hs_dac as schematics with estimated route loads, which
-signoff calls "met on the schematic" for the whole circuit. Mismatch rows are 20 fixed-seed samples at
-tt. The runs named here:
+The macro is drawn whole: the six analog cells and the top cell are drawn by one script, and every bench
+of `signoff/hopslice.toml` simulates the whole macro extracted (capacitance only, fingers merged), which
+signoff reports as the configured netlist. Each cell's own configuration simulates that cell extracted
+with the other blocks as schematics. Mismatch rows are 20 fixed-seed samples at tt. Every figure below
+is from run R29.
+
+- R29: `bash .ci/run` on a clean clone of commit ca2ad16 with an empty HOME (2026-12-20), with nothing
+  else running on the machine. It ended SIGNOFF PASS for all eight configurations and caught the six
+  planted faults.
+- R24: `make model-corners` on commit 2ae9384 (the parameter sets under `model/corners/`).
+- R25: `make gain-plot` on commit 2ae9384 (`doc/gain_frequency.png`).
+- R26: `signoff sim benches/ck.toml ck_load --corner tt` on commit 2ae9384 (the CK pin's load).
+- R27: `make model-plot` on commit e991af9 (`doc/model_delay.png`).
+- R28: `make model-record` on commit 685bc87 (`doc/model_record.csv` and `doc/model_record.png`).
+- R22, R23 and R30: `bash .ci/run` on clean clones of commit 135f9d1, for the run time below.
+
+| row | limit | range over the corners or samples | worst | met | view | run |
+|---|---|---|---|---|---|---|
+| gain | >= 12 dB | 12.50 to 14.02 dB | 12.50 dB (fast_hot) | yes | extracted macro | R29 |
+| bandwidth | >= 2.5 GHz | 2.56 to 3.66 GHz | 2.56 GHz (slow_hot) | yes | extracted macro | R29 |
+| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.56 to 3.66 GHz | 2.56 GHz (slow_hot) | no | extracted macro | R29 |
+| stability | >= 45 deg | 47.5 to 75.5 deg | 47.5 deg (slow_cold) | yes | extracted macro | R29 |
+| noise | <= 0.6 mV rms | 0.26 to 0.34 mV | 0.34 mV (slow_hot) | yes, an estimate from .noise | extracted macro | R29 |
+| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes | extracted macro | R29 |
+| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | extracted macro | R29 |
+| delay | <= 300 ps | 105 to 226 ps | 226 ps (slow_hot) | yes | extracted macro | R29 |
+| power | <= 8 mW at tt | 3.83 mW | | yes | extracted macro | R29 |
+| offset_before | <= 20 mV | 0.02 to 6.91 mV | 6.91 mV (sample 7) | yes | extracted macro | R29 |
+| residual | <= 1.0 mV | 0 to 0.65 mV | 0.65 mV (sample 14) | yes | extracted macro | R29 |
+| drift | <= 3.0 mV | 0.05 to 1.55 mV, every sample | 1.55 mV (sample 6) | yes | extracted macro | R29 |
+| model_delay | <= 15 % | 3.0 to 6.7 % | 6.69 % (fast_cold) | yes | model against the extracted macro | R29 |
+| logic_failures, logic_cases | 0, >= 100 | 0 failures over 163 searches | 0 | yes | RTL around the model | R29 |
+| reset_unknown, reset_outputs | 0, >= 13 | 0 unknown of 14 output bits | 0 | yes | RTL | R29 |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0 violations, 0.28 ns at slow, 0.12 ns at fast, 5 % | | yes | placed and routed | R29 |
+| hopslice_macro: errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, SIGNOFF PASS | extracted macro | R29 |
+| hs_tgate: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 3.44 to 4.90 GHz | 3.44 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
+| hs_bias: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 3.41 to 4.84 GHz | 3.41 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
+| hs_preamp: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 2.77 to 3.95 GHz | 2.77 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
+| hs_dac: trim_range | >= 20 mV | 22.54 to 32.30 mV | 22.54 mV (slow_cold) | yes, SIGNOFF PASS | extracted cell | R29 |
+| hs_latch: delay | <= 300 ps | 93 to 207 ps | 207 ps (slow_cold) | yes, SIGNOFF PASS | extracted cell | R29 |
+| hs_srlatch: delay | <= 300 ps | 94 to 224 ps | 224 ps (slow_cold) | yes, SIGNOFF PASS | extracted cell | R29 |
+| trim_range (own) | >= 20 mV | 22.62 to 32.23 mV | 22.62 mV (slow_cold) | yes | extracted macro | R29 |
+| offset_nominal (own) | <= 0.5 mV | 0.19 to 0.32 mV, every one negative | 0.32 mV (slow_hot) | yes | extracted macro | R29 |
+| overload_errors, overload_small_bits (own) | 0, >= 14 | 0 errors of 14 at every corner | 0 | yes | extracted macro | R29 |
+| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | extracted macro | R29 |
+| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | extracted macro | R29 |
+| antenna (own) | 0 | 0 on the macro and the six cells | 0 | yes | layout | R29 |
+| model_predicted_delay (own) | <= 300 ps | 98 to 219 ps | 219 ps (slow_hot) | yes | model | R29 |
+| cosim_done (own) | <= 124 TCLK cycles | 124 at every corner | 124 | yes | RTL in the extracted macro | R29 |
+| cosim_residual (own) | <= 1.0 mV | 0.10 to 0.25 mV | 0.25 mV (tt) | yes | RTL in the extracted macro | R29 |
+| cosim_residual_mismatch (own) | <= 1.0 mV, 3 samples | 0.05 to 0.35 mV | 0.35 mV (sample 3) | yes | RTL in the extracted macro | R29 |
+
+The untrimmed offset includes the half step that the untrimmed code leaves by design (0.36 to 0.52 mV),
+and the end-code midpoint, which does not, is +0.08 to +0.31 mV. The six planted faults are caught (R29):
+the feedback pair crossed fails stability (0 degrees at every corner), the input pair's gates swapped in
+the layout fail lvs, the latch's cross pair at a quarter of its width fails delay (194 to 413 ps, two
+corners over the limit) and the model's predicted delay (204 to 586 ps, three corners over), the SN
+trunk drawn 1.1 um past its twin fails offset_nominal (0.30 to 2.67 mV, four corners over), and the
+majority taking 8 of 16 fails the logic bench (6 failed checks, the exactly-8 case of each bit).
+
+The model record (R28, outside CI) ran hs_trim around the model at tt through 10,000 trims with 0.36 mV
+rms of noise and part offsets uniform over +/-20 mV: the residual has a mean of 0.007 mV and a sigma of
+0.29 mV, the worst is 0.87 mV, and no trim left more than 1.0 mV. DONE rose at edge 124 in every trim.
+
+The sizing, given the X and Y wiring of the extracted preamplifier (71.0 and 46.2 fF with the overload
+clamps, coupling to the other side counted twice), predicts 2.61 GHz at slow_hot (`python3 -m sizing
+--extracted`). On the macro X and Y carry 96 and 66 fF, counted the same way: the DAC, the latch's
+inputs and the routes add the rest, and the macro's ac bench gives 2.56 GHz there (R29).
+
+Still open, and listed in `signoff/pending`: the macro is 0.036 mm2 against the plan's 0.02 mm2, and X
+and Y carry 96 and 66 fF against the plan's 63 and 39 fF (the preamplifier alone exceeds them), so the
+bandwidth at slow_hot keeps 2 % over 2.5 GHz where the plan aimed at 10 %.
+
+Earlier runs named in the design notes:
 
 - R5: `make check` on the work tree of commit f154726 (2026-12-20).
 - R8: `bash .ci/run` on a clean clone of commit 0813f4d with an empty HOME.
@@ -54,54 +124,6 @@ tt. The runs named here:
 - R21: `bash .ci/run` on a clean clone of commit 777562b with an empty HOME (2026-12-20), with nothing
   beside the clone, after the benches took their CPU clock and run folder from one helper. It ended
   SIGNOFF PASS for all four configurations, caught the five faults and gave every figure of R20 again.
-
-| row | limit | range over the corners or samples | worst | met | run |
-|---|---|---|---|---|---|
-| gain | >= 12 dB | 12.57 to 14.02 dB | 12.57 dB (fast_hot) | yes, extracted | R20 |
-| bandwidth | >= 2.5 GHz | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | yes, extracted | R20 |
-| bandwidth_stretch | >= 3.5 GHz (printed only) | 2.86 to 4.08 GHz | 2.86 GHz (slow_hot) | no | R20 |
-| stability | >= 45 deg | 47.4 to 73.2 deg | 47.4 deg (slow_cold) | yes, extracted | R20 |
-| noise | <= 0.6 mV rms | 0.27 to 0.36 mV | 0.36 mV (slow_hot) | yes, an estimate from .noise, extracted | R20 |
-| function_typical, errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, extracted | R20 |
-| errors_2g_stretch, bits_2g_stretch | printed only | 0 errors of 127 at every corner | 0 | yes | R20 |
-| delay | <= 300 ps | 110 to 235 ps | 235 ps (slow_hot) | yes, extracted | R20 |
-| power | <= 8 mW at tt | 3.82 mW | | yes | R20 |
-| offset_before | <= 20 mV | 0.46 to 7.20 mV | 7.20 mV (sample 15) | yes | R20 |
-| residual | <= 1.0 mV | 0.006 to 0.64 mV | 0.64 mV (sample 15) | yes | R20 |
-| drift | <= 3.0 mV | 0.12 to 1.83 mV, every sample | 1.83 mV (sample 4) | yes | R20 |
-| model_delay | <= 15 % | 2.1 to 11.8 % | 11.75 % (fast_cold) | yes, model against the extracted chain | R20 |
-| logic_failures, logic_cases | 0, >= 100 | 0 failures over 163 searches | 0 | yes, RTL around the model | R20 |
-| reset_unknown, reset_outputs | 0, >= 13 | 0 unknown of 14 output bits, TCLK stopped, unknown and running | 0 | yes, RTL | R20 |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0 violations, 0.28 ns at slow, 0.12 ns at fast (both hold), 5 % | | yes, placed and routed | R20 |
-| hs_preamp: gain, bandwidth | as above | extracted preamplifier alone: 12.57 to 14.02 dB, 2.94 to 4.18 GHz | 2.94 GHz (slow_hot) | yes, SIGNOFF PASS | R20 |
-| hs_latch: delay | <= 300 ps | extracted latch alone: 103 to 225 ps | 225 ps (slow_hot) | yes, SIGNOFF PASS | R20 |
-| hs_srlatch: delay | <= 300 ps | extracted SR latch alone: 98 to 233 ps | 233 ps (slow_cold) | yes, SIGNOFF PASS | R20 |
-| trim_range (own) | >= 20 mV | 21.76 to 27.54 mV | 21.76 mV (slow_cold) | yes | R20 |
-| decision_memory (own) | <= 0.5 mV | 0 mV on every sample | 0 mV | yes | R20 |
-| trim_isolation (own) | 0 LSB | 0 on every sample | 0 | yes | R20 |
-| antenna (own) | 0 | 0 on the three cells | 0 | yes | R20 |
-| model_predicted_delay (own) | <= 300 ps | 97.5 to 230.2 ps | 230.2 ps (slow_hot) | yes, model | R20 |
-| cosim_done (own) | <= 124 TCLK cycles | 124 at every corner | 124 | yes, RTL in the transistor circuit | R20 |
-| cosim_residual (own) | <= 1.0 mV | 0.04 to 0.62 mV | 0.62 mV (slow_cold) | yes, RTL in the transistor circuit | R20 |
-| cosim_residual_mismatch (own) | <= 1.0 mV, 3 samples | 0.04 to 0.11 mV | 0.11 mV (sample 3) | yes | R20 |
-
-The model record (R18, outside CI) ran hs_trim around the model at tt through 10,000 trims with 0.36 mV
-rms of noise and part offsets uniform over +/-20 mV: the residual has a mean of 0.007 mV and a sigma of
-0.29 mV, the worst is 0.87 mV, and no trim left more than 1.0 mV. DONE rose at edge 124 in every trim.
-
-DRC and LVS are clean on the three drawn cells, and the five planted faults are caught (R20): the
-feedback pair crossed fails stability (0 degrees), the input pair's gates swapped in the layout fail
-lvs, the latch's cross pair at a quarter of its width fails delay (264 ps to 800 ps over the corners,
-four of five over the limit) and, as its second entry, the model's predicted delay (458 ps to 800 ps,
-every corner over the limit), and the majority taking 8 of 16 fails the logic bench (6 failed checks,
-the exactly-8 case of each bit). At slow_hot that latch makes no DOUT edge at all, and the delay
-bench reports such a CK edge as one clock period, a lower bound of its delay (design notes, Delay bench).
-The trim_range row at slow_cold was mended in the range bench's read check, which had taken an
-unresolved StrongARM for a decided one (design notes, Trim bench).
-
-The sizing, given the X and Y wiring of the extracted preamplifier (63 fF and 39 fF, coupling to the
-other side counted twice), predicts 2.73 GHz at slow_hot and 3.28 GHz at tt (`python3 -m sizing
---extracted`). The extracted ac bench gives 2.86 GHz at slow_hot (R20), so the prediction is 5 % low there.
 
 ## Preamplifier sizing
 
