@@ -561,3 +561,7 @@ The top cell
   -0.19 to -0.32 mV over the corners. SN against RN moves the offset by about 2 mV a femtofarad.
 - The route fault (the latch's SN trunk 1.1 um past its twin, +0.45 fF on SN) reads +2.67 mV untrimmed at
   fast_hot on the macro and fails ``offset_nominal``. LVS still matches.
+- Result: CI on a clean clone of commit ca2ad16 (run R29) took 149.2 CPU minutes and 23 min 1 s, and
+  commit 135f9d1 on the same machine right after it (run R30) 212.7 minutes and 34 min 2 s, so the macro
+  drawn whole costs 70 % of the CPU of the signed-off design before it. The trim bench went from 91.4 to
+  46.2 minutes and the cosimulation from 39.4 to 20.0.

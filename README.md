@@ -285,18 +285,59 @@ signoff sim benches/ck.toml ck_load --corner tt   # the CK pin's load on the ext
 
 ## Run time
 
-With the drawn cells extracted and their fingers merged, a decision costs about what it did on the
-schematic: the prbs deck at slow_hot took 2 min 48 s of CPU. The trim bench spends 131 to 260 decisions
-a sample, retries included, 4,175 over the 20 samples, and is the longest part of CI. In run R21 the CPU
-went to the trim bench (84 min over 20 samples), the cosimulation (32 min over eight runs of about 186
-decisions), the model bench (9 min over five corners, and as much again under the model's latch fault),
-and the rest to the range bench, the flow, the deck benches, DRC, LVS and the other faults.
+A decision costs the time its ngspice spends evaluating devices, and the trim bench, the cosimulation
+and the model bench make most of them. Each DAC bit is simulated as one device, the merged netlists
+leave out shorted dummies, each residual staircase follows a bisection at the product rate so that it no
+longer retries, the staircases take a 10 ps time step and the delay deck 5 ps. The trim bench now makes
+161 to 171 decisions a sample with no retry (3,386 over 20 samples, against 4,175 before), at about
+0.82 s of CPU each, on the whole macro extracted.
 
-`bash .ci/run` on a clean clone with an empty HOME and nothing beside it (commit 777562b, run R21) took
-27 min 55 s of wall time and 182 min of CPU time (10,808 s user, 116 s system) on 8 cores, with nothing
-else running, and ended SIGNOFF PASS for all four configurations (exit 0). The same work took 29 min
-58 s and 188 min in R15, 31 min 43 s and 207 min in R14, and 34 min 49 s and 229 min in R20 (trim
-108 min, cosimulation 35 min), for the same 4,175 trim decisions and the same figures, so the CPU time
-of one run moves by about a quarter with the host. At the high end a 2-core machine would need about
-115 of CI's 120 minutes. Before the model, logic and cosimulation were added, R13 took 16 min 6 s and
-115 min.
+The two runs below were made one after the other on the same 8-core machine, each on a clean clone with
+an empty HOME and nothing else running. R30 is commit 135f9d1 with the locked limits that are new since
+then copied into its signoff folder, the same work that commit's CI did.
+
+| run | commit | wall | CPU (user + system) | verdict |
+|---|---|---|---|---|
+| R29 | ca2ad16, the macro drawn whole | 23 min 1 s | 149.2 min (8,797 s + 154 s) | SIGNOFF PASS for all eight configurations |
+| R30 | 135f9d1 | 34 min 2 s | 212.7 min (12,618 s + 142 s) | SIGNOFF PASS for all four configurations |
+
+R29 took 70 % of R30's CPU time, so a 2-core machine needs at least 75 of CI's 120 minutes. Two earlier
+runs of 135f9d1 on this machine, R22 and R23, took 236.5 and 219.2 CPU minutes while design runs shared
+it. The CPU of each bench in R29, from `python3 -m hopslice.runtime build/signoff --total-cpu-s 8950.74
+--unmeasured loop` on its build folder:
+
+| configuration | bench | runs | decisions | CPU min |
+|---|---|---|---|---|
+| hopslice | trim | 20 | 3386 | 46.2 |
+| hopslice | cosim | 8 | 1584 | 20.0 |
+| hopslice | prbs | 5 |  | 11.4 |
+| hopslice_macro | prbs | 5 |  | 11.3 |
+| hopslice | prbs2g | 5 |  | 9.3 |
+| hopslice | overload | 5 |  | 5.7 |
+| hopslice | model under the fault latch_cross_pair_quarter_model | 5 |  | 5.1 |
+| hopslice | model | 5 |  | 4.7 |
+| hs_dac | range | 5 | 190 | 3.9 |
+| hopslice | range under the fault layout_route_asymmetry | 5 | 190 | 3.1 |
+| hopslice | flow | 1 |  | 3.0 |
+| hopslice | range | 5 | 190 | 2.9 |
+| hopslice | power | 1 |  | 2.0 |
+| hopslice | delay | 5 |  | 1.4 |
+| hs_srlatch | delay | 5 |  | 1.3 |
+| hs_latch | delay under the fault latch_cross_pair_quarter | 5 |  | 1.3 |
+| hs_latch | delay | 5 |  | 1.2 |
+| hopslice | antenna | 1 |  | 0.7 |
+| hopslice | noise | 5 |  | 0.5 |
+| hopslice | ac | 5 |  | 0.2 |
+| hs_preamp | ac | 5 |  | 0.2 |
+| hs_tgate | ac | 5 |  | 0.2 |
+| hs_bias | ac | 5 |  | 0.1 |
+| hopslice | logic | 1 |  | 0.0 |
+| hopslice | logic under the fault majority_8_of_16 | 1 |  | 0.0 |
+| hopslice | loop | 5 |  | not printed, in the rest |
+| hopslice | reset | 1 |  | 0.0 |
+| hopslice | loop under the fault feedback_crossed | 5 |  | not printed, in the rest |
+| | everything else: installs, tests, layout, extraction, DRC, LVS, fault builds, signoff | | | 13.6 |
+| | total | | | 149.2 |
+
+The loop bench printed no CPU time in R29 (it does from the commit after), so its 10 runs, each a short
+ac analysis, fall in the rest. The pole and bias benches serve no row, so `signoff run` leaves them out.
