@@ -210,8 +210,8 @@ Trim bench
   and DOUT may sit between the rails when it is read. Fix: such a read is taken at half supply and
   counted (``trim.unsettled_reads``); a clear SN/RN split that contradicts DOUT still fails the run.
 - The staircase depends on the maximum time step: 20 ps gave a 0.5 mV region where 5 ps gives 0.6 mV,
-  and 2.5 ps agrees with 5 ps. The staircases stay at 5 ps, and the 250 MHz bisections, which gave the
-  same decisions from 5 to 400 ps, use 400 ps.
+  and 2.5 ps agrees with 5 ps. The staircases stayed at 5 ps (10 ps since the decision memory is gone,
+  see CI run time), and the 250 MHz bisections, which gave the same decisions from 5 to 400 ps, use 400 ps.
 - A plain bisection can end anywhere inside the mixed region, and a staircase centred on it needed
   retries. Fix: the bisection clears any 1 before each trial, so it finds the lower edge, and the first
   staircase starts 5 steps below it.
