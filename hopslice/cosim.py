@@ -186,14 +186,12 @@ class Tester:
         index = len(self.reads)
         if index >= self.capacity:
             raise MeasureError(f"{self.label}: more than {self.capacity} CK edges in one transient")
+        if index == 0:
+            self.write("a", pins)
         if not self.early():
-            if index == 0:
-                self.write("a", pins)
             self.write("ab"[index % 2], pins)
         else:
-            if index == 0:
-                self.write("a", pins)
-            elif self.ahead() != pins:
+            if index and self.ahead() != pins:
                 raise MeasureError(f"{self.label}: the pins of edge {index} were not set an edge ahead")
             self.write("ab"[(index + 1) % 2], pins if then is None else then)
         stop = self.edge(index) + self.clock.read

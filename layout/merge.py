@@ -17,7 +17,7 @@ def merge(lines):
     """Magic extracts every finger as its own device. Fingers with the same gate, bulk, model and length
     between the same two nets are put back together as one device of their summed width, junction
     areas and perimeters, with ng fingers, so the simulator evaluates one model instead of many.
-    Dummies shorted on one net are left out; their junction capacitance stays on that net only."""
+    Dummies with every terminal on one net are left out: they carry no current and load no other net."""
     kept, groups, order = [], {}, []
     for line in lines:
         words = line.split()
@@ -26,7 +26,7 @@ def merge(lines):
             values = dict(word.split("=", 1) for word in words[6:])
             if set(values) - {"w", "l", "ad", "as", "pd", "ps", "ng", "m", "pre_layout"} or values.get("m", "1") != "1":
                 raise ValueError(f"unexpected device parameters: {line.strip()}")
-            # A dummy with every terminal on one net carries no current, and LVS drops it too.
+            # LVS drops these dummies too
             if drain == gate == source == bulk:
                 continue
             pair = tuple(sorted((drain, source)))
