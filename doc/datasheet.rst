@@ -131,8 +131,8 @@ The trim logic (TCLK, RST_N, START, FUSE, CODE, DONE) is synthesised apart and d
 
 The CK pin loads the clock driver with 97.9 fF for each edge at tt, the charge that a 40 ps edge through
 50 ohm delivers divided by the 1.2 V swing, and with 66.2 fF small-signal at CK low and 1 GHz (``signoff sim
-benches/ck.toml ck_load --corner tt`` on the extracted macro). The delay row assumes that edge: 40 ps
-through 50 ohm.
+benches/ck.toml ck_load --corner tt`` on the extracted macro with the fingers of each device joined, as
+in Results). The delay row assumes that edge: 40 ps through 50 ohm.
 
 Operating conditions
 --------------------
@@ -152,6 +152,8 @@ Operating conditions
      - 8 to 300 mV peak differential, from 50 ohm sources with 40 ps edges
    * - input common mode
      - VDD - 0.3 V
+   * - CK rising edge
+     - in the middle of each bit at the pins (395 ps after the data crossing at 1.25 Gb/s)
    * - reference current
      - 100 uA
    * - DOUT and DOUTB load
@@ -164,22 +166,34 @@ The five corners of every figure below are tt (1.20 V, 27 C), slow_cold (ss, 1.0
 and capacitors at the slow corners and best-case ones at the fast corners. Mismatch figures are fixed-seed
 samples at tt.
 
-The input range is 8 to 300 mV peak differential at the common mode of VDD - 0.3 V. An 8 mV bit that
-follows a run of 1 to 16 bits of 300 mV of the other sign is decided right at every corner (the overload
-bench). On large inputs the preamplifier clamps X and Y, so a large bit leaves no memory in the chain.
-At 600 mV the extracted macro decided one such small bit wrong at slow_hot.
+The input range is 8 to 300 mV peak differential at the common mode of VDD - 0.3 V. With the CK edge in
+the middle of the bit, an 8 mV bit that follows a run of 1 to 16 bits of 300 mV of the other sign is
+decided right at every corner (the overload bench). With the edge earlier in the bit, such a bit is
+decided wrong at the slow corners: all 14 of the overload bench at slow_cold and slow_hot with the edge
+at 0.3 and at 0.4 of the bit (run R32). On large inputs the preamplifier clamps X and Y, so that the
+chain recovers from a large bit by the middle of the next one. At 600 mV, with the edge in the middle of
+the bit, the extracted macro decided one such small bit wrong at slow_hot.
 
 Results
 -------
 
 Each figure names its view and its run. Every figure of the whole circuit comes from the macro drawn
-whole and extracted, capacitance only. The runs:
+whole and extracted, capacitance only. The extracted netlist has the fingers of each device joined into
+one device with ng fingers (``layout/merge.py``), as the kit's models describe a multi-finger
+transistor. Simulated with every finger as a device of its own, as Magic writes it, the macro has less
+bandwidth, a larger CK load and longer delay, and misses the bandwidth row at slow_hot (run R31:
+2.13 GHz at slow_hot, 120.8 fF for each CK edge at tt, 243 ps at slow_hot). The runs:
 
 - R29: the CI run, ``bash .ci/run`` on a clean clone of commit ca2ad16.
 - R24: ``make model-corners`` on commit 2ae9384.
 - R25: ``make gain-plot`` on commit 2ae9384.
 - R27: ``make model-plot`` on commit e991af9.
 - R28: ``make model-record`` on commit 685bc87.
+- R31: ``signoff sim`` on commit 413f55e, in a scratch copy whose ``signoff/hopslice.toml`` names
+  Magic's netlist ``build/extracted/hopslice.spice`` as the extracted one: ac and delay at slow_hot,
+  ck_load (``benches/ck.toml``) at tt.
+- R32: ``signoff sim signoff/hopslice.toml overload --corner slow_hot,slow_cold --at
+  clock_delay=220p,300p`` on commit 413f55e, the CK edge at 0.3 and 0.4 of the bit.
 
 Transistors
 ~~~~~~~~~~~

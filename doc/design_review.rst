@@ -275,3 +275,9 @@ names what is missing, and the missing part stands in ``signoff/pending``.
      - documentation
      - The procedure is written in TCLK edges with the rules of T-1 to T-6.
      - Covered: ``doc/datasheet.rst``, Trim procedure.
+   * - DS-1
+     - The datasheet left unstated that its extracted figures need each device's fingers joined, and
+       its overload sentence CK at mid-bit.
+     - documentation
+     - The datasheet states both.
+     - Covered: ``doc/datasheet.rst``, Results and Operating conditions; runs R31 and R32 are outside CI.

@@ -38,6 +38,8 @@ is from run R29.
 - R27: `make model-plot` on commit e991af9 (`doc/model_delay.png`).
 - R28: `make model-record` on commit 685bc87 (`doc/model_record.csv` and `doc/model_record.png`).
 - R22, R23 and R30: `bash .ci/run` on clean clones of commit 135f9d1, for the run time below.
+- R31 and R32: `signoff sim` runs on commit 413f55e behind two conditions that the datasheet states
+  (its Results and Operating conditions).
 
 | row | limit | range over the corners or samples | worst | met | view | run |
 |---|---|---|---|---|---|---|
