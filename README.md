@@ -305,41 +305,44 @@ then copied into its signoff folder, the same work that commit's CI did.
 
 R29 took 70 % of R30's CPU time, so a 2-core machine needs at least 75 of CI's 120 minutes. Two earlier
 runs of 135f9d1 on this machine, R22 and R23, took 236.5 and 219.2 CPU minutes while design runs shared
-it. The CPU of each bench in R29, from `python3 -m hopslice.runtime build/signoff --total-cpu-s 8950.74
---unmeasured loop` on its build folder:
+it. R33, `bash .ci/run` on a clean clone of commit d6c65d0 with an empty HOME (2026-12-21), in a later
+session with nothing else running, took 20 min 15 s and 131.4 CPU min (7,741 s + 141 s) and ended
+SIGNOFF PASS for all eight configurations; it was not run beside 135f9d1. Between R29 and R33 the benches
+changed only by the loop bench's CPU print and refactors that kept their behaviour. The CPU of each
+bench in R33, from `python3 -m hopslice.runtime build/signoff --total-cpu-s 7882.64` on its build
+folder:
 
 | configuration | bench | runs | decisions | CPU min |
 |---|---|---|---|---|
-| hopslice | trim | 20 | 3386 | 46.2 |
-| hopslice | cosim | 8 | 1584 | 20.0 |
-| hopslice | prbs | 5 |  | 11.4 |
-| hopslice_macro | prbs | 5 |  | 11.3 |
-| hopslice | prbs2g | 5 |  | 9.3 |
-| hopslice | overload | 5 |  | 5.7 |
-| hopslice | model under the fault latch_cross_pair_quarter_model | 5 |  | 5.1 |
-| hopslice | model | 5 |  | 4.7 |
-| hs_dac | range | 5 | 190 | 3.9 |
-| hopslice | range under the fault layout_route_asymmetry | 5 | 190 | 3.1 |
-| hopslice | flow | 1 |  | 3.0 |
-| hopslice | range | 5 | 190 | 2.9 |
-| hopslice | power | 1 |  | 2.0 |
-| hopslice | delay | 5 |  | 1.4 |
-| hs_srlatch | delay | 5 |  | 1.3 |
-| hs_latch | delay under the fault latch_cross_pair_quarter | 5 |  | 1.3 |
-| hs_latch | delay | 5 |  | 1.2 |
+| hopslice | trim | 20 | 3386 | 40.7 |
+| hopslice | cosim | 8 | 1584 | 20.1 |
+| hopslice_macro | prbs | 5 |  | 9.2 |
+| hopslice | prbs | 5 |  | 9.2 |
+| hopslice | prbs2g | 5 |  | 7.5 |
+| hopslice | overload | 5 |  | 5.2 |
+| hopslice | model | 5 |  | 4.3 |
+| hs_dac | range | 5 | 190 | 3.6 |
+| hopslice | model under the fault latch_cross_pair_quarter_model | 5 |  | 3.4 |
+| hopslice | flow | 1 |  | 3.1 |
+| hopslice | range | 5 | 190 | 2.6 |
+| hopslice | range under the fault layout_route_asymmetry | 5 | 190 | 2.0 |
+| hopslice | power | 1 |  | 1.8 |
+| hs_srlatch | delay | 5 |  | 1.1 |
+| hs_latch | delay under the fault latch_cross_pair_quarter | 5 |  | 1.1 |
+| hs_latch | delay | 5 |  | 1.1 |
+| hopslice | delay | 5 |  | 1.0 |
 | hopslice | antenna | 1 |  | 0.7 |
 | hopslice | noise | 5 |  | 0.5 |
-| hopslice | ac | 5 |  | 0.2 |
+| hopslice | loop | 5 |  | 0.2 |
 | hs_preamp | ac | 5 |  | 0.2 |
-| hs_tgate | ac | 5 |  | 0.2 |
+| hopslice | loop under the fault feedback_crossed | 5 |  | 0.1 |
+| hopslice | ac | 5 |  | 0.1 |
+| hs_tgate | ac | 5 |  | 0.1 |
 | hs_bias | ac | 5 |  | 0.1 |
 | hopslice | logic | 1 |  | 0.0 |
 | hopslice | logic under the fault majority_8_of_16 | 1 |  | 0.0 |
-| hopslice | loop | 5 |  | not printed, in the rest |
 | hopslice | reset | 1 |  | 0.0 |
-| hopslice | loop under the fault feedback_crossed | 5 |  | not printed, in the rest |
-| | everything else: installs, tests, layout, extraction, DRC, LVS, fault builds, signoff | | | 13.6 |
-| | total | | | 149.2 |
+| | everything else: installs, tests, layout, extraction, DRC, LVS, fault builds, signoff | | | 12.3 |
+| | total | | | 131.4 |
 
-The loop bench printed no CPU time in R29 (it does from the commit after), so its 10 runs, each a short
-ac analysis, fall in the rest. The pole and bias benches serve no row, so `signoff run` leaves them out.
+The pole and bias benches serve no row, so `signoff run` leaves them out.
