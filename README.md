@@ -96,7 +96,10 @@ inputs and the routes add the rest, and the macro's ac bench gives 2.56 GHz ther
 
 Still open, and listed in `signoff/pending`: the macro is 0.036 mm2 against the plan's 0.02 mm2, and X
 and Y carry 96 and 66 fF against the plan's 63 and 39 fF (the preamplifier alone exceeds them), so the
-bandwidth at slow_hot keeps 2 % over 2.5 GHz where the plan aimed at 10 %.
+bandwidth at slow_hot keeps 2 % over 2.5 GHz where the plan aimed at 10 %. The plan's next step is not
+built and stands there too: the power-down mode, the two-channel version at 2.5 Gb/s and its locked
+limits, the front end's margin for two samplers, the revised forms of offset_nominal and trim_isolation,
+and the new copy of the macro's locked limits (a delay row in place of errors and bits).
 
 Earlier runs named in the design notes:
 
