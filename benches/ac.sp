@@ -14,6 +14,7 @@ vdatan datan_open 0 dc {vcm} ac 0.5 180
 .ac dec 40 1meg 40g
 
 .control
+set num_threads=1
 * net levels for the headroom, which the post script takes against the schematic's Vdsat table
 op
 let supply_level_mv = v(vdd) * 1e3

@@ -15,6 +15,7 @@ vdatan datan_open 0 PULSE({vcm+amp/2} {vcm-amp/2} {800p-edge/2} {edge} {edge} {8
 .tran 1p 9.9n 0 5p
 
 .control
+set num_threads=1
 run
 let ck = v(ck)
 let dout = v(dout)

@@ -22,6 +22,7 @@ bkelvin kelvin 0 v=temper+273.15
 rkelvin kelvin 0 1meg
 
 .control
+set num_threads=1
 * preamplifier, output noise over its gain
 ac dec 40 1meg 20g
 let output = v(xdut.yp) - v(xdut.yn)

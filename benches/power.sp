@@ -13,6 +13,7 @@ Hopslice supply power, PRBS7 at 1.25 Gb/s, DAC at full scale
 .tran 10p 113.1n
 
 .control
+set num_threads=1
 run
 meas tran supply_current avg i(vvdd) from=10.4n to=112n
 meas tran supply_level avg v(vdd) from=10.4n to=112n

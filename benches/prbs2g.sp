@@ -13,6 +13,7 @@ Hopslice PRBS7 slice at 2 Gb/s, 8 mV peak differential
 .tran 10p 71.8n
 
 .control
+set num_threads=1
 run
 let ck = v(ck)
 let dout = v(dout)
