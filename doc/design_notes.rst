@@ -565,3 +565,12 @@ The top cell
   commit 135f9d1 on the same machine right after it (run R30) 212.7 minutes and 34 min 2 s, so the macro
   drawn whole costs 70 % of the CPU of the signed-off design before it. The trim bench went from 91.4 to
   46.2 minutes and the cosimulation from 39.4 to 20.0.
+
+Bench threads
+-------------
+
+- Six decks (ac, delay, noise, power, prbs, prbs2g) did not set ``num_threads=1``, while every other deck
+  and every generated deck did. Fix: each sets it first in its control block. The ac bench at slow_hot
+  gives the same gain and bandwidth to the last printed digit (13.07734 dB, 2.558479 GHz), and CI on
+  commit ce178df (run R34) took 110.5 CPU minutes against 131.4 for commit d6c65d0 (run R33) in the same
+  session, a difference that also holds the macro's delay row in place of its second PRBS run.

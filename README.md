@@ -27,7 +27,7 @@ The macro is drawn whole: the six analog cells and the top cell are drawn by one
 of `signoff/hopslice.toml` simulates the whole macro extracted (capacitance only, fingers merged), which
 signoff reports as the configured netlist. Each cell's own configuration simulates that cell extracted
 with the other blocks as schematics. Mismatch rows are 20 fixed-seed samples at tt. Every figure below
-is from run R29.
+is from run R29 but the hopslice_macro row, which is from run R34.
 
 - R29: `bash .ci/run` on a clean clone of commit ca2ad16 with an empty HOME (2026-12-20), with nothing
   else running on the machine. It ended SIGNOFF PASS for all eight configurations and caught the six
@@ -40,6 +40,9 @@ is from run R29.
 - R22, R23 and R30: `bash .ci/run` on clean clones of commit 135f9d1, for the run time below.
 - R31 and R32: `signoff sim` runs on commit 413f55e behind two conditions that the datasheet states
   (its Results and Operating conditions).
+- R34: `bash .ci/run` on a clean clone of commit ce178df with an empty HOME (2026-12-21), with nothing
+  else running on the machine. It ended SIGNOFF PASS for all eight configurations, and the worst-case
+  figure of every row of `signoff/hopslice.toml` equals R29's.
 
 | row | limit | range over the corners or samples | worst | met | view | run |
 |---|---|---|---|---|---|---|
@@ -59,7 +62,7 @@ is from run R29.
 | logic_failures, logic_cases | 0, >= 100 | 0 failures over 163 searches | 0 | yes | RTL around the model | R29 |
 | reset_unknown, reset_outputs | 0, >= 13 | 0 unknown of 14 output bits | 0 | yes | RTL | R29 |
 | flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | 0, >= 0 ns, >= 0 ns, >= 5 % | 0 violations, 0.28 ns at slow, 0.12 ns at fast, 5 % | | yes | placed and routed | R29 |
-| hopslice_macro: errors, bits | 0 errors over >= 100 bits | 0 errors of 127 at every corner | 0 | yes, SIGNOFF PASS | extracted macro | R29 |
+| hopslice_macro: delay | <= 300 ps | 105 to 226 ps | 226 ps (slow_hot) | yes, SIGNOFF PASS | extracted macro | R34 |
 | hs_tgate: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 3.44 to 4.90 GHz | 3.44 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
 | hs_bias: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 3.41 to 4.84 GHz | 3.41 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
 | hs_preamp: gain, bandwidth | >= 12 dB, >= 2.5 GHz | 12.50 to 14.02 dB, 2.77 to 3.95 GHz | 2.77 GHz (slow_hot) | yes, SIGNOFF PASS | extracted cell | R29 |
@@ -98,8 +101,8 @@ Still open, and listed in `signoff/pending`: the macro is 0.036 mm2 against the 
 and Y carry 96 and 66 fF against the plan's 63 and 39 fF (the preamplifier alone exceeds them), so the
 bandwidth at slow_hot keeps 2 % over 2.5 GHz where the plan aimed at 10 %. The plan's next step is not
 built and stands there too: the power-down mode, the two-channel version at 2.5 Gb/s and its locked
-limits, the front end's margin for two samplers, the revised forms of offset_nominal and trim_isolation,
-and the new copy of the macro's locked limits (a delay row in place of errors and bits).
+limits, the front end's margin for two samplers, and the revised forms of offset_nominal and
+trim_isolation.
 
 Earlier runs named in the design notes:
 
@@ -221,7 +224,7 @@ machine (it is not in the repository). Its last line is the verdict, and only `S
 | configuration | kind | what it holds |
 |---|---|---|
 | `signoff/hopslice.toml` | models | every locked row of the whole circuit on the macro extracted whole, the model, the trim logic's benches and flow, the own rows, the feedback fault, the model's latch fault, the route fault and the majority fault |
-| `signoff/hopslice_macro.toml` | analog | DRC, LVS and the LEF check of the macro, and the errors and bits rows on it at every corner |
+| `signoff/hopslice_macro.toml` | analog | DRC, LVS and the LEF check of the macro, and the delay row on it at every corner |
 | `signoff/hs_tgate.toml`, `signoff/hs_bias.toml` | analog | DRC, LVS, and gain and bandwidth with that cell extracted and the other blocks as schematics; the input pole and the bias levels are printed |
 | `signoff/hs_preamp.toml` | analog | DRC, LVS, and gain and bandwidth on the extracted preamplifier; the layout fault |
 | `signoff/hs_dac.toml` | analog | DRC, LVS, and the DAC's reach through the range bench on the extracted DAC |
@@ -308,44 +311,44 @@ then copied into its signoff folder, the same work that commit's CI did.
 
 R29 took 70 % of R30's CPU time, so a 2-core machine needs at least 75 of CI's 120 minutes. Two earlier
 runs of 135f9d1 on this machine, R22 and R23, took 236.5 and 219.2 CPU minutes while design runs shared
-it. R33, `bash .ci/run` on a clean clone of commit d6c65d0 with an empty HOME (2026-12-21), in a later
-session with nothing else running, took 20 min 15 s and 131.4 CPU min (7,741 s + 141 s) and ended
-SIGNOFF PASS for all eight configurations; it was not run beside 135f9d1. Between R29 and R33 the benches
-changed only by the loop bench's CPU print and refactors that kept their behaviour. The CPU of each
-bench in R33, from `python3 -m hopslice.runtime build/signoff --total-cpu-s 7882.64` on its build
-folder:
+it. R33 (a clean clone of d6c65d0, 2026-12-21) took 20 min 15 s and 131.4 CPU min. R34, the run of the
+commit whose benches are described here, took 17 min 14 s and 110.5 CPU min (6,501 s + 128 s) in the
+same session with nothing else running; it was not run beside 135f9d1. Between R33 and R34 the macro's
+configuration ran its delay row in place of a second PRBS run on the same netlist, and six decks gained
+num_threads=1. The CPU of each bench in R34, from `python3 -m hopslice.runtime build/signoff
+--total-cpu-s 6628.45` on its build folder:
 
 | configuration | bench | runs | decisions | CPU min |
 |---|---|---|---|---|
-| hopslice | trim | 20 | 3386 | 40.7 |
-| hopslice | cosim | 8 | 1584 | 20.1 |
-| hopslice_macro | prbs | 5 |  | 9.2 |
-| hopslice | prbs | 5 |  | 9.2 |
-| hopslice | prbs2g | 5 |  | 7.5 |
-| hopslice | overload | 5 |  | 5.2 |
-| hopslice | model | 5 |  | 4.3 |
-| hs_dac | range | 5 | 190 | 3.6 |
-| hopslice | model under the fault latch_cross_pair_quarter_model | 5 |  | 3.4 |
-| hopslice | flow | 1 |  | 3.1 |
+| hopslice | trim | 20 | 3386 | 30.9 |
+| hopslice | cosim | 8 | 1584 | 22.6 |
+| hopslice | prbs | 5 |  | 7.8 |
+| hopslice | prbs2g | 5 |  | 6.7 |
+| hopslice | overload | 5 |  | 6.3 |
+| hopslice | model under the fault latch_cross_pair_quarter_model | 5 |  | 4.1 |
+| hopslice | model | 5 |  | 3.5 |
+| hopslice | flow | 1 |  | 3.2 |
+| hopslice | range under the fault layout_route_asymmetry | 5 | 190 | 2.8 |
+| hs_dac | range | 5 | 190 | 2.7 |
 | hopslice | range | 5 | 190 | 2.6 |
-| hopslice | range under the fault layout_route_asymmetry | 5 | 190 | 2.0 |
-| hopslice | power | 1 |  | 1.8 |
-| hs_srlatch | delay | 5 |  | 1.1 |
-| hs_latch | delay under the fault latch_cross_pair_quarter | 5 |  | 1.1 |
-| hs_latch | delay | 5 |  | 1.1 |
-| hopslice | delay | 5 |  | 1.0 |
+| hopslice | power | 1 |  | 1.5 |
+| hopslice_macro | delay | 5 |  | 0.9 |
+| hopslice | delay | 5 |  | 0.9 |
+| hs_latch | delay under the fault latch_cross_pair_quarter | 5 |  | 0.8 |
+| hs_latch | delay | 5 |  | 0.8 |
+| hs_srlatch | delay | 5 |  | 0.8 |
 | hopslice | antenna | 1 |  | 0.7 |
-| hopslice | noise | 5 |  | 0.5 |
-| hopslice | loop | 5 |  | 0.2 |
-| hs_preamp | ac | 5 |  | 0.2 |
+| hopslice | noise | 5 |  | 0.3 |
 | hopslice | loop under the fault feedback_crossed | 5 |  | 0.1 |
-| hopslice | ac | 5 |  | 0.1 |
+| hs_preamp | ac | 5 |  | 0.1 |
 | hs_tgate | ac | 5 |  | 0.1 |
 | hs_bias | ac | 5 |  | 0.1 |
-| hopslice | logic | 1 |  | 0.0 |
+| hopslice | loop | 5 |  | 0.1 |
+| hopslice | ac | 5 |  | 0.1 |
 | hopslice | logic under the fault majority_8_of_16 | 1 |  | 0.0 |
+| hopslice | logic | 1 |  | 0.0 |
 | hopslice | reset | 1 |  | 0.0 |
-| | everything else: installs, tests, layout, extraction, DRC, LVS, fault builds, signoff | | | 12.3 |
-| | total | | | 131.4 |
+| | everything else: installs, tests, layout, extraction, DRC, LVS, fault builds, signoff | | | 9.7 |
+| | total | | | 110.5 |
 
 The pole and bias benches serve no row, so `signoff run` leaves them out.
